@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON ?= python3
+VENV := .venv
+CONFIG := signoff/gurla.toml
+BENCHES := sp noise power tran mc
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all typical test check signoff pending side-runs clean
+
+all: typical
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# main job: every bench once at the typical corner
+typical: $(VENV)/ready
+	mkdir -p build
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done | tee build/typical.txt
+	$(VENV)/bin/python scripts/typical_table.py $(BENCHES) > build/typical.md
+	cat build/typical.md
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+# the whole sign-off, then the open items
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+check: test signoff pending
+
+# sensitivity runs kept outside ci, results in doc/side_runs.rst
+side-runs: $(VENV)/ready
+	$(VENV)/bin/python scripts/side_runs.py > doc/side_runs.rst
+
+clean:
+	rm -rf build spec

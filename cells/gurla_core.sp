@@ -1,0 +1,31 @@
+* on-chip part of the lna, drawn as one leaf
+
+.subckt gurla_core ina inm ing src out rfout mode iref vdd vss
+xladder ina inm vss gurla_ladder
+xcascode ing gate src x out vcas vss gurla_cascode
+xstep x mode vdd vss gurla_step
+xbias iref gate vcas vdd vss gurla_bias
+xload out rfout vdd vss gurla_load
+
+* rf pads, two on inm (shunt and gate-coil bonds) and two on src (one per down-bond)
+* 80 um on topmetal2 alone: 20.7 fF area and 10 fF fringe
+xpina ina vss cparasitic c=31f
+xpinb inm vss cparasitic c=31f
+xpinc inm vss cparasitic c=31f
+xping ing vss cparasitic c=31f
+xpsrc1 src vss cparasitic c=31f
+xpsrc2 src vss cparasitic c=31f
+
+* mim bottom plates, metal5 to substrate
+xbc2 inm vss cparasitic c=25f
+xbcdc gate vss cparasitic c=25f
+xbcex src vss cparasitic c=2f
+xbcout rfout vss cparasitic c=55f
+
+* estimated wire loads
+xwgate gate vss cparasitic c=20f
+xwsrc src vss cparasitic c=15f
+xwx x vss cparasitic c=30f
+xwout out vss cparasitic c=40f
+xwrfout rfout vss cparasitic c=20f
+.ends gurla_core

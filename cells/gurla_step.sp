@@ -1,0 +1,16 @@
+* current-steering gain step
+
+.subckt gurla_step x mode vdd vss
+* three times m2, same finger; takes 3/4 of the signal current when on
+xm3 vdd gstep x vss sg13_lv_nmos w=1198.08u l=0.13u ng=576 as=228.3p ad=227.6p ps=1422u pd=1417u
+
+* rf ground on the steering gate, 10 pF against about 0.9 pF of cgs3
+xcg gstep vss cap_cmim w=82u l=82u
+
+* mode driver, last stage from vdd so vcas is not loaded at a mode change
+* the 16 um pmos charges the 10 pF in a few ns
+xn1 modeb mode vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xp1 modeb mode vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xn2 gstep modeb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xp2 gstep modeb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+.ends gurla_step

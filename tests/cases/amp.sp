@@ -1,0 +1,34 @@
+ideal transconductance amplifier with resistive feedback
+.temp 16.85
+.param gm=0.4
+.param rsh=50
+
+* only rsh is noisy
+.subckt amp in out
+rsh in 0 {rsh}
+rf in out 10k noisy=0
+g1 0 out in 0 {gm}
+rout out 0 50 noisy=0
+.ends
+
+* s-parameters
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
+xsp p1 p2 amp
+
+* noise, source and load noiseless
+vsrc src 0 dc 0 ac 1
+rs src rfin 50 noisy=0
+xnoise rfin rfout amp
+rl rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+set filetype=binary
+sp lin 991 0.1e9 10e9
+write sp_hg.raw S_1_1 S_2_1 S_1_2 S_2_2
+noise v(rfout) vsrc lin 61 2.1e9 2.7e9
+setplot noise1
+write noise_hg.raw inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,72 @@
+# Gurla
+
+Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode 12 dB down for strong blockers.
+
+The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's bias does not change, so the match holds in both modes.
+
+```
+ board                 chip           board              chip
+ RFIN -- L1 --[INA]-- C1 --+--[INM]-- Lg --[ING]-- Cdc --+-- gate of M1
+                           |    |                        |
+                          C2  [INM]-- L2 to VSS         Cex
+                           |                             |
+                          VSS                 SRC [2 pads] -- Ls (two down-bonds) to VSS
+
+ M1 drain (X) -- M2 (gate at VCAS) -- OUT -- Ld || Rdq || Ct to VDD, Cout -- RFOUT
+ X -- M3 -- VDD, on when MODE is high (gate held by 10 pF and a two-inverter driver)
+ IREF -- Mref under a replica of M2 -- Rb (20 kOhm) -- gate of M1;  VDD -- rppd and cap_cmim filter -- VCAS
+```
+
+The coils, the shunt assembly L2 and the degeneration Ls (two parallel down-bonds, one from each SRC pad) are board and assembly parts, modelled in `cells/coils.sp` and `cells/gurla_match.sp`. Every capacitor and resistor of the amplifier is the kit's cap_cmim or rppd inside `gurla_core`.
+
+## Blocks
+
+| File | Block | Contents |
+|---|---|---|
+| cells/gurla_ladder.sp | input ladder, on-chip part | C1 (series), C2 (shunt) |
+| cells/gurla_cascode.sp | cascode core | M1 (96 fingers of 2.08 um), M2 (twice M1), Cex, Cdc |
+| cells/gurla_step.sp | gain step | M3 (three times M2), 10 pF on its gate, two-inverter mode driver from VDD |
+| cells/gurla_bias.sp | bias | Mref (one finger of M1) under a replica of M2, Rb = 20 kOhm, VCAS filter |
+| cells/gurla_load.sp | tuned load | Rdq, Ct, Cout (10 pF) |
+| cells/gurla_core.sp | core | the five blocks above, RF pad loads and estimated wire loads |
+| cells/gurla_match.sp, cells/coils.sp | board | L1, L2, Lg, Ls and the load coil Ld |
+| cells/gurla.sp | top | board, core and load coil attached |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | board side of L1, 50 ohm |
+| RFOUT | output | to the passive mixer, loaded in every bench by 50 ohm at 0.9 V and the gate of a 40 um / 0.13 um mixer switch |
+| MODE | input | 1.2 V logic, high selects low gain |
+| IREF | input | 100 uA reference current into the chip |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+gurla_core adds the pad nets INA, INM (two pads), ING and SRC (two pads), and OUT, where the load coil attaches.
+
+## Results
+
+RESULTS
+
+## Sign-off
+
+`signoff` is the project's sign-off command and a tool that the project needs on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. The configuration is `signoff/gurla.toml`, which includes the locked limits in `signoff/gurla.limits.toml`. Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
+
+## Use
+
+Two commands do all set-up (a Python venv with the packages in `requirements.txt`) and the work:
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: every bench once at the typical corner (`signoff sim`), output in `build/typical.txt` |
+| `make check` | the tests: pytest, then `signoff run signoff/gurla.toml`, then the open items |
+
+`make side-runs` repeats the sp and noise benches at tt with Ls at 0.7 and 1.5 times and with the input pads at 1.5 times their estimate, and writes `doc/side_runs.rst`. CI (`.ci/run`) installs what it needs and runs `make check`.
+
+The tools used are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
+
+## Documents
+
+- `doc/design_review.rst`: cases found by review, their fixes and the runs that cover them
+- `doc/failures.rst`: design failures met, with cause and fix
+- `doc/side_runs.rst`: sensitivity to assembly inductance and pad capacitance
