@@ -1,0 +1,29 @@
+supply power of a resistive load with the lna's probe names
+.param vdd=1.2
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+xdut vdd 0 top
+
+.subckt coil a b
+lcoil a b 1n
+.ends
+
+* 10 mA through two parallel coils, as through the degeneration bonds
+.subckt board src vss
+xls1 src vss coil
+xls2 src vss coil
+.ends
+
+.subckt core vdd src vss
+rdrain vdd x 100
+rsource x src 20
+rtop vdd vcas 1k
+rbottom vcas vss 1k
+.ends
+
+.subckt top vdd vss
+xboard src vss board
+xcore vdd src vss core
+.ends
+
+.tran 0.2n 1u 0 1n uic
