@@ -8,7 +8,7 @@ xbias iref gate vcas vdd vss gurla_bias
 xload out rfout vdd vss gurla_load
 
 * rf pads, two on inm (shunt and gate-coil bonds) and two on src (one per down-bond)
-* 80 um on topmetal2 alone: 20.7 fF area and 10 fF fringe
+* 80 um on topmetal2 alone, 20.7 fF of area and 10 fF of fringe
 xpina ina vss cparasitic c=31f
 xpinb inm vss cparasitic c=31f
 xpinc inm vss cparasitic c=31f
@@ -16,13 +16,14 @@ xping ing vss cparasitic c=31f
 xpsrc1 src vss cparasitic c=31f
 xpsrc2 src vss cparasitic c=31f
 
-* mim bottom plates, metal5 to substrate
-xbc2 inm vss cparasitic c=25f
+* mim bottom plates, metal5 to substrate at 7.1 aF/um2 and 27.5 aF/um of edge
+* c2, cref, ccas and cg have theirs on vss and ct on vdd
+xbc1 inm vss cparasitic c=4f
 xbcdc gate vss cparasitic c=25f
 xbcex src vss cparasitic c=2f
 xbcout rfout vss cparasitic c=55f
 
-* estimated wire loads
+* estimated wire loads, 100 to 200 um of lower metal each
 xwgate gate vss cparasitic c=20f
 xwsrc src vss cparasitic c=15f
 xwx x vss cparasitic c=30f

@@ -2,8 +2,8 @@ import numpy as np
 from scipy.constants import Boltzmann
 
 from gurla import rawfile
+from gurla.rf import BAND
 
-BAND = (2.1e9, 2.7e9)
 SPOT_FREQUENCIES = {"2p1": 2.1e9, "2p4": 2.4e9, "2p7": 2.7e9}
 SOURCE_RESISTANCE = 50.0
 T0 = 290.0
