@@ -50,22 +50,22 @@ The table is spec/table.md of `signoff run signoff/gurla.toml` (signoff 1.6c) fr
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 14.052 | dB | slow_hot | 14.052 | 15.393 | met on the schematic |
-| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.607 | dB | fast_cold | -12.059 | -10.607 | met on the schematic |
-| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.521 | dB | slow_hot | -12.183 | -10.521 | met on the schematic |
-| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 2.5348 | dB | slow_hot | 1.7558 | 2.5348 | met on the schematic |
+| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 14.051 | dB | slow_hot | 14.051 | 15.392 | met on the schematic |
+| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.604 | dB | fast_cold | -12.062 | -10.604 | met on the schematic |
+| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.52 | dB | slow_hot | -12.178 | -10.52 | met on the schematic |
+| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 2.5358 | dB | slow_hot | 1.7566 | 2.5358 | met on the schematic |
 | Gain step at 2.4 GHz, S21 high-gain less S21 low-gain, before any trim | at least 10, at most 14 | 11.835 | dB | slow_cold | 11.835 | 12.035 | met on the schematic |
-| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.1746 |  | fast_cold | 5.1746 | 6.2827 | met on the schematic |
+| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.1753 |  | fast_cold | 5.1753 | 6.2836 | met on the schematic |
 | Determinant magnitude of S, high-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.9884 |  | fast_cold | 0.98328 | 0.9884 | met on the schematic |
-| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 80.298 |  | fast_cold | 80.298 | 100.6 | met on the schematic |
+| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 80.306 |  | fast_cold | 80.306 | 100.61 | met on the schematic |
 | Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.9885 |  | fast_cold | 0.9834 | 0.9885 | met on the schematic |
 | Share of 100 mismatch samples meeting the S21 and noise-figure rows at 1.08 V, slow, -40 C | at least 0.95 | 1 |  | slow_cold, mean of 100 samples | 1 | 1 | met on the schematic |
 | Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.622 | mW | tt | 11.622 | 11.622 | met on the schematic |
 | Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
 | Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 15.498 | dB | tt | 15.498 | 15.498 | met on the schematic |
-| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 14.753 | dB | slow_hot | 14.753 | 15.885 | met on the schematic |
-| S11, high-gain mode, greatest over the band, extracted | at most -10 | -10.607 | dB | fast_cold | -12.059 | -10.607 | met on the schematic (stretch) |
-| S11, low-gain mode, greatest over the band, extracted | at most -10 | -10.521 | dB | slow_hot | -12.183 | -10.521 | met on the schematic (stretch) |
+| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 14.752 | dB | slow_hot | 14.752 | 15.885 | met on the schematic |
+| S11, high-gain mode, greatest over the band, extracted | at most -10 | -10.604 | dB | fast_cold | -12.062 | -10.604 | met on the schematic (stretch) |
+| S11, low-gain mode, greatest over the band, extracted | at most -10 | -10.52 | dB | slow_hot | -12.178 | -10.52 | met on the schematic (stretch) |
 | Input IIP3, low-gain mode, from the model | at least 0 |  | dBm |  |  |  | not measured (stretch) |
 
 ## Sign-off
