@@ -9,7 +9,7 @@ xmrep iref vcas nref vss sg13_lv_nmos w=4.16u l=0.13u ng=2 as=1.414p ad=0.7904p 
 * decoupling of the reference gate, 5 pF
 xcref iref vss cap_cmim w=58u l=58u
 
-* isolation to m1's gate, 20 kohm at 258 ohm/sq keeps its share of nf near 0.2 dB
+* isolation to m1's gate, 20 kohm at 258 ohm/sq keeps its share of nf near 0.2 dB (its .noise contribution at tt)
 xrb iref gate vss rppd w=0.5u l=39u
 
 * cascode gate filter, 10 kohm and 5 pF, no dc current

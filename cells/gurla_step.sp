@@ -8,7 +8,8 @@ xm3 vdd gstep x vss sg13_lv_nmos w=1198.08u l=0.13u ng=576 as=228.3p ad=227.6p p
 xcg gstep vss cap_cmim w=82u l=82u
 
 * mode driver, last stage from vdd so vcas is not loaded at a mode change
-* the 16 um pmos charges the 10 pF in a few ns
+* the 16 um pmos charges the 10 pF with a time constant near 5 ns, estimated
+* first stage small, it drives only the second
 xn1 modeb mode vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xp1 modeb mode vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xn2 gstep modeb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u

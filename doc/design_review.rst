@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added two cases (rows 11 and 12). Every case below was taken into the design. The last column names the bench, test or run that covers it, and says where that part is not built yet.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added two cases (rows 11 and 12). Every case below was taken into the design. The last column names the bench, test or run that covers it, and says where that part is not built yet. Figures in that column come from the clean-clone CI run of `signoff run signoff/gurla.toml` on the schematic, whose table is in the README. Figures in the failing-case column are the reviewers' hand estimates.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - In low-gain mode the gate of M3 reaches its level only through the driver, so at 2.4 GHz it follows X through Cgs3 and M3 takes far less than three quarters of the current (step near 10 dB with 100 ohm of driver, 4 dB with 1 kOhm).
      - high
      - A 10 pF cap_cmim holds M3's gate to VSS (about ten times Cgs3). The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
-     - sp bench, step_db at every corner. tran bench, lowest v(VCAS) across the mode toggle. The planted fault that removes the capacitor is not built yet and is listed in signoff/pending.
+     - sp bench, step_db at every corner (11.84 to 12.04 dB). tran bench, lowest v(VCAS) across the mode toggle (1.1991 V at tt, 1.0792 V at slow_cold, within 1 mV of VDD). The planted fault that removes the capacitor is not built yet and is listed in signoff/pending.
    * - 2
      - At 85 C and -40 C ngspice makes resistor noise at the circuit temperature, so a noise figure read from the source resistor's own noise is false (5.5 dB reads 4.86 dB at slow_hot).
      - medium
@@ -25,18 +25,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 3
      - At slow_hot and 2.7 GHz the hot ladder and M1's rising share of the noise put NF near 5.2 dB.
      - medium
-     - M1 runs at 9.6 mA. The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
-     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner.
+     - M1 runs at 96 times IREF (9.59 mA at tt in the power bench). The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
+     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (2.54 dB at slow_hot).
    * - 4
      - A diode-connected reference sits 0.3 V above X, and drain-induced barrier lowering leaves M1 9 to 13 % short of its ratio.
      - medium
      - Mref is placed under a unit replica of M2 and takes its gate from the replica's drain, so its drain sits at the level of X.
-     - power bench prints the settled ratio I(M1)/IREF (96 by design) and v(X).
+     - power bench prints the settled ratio I(M1)/IREF (95.85 at tt against 96 by design) and v(X).
    * - 5
      - At slow_cold the cascode's Vgs leaves X near 0.28 V and M1 only 0.1 V above saturation.
      - medium
      - M2 is twice as wide as M1 and M3 six times, which lowers Vgs2.
-     - sp bench prints v(X) at every corner. mc_yield runs at slow_cold. The crossing run that prints M1's vds less vdsat is not built yet and is listed in signoff/pending.
+     - sp bench writes v(X) to its log at every corner (0.350 V at slow_cold, 0.398 V at slow_hot). mc_yield runs at slow_cold. The crossing run that prints M1's vds less vdsat is not built yet and is listed in signoff/pending.
    * - 6
      - A single bond to the SRC pad adds 0.5 to 1 nH to a degeneration of about 0.4 nH, which moves the real part to 110 to 171 ohm and loses S11 and S21.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 7
      - An input pad estimate of 50 fF is low. A stacked pad is near 75 fF, and a MIM bottom plate facing the pad adds about 33 fF.
      - medium
-     - The RF pads are 80 um squares on TopMetal2 alone (31 fF each from the kit's area and fringe capacitance). Bottom plates of C2 and Cdc are counted as wire loads. Cex is set again from the extracted value once the core is drawn.
+     - The RF pads are 80 um squares on TopMetal2 alone (31 fF each from the kit's area and fringe capacitance). Bottom plates of C1, Cdc, Cex and Cout are counted as wire loads, and C2 has its bottom plate on VSS. Cex is set again from the extracted value once the core is drawn.
      - make side-runs: sp and noise at tt with every input pad at 1.5 times its estimate.
    * - 8
      - With every coil and capacitor of the ladder on the board and one input pad, the pad can only load the last section, not the first.

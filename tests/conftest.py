@@ -9,6 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def ngspice(folder, deck, environment=None):
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
 def simulate_deck(name, folder, edits=None):
     # each edit swaps the deck line starting with its key for the given line
     lines = (CASES / name).read_text().splitlines()
@@ -18,9 +24,8 @@ def simulate_deck(name, folder, edits=None):
         lines[hits[0]] = replacement
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                          timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    code, log = ngspice(folder, name)
+    assert code == 0, log
     return folder
 
 

@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,8 +21,7 @@ def run_case(case, bench, folder, edit=None):
     if edit:
         circuit = edit(circuit)
     (folder / case).write_text(circuit + "\n" + control_block(bench) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
+    return ngspice(folder, case)
 
 
 def printed(log):

@@ -1,13 +1,14 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from scipy.constants import Boltzmann
+
+from conftest import ngspice
 
 CASES = Path(__file__).parent / "cases"
-BOLTZMANN = 1.380649e-23
 
 
 def run_with_kit(deck, folder, sections):
@@ -20,10 +21,9 @@ def run_with_kit(deck, folder, sections):
     libraries = "".join(f".lib {kit}/models/{name} {section}\n" for name, section in sections)
     text = deck.read_text().split("\n", 1)
     (folder / deck.name).write_text(text[0] + "\n" + libraries + text[1])
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
+    code, log = ngspice(folder, deck.name, os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    assert code == 0, log
+    return log
 
 
 def test_rppd_makes_thermal_noise(tmp_path):
@@ -35,6 +35,6 @@ def test_rppd_makes_thermal_noise(tmp_path):
 
     # 20 kOhm drawn, about 3 % for heads and contacts
     assert 19e3 < resistance < 21.5e3
-    expected = math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
+    expected = math.sqrt(4 * Boltzmann * 300.15 * resistance)
     for density in densities:
         assert density == pytest.approx(expected, rel=0.02)
