@@ -22,7 +22,7 @@ run
 
 * settled figures, last 200 ns
 let supply = -v(vdd)*i(vdd)
-let im1 = l.xdut.xboard.xls1.lcoil#branch + l.xdut.xboard.xls2.lcoil#branch
+let im1 = l.xdut.xboard.lbsrc1#branch + l.xdut.xboard.lbsrc2#branch
 meas tran supply_w avg supply from=800n to=1u
 meas tran m1_a avg im1 from=800n to=1u
 meas tran x_v avg v(xdut.xcore.x) from=800n to=1u

@@ -13,6 +13,7 @@ xcref iref vss cap_cmim w=58u l=58u
 xrb iref gate vss rppd w=0.5u l=39u
 
 * cascode gate filter, 10 kohm and 5 pF, no dc current
+* the 5 pF is held to vdd, not vss, so ground-bond current never reaches the cascode gate
 xrcas vdd vcas vss rppd w=0.5u l=19.4u
-xccas vcas vss cap_cmim w=58u l=58u
+xccas vcas vdd cap_cmim w=58u l=58u
 .ends gurla_bias

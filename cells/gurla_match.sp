@@ -1,16 +1,56 @@
-* board side of the input ladder and the source assembly
+* board side of the input ladder, and every bond of the chip
 
-.subckt gurla_match rfin ina inm ing src vss lsrc=0.4n
+.subckt gurla_match rfin ina inm ing src c2return vddchip vsschip vdd vss lsrc=0.4n lreturn=0.5n lsupply=1n ksrc=0.3 kgnd=0.3
 * series section with the ina bond, 9.7 nH prototype trimmed for the ina pad
 xl1 rfin ina gurla_coil_board l=8.95n q=30
 
-* shunt assembly from an inm pad to ground, bond included
-xl2 inm vss gurla_coil_board l=1.02n q=30
+* shunt assembly from an inm pad to ground, bond included, 1.55 nH to pair with c2 and its return bond
+xl2 inm vss gurla_coil_board l=1.55n q=30
 
-* gate coil, bonds of the other inm pad and ing included
-xlg inm ing gurla_coil_board l=8.8n q=30
+* gate coil on the board, then the ing bond on its own so that it can couple to src
+xlg inm ingboard gurla_coil_board l=8.0n q=30
+lbing ingboard bing 0.8n
+rbing bing ing 0.1
 
-* degeneration is the whole src assembly, one down-bond from each src pad
-xls1 src vss gurla_coil_board l={2*lsrc} q=30
-xls2 src vss gurla_coil_board l={2*lsrc} q=30
+* degeneration: two down-bonds, fanned apart, sized for lsrc with their mutual inductance
+lbsrc1 src bsrc1 {2*lsrc/(1+ksrc)}
+rbsrc1 bsrc1 vss 0.1
+lbsrc2 src bsrc2 {2*lsrc/(1+ksrc)}
+rbsrc2 bsrc2 vss 0.1
+
+* c2's own down-bond
+lbc2 c2return bc2 0.8n
+rbc2 bc2 vss 0.1
+
+* chip ground, two down-bonds on each of two pads
+lbgnd1 vsschip bgnd1 {lreturn}
+rbgnd1 bgnd1 vss 0.1
+lbgnd2 vsschip bgnd2 {lreturn}
+rbgnd2 bgnd2 vss 0.1
+lbgnd3 vsschip bgnd3 {lreturn}
+rbgnd3 bgnd3 vss 0.1
+lbgnd4 vsschip bgnd4 {lreturn}
+rbgnd4 bgnd4 vss 0.1
+
+* chip supply, two bonds on each of two pads to the board's decoupled supply
+lbvdd1 vddchip bvdd1 {lsupply}
+rbvdd1 bvdd1 vdd 0.12
+lbvdd2 vddchip bvdd2 {lsupply}
+rbvdd2 bvdd2 vdd 0.12
+lbvdd3 vddchip bvdd3 {lsupply}
+rbvdd3 bvdd3 vdd 0.12
+lbvdd4 vddchip bvdd4 {lsupply}
+rbvdd4 bvdd4 vdd 0.12
+
+* neighbouring bonds: ing beside the first src pad on the next side, the src pair,
+* the second src pad beside the first ground pad, the ground pair
+ksrc12 lbsrc1 lbsrc2 {ksrc}
+kingsrc lbing lbsrc1 0.1
+ksrcgnd lbsrc2 lbgnd1 {kgnd}
+kgnd12 lbgnd1 lbgnd2 0.5
+kgnd23 lbgnd2 lbgnd3 {kgnd}
+kgnd34 lbgnd3 lbgnd4 0.5
+kvdd12 lbvdd1 lbvdd2 0.5
+kvdd23 lbvdd2 lbvdd3 0.3
+kvdd34 lbvdd3 lbvdd4 0.5
 .ends gurla_match
