@@ -7,7 +7,7 @@ BENCHES := sp noise power tran mc
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test check signoff pending side-runs clean
+.PHONY: all typical test check layout layout-png signoff pending side-runs crossings clean
 
 all: typical
 
@@ -26,9 +26,17 @@ typical: $(VENV)/ready
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-# the whole sign-off, then the open items
-signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+# drawn core, redrawn on every call so a patched script always takes effect
+layout: $(VENV)/ready
+	mkdir -p build/gds
+	$(VENV)/bin/python layout/gurla_core.py build/gds/gurla_core.gds
+
+layout-png: layout
+	$(VENV)/bin/python layout/picture.py build/gds/gurla_core.gds doc/layout.png
+
+# the whole sign-off on every configuration, then the open items
+signoff: $(VENV)/ready layout
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -39,6 +47,10 @@ check: test signoff pending
 # sensitivity runs kept outside ci, results in doc/side_runs.rst
 side-runs: $(VENV)/ready
 	$(VENV)/bin/python scripts/side_runs.py > doc/side_runs.rst
+
+# crossing corners kept outside ci, results in doc/crossings.rst
+crossings: $(VENV)/ready
+	$(VENV)/bin/python scripts/crossings.py > doc/crossings.rst
 
 clean:
 	rm -rf build spec

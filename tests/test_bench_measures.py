@@ -58,5 +58,5 @@ def test_supply_power_of_a_load(tmp_path):
 
 
 def test_supply_power_without_coils_fails(tmp_path):
-    code, log = run_case("supply_load.sp", "power.sp", tmp_path, lambda text: text.replace("lcoil a b 1n", "rcoil a b 1m"))
+    code, log = run_case("supply_load.sp", "power.sp", tmp_path, lambda text: text.replace("lbsrc1 src vss 1n", "rbsrc1 src vss 1m"))
     assert "m1_ratio" not in printed(log)

@@ -4,14 +4,10 @@ supply power of a resistive load with the lna's probe names
 vdd vdd 0 pwl(0 0 100n {vdd})
 xdut vdd 0 top
 
-.subckt coil a b
-lcoil a b 1n
-.ends
-
-* 10 mA through two parallel coils, as through the degeneration bonds
+* 10 mA through two parallel bonds, as through the degeneration bonds
 .subckt board src vss
-xls1 src vss coil
-xls2 src vss coil
+lbsrc1 src vss 1n
+lbsrc2 src vss 1n
 .ends
 
 .subckt core vdd src vss
