@@ -29,6 +29,12 @@ meas tran x_v avg v(xdut.xcore.x) from=800n to=1u
 meas tran vcas_v avg v(xdut.xcore.vcas) from=800n to=1u
 let power_mw = supply_w*1e3
 let m1_ratio = m1_a/100u
-print power_mw m1_ratio x_v vcas_v
+
+* a window past the end of the run measures zero without an error, which would pass the power row
+if time[length(time)-1] < 1u*0.9999
+  echo "error: the run stopped short of the settled window"
+else
+  print power_mw m1_ratio x_v vcas_v
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 gurla s-parameters in both modes
 .include ../cells/gurla.sp
 
-.param vdd=1.2 lowgain=0 lsrc=0.4n padx=0
+.param vdd=1.2 lowgain=0 lsrc=0.4n lreturn=0.5n padx=0
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ iref vdd iref 100u
 vmode modesrc 0 {lowgain*vdd}
 rmode modesrc mode 1k
 
-xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} padx={padx}
+xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} padx={padx}
 
 * ports: 50 ohm, port 2 biases the mixer switch gate at 0.9 V
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -21,7 +21,10 @@ xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43
 .control
 set filetype=binary
 op
-print v(xdut.xcore.x) v(xdut.xcore.gate) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nref) i(vdd)
+let x_op_v = v(xdut.xcore.x)
+let vcas_op_v = v(xdut.xcore.vcas)
+let m1_op_ratio = (l.xdut.xboard.lbsrc1#branch + l.xdut.xboard.lbsrc2#branch)/100u
+print x_op_v vcas_op_v m1_op_ratio
 sp lin 991 0.1e9 10e9
 write sp_hg.raw S_1_1 S_2_1 S_1_2 S_2_2
 alterparam lowgain=1

@@ -1,4 +1,4 @@
-gurla transient gain of a 2.4 GHz tone across a mode toggle
+gurla transient gain of a 2.4 GHz tone in high, low and high gain again
 .include ../cells/gurla.sp
 
 .param vdd=1.2 ftone=2.4g
@@ -10,8 +10,8 @@ gurla transient gain of a 2.4 GHz tone across a mode toggle
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* mode driver: 1 ns edges through 1 kohm, low gain from 60 ns
-vmode modesrc 0 pwl(0 0 60n 0 61n {vdd})
+* mode driver: 1 ns edges through 1 kohm, low gain from 35 ns, high gain again from 95 ns
+vmode modesrc 0 pwl(0 0 35n 0 36n {vdd} 95n {vdd} 96n 0)
 rmode modesrc mode 1k
 
 xdut rfin rfout mode iref vdd 0 gurla
@@ -22,21 +22,45 @@ rload rfout bias2 50
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-.tran 5p 160n 0 5p
+.tran 5p 140n 0 5p
 
 .control
+save v(rfout) v(xdut.xcore.vcas)
 run
 
-* tone amplitude by quadrature over 48 whole periods in each mode
-let vs = v(rfout)*sin(2*pi*ftone*time)
-let vc = v(rfout)*cos(2*pi*ftone*time)
-meas tran hg_s integ vs from=30n to=50n
-meas tran hg_c integ vc from=30n to=50n
-meas tran lg_s integ vs from=130n to=150n
-meas tran lg_c integ vc from=130n to=150n
-meas tran vcas_min min v(xdut.xcore.vcas) from=55n to=160n
+* tone amplitude by quadrature over 48 whole periods in each window
+* each window's mean is taken off first, so the output's dc does not leak into the integrals
+let wsin = sin(2*pi*ftone*time)
+let wcos = cos(2*pi*ftone*time)
+
+meas tran hg_dc avg v(rfout) from=10n to=30n
+let vs = (v(rfout) - hg_dc)*wsin
+let vc = (v(rfout) - hg_dc)*wcos
+meas tran hg_s integ vs from=10n to=30n
+meas tran hg_c integ vc from=10n to=30n
+
+meas tran lg_dc avg v(rfout) from=70n to=90n
+let vs = (v(rfout) - lg_dc)*wsin
+let vc = (v(rfout) - lg_dc)*wcos
+meas tran lg_s integ vs from=70n to=90n
+meas tran lg_c integ vc from=70n to=90n
+
+meas tran back_dc avg v(rfout) from=120n to=140n
+let vs = (v(rfout) - back_dc)*wsin
+let vc = (v(rfout) - back_dc)*wcos
+meas tran back_s integ vs from=120n to=140n
+meas tran back_c integ vc from=120n to=140n
+
+meas tran vcas_min min v(xdut.xcore.vcas) from=30n to=140n
+
+* a window past the end of the run measures zero without an error, so a short run prints no figure
 let gain_hg_db = 20*log10(2/20n*sqrt(hg_s^2+hg_c^2)/(emf/2))
 let gain_lg_db = 20*log10(2/20n*sqrt(lg_s^2+lg_c^2)/(emf/2))
-print gain_hg_db gain_lg_db vcas_min
+let gain_hg_return_db = 20*log10(2/20n*sqrt(back_s^2+back_c^2)/(emf/2))
+if time[length(time)-1] < 140n*0.9999
+  echo "error: the run stopped short of the last window"
+else
+  print gain_hg_db gain_lg_db gain_hg_return_db vcas_min
+end
 .endc
 .end

@@ -1,9 +1,12 @@
+import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import ngspice
+from test_kit import run_with_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -33,9 +36,10 @@ def test_tone_gain_of_a_pad(tmp_path):
     assert code == 0, log
     values = printed(log)
 
-    # 6.02 dB pad before the source halves, 12.04 dB after
-    assert values["gain_hg_db"] == pytest.approx(-6.02, abs=0.02)
-    assert values["gain_lg_db"] == pytest.approx(-12.04, abs=0.02)
+    # 6.00 dB pad at full source, then the source at a half and at three quarters
+    assert values["gain_hg_db"] == pytest.approx(-6.00, abs=0.02)
+    assert values["gain_lg_db"] == pytest.approx(-12.02, abs=0.02)
+    assert values["gain_hg_return_db"] == pytest.approx(-8.50, abs=0.02)
     assert values["vcas_min"] == pytest.approx(0.6, abs=0.01)
 
 
@@ -43,6 +47,12 @@ def test_tone_gain_without_output_fails(tmp_path):
     code, log = run_case("tone_pad.sp", "tran.sp", tmp_path, lambda text: text.replace("rfout", "rfload"))
     assert "gain_hg_db" not in printed(log)
     assert re.search(r"(?i)error|no such vector", log)
+
+
+def test_tone_gain_without_return_window_fails(tmp_path):
+    code, log = run_case("tone_pad.sp", "tran.sp", tmp_path, lambda text: text.replace(".tran 5p 140n", ".tran 5p 110n"))
+    assert "gain_hg_return_db" not in printed(log)
+    assert "stopped short" in log
 
 
 def test_supply_power_of_a_load(tmp_path):
@@ -57,6 +67,113 @@ def test_supply_power_of_a_load(tmp_path):
     assert values["vcas_v"] == pytest.approx(0.6, abs=1e-3)
 
 
+def test_supply_power_of_a_short_run_fails(tmp_path):
+    code, log = run_case("supply_load.sp", "power.sp", tmp_path, lambda text: text.replace(".tran 0.2n 1u", ".tran 0.2n 700n"))
+    assert "power_mw" not in printed(log)
+    assert "stopped short" in log
+
+
 def test_supply_power_without_coils_fails(tmp_path):
     code, log = run_case("supply_load.sp", "power.sp", tmp_path, lambda text: text.replace("lbsrc1 src vss 1n", "rbsrc1 src vss 1m"))
     assert "m1_ratio" not in printed(log)
+
+
+def test_bias_step_of_a_first_order_loop(tmp_path):
+    code, log = run_case("bias_first_order.sp", "bias.sp", tmp_path)
+    assert code == 0, log
+    values = printed(log)
+
+    # ln(100) time constants of 100 ns, and half the 1 ns edge
+    assert values["overshoot_pct"] == pytest.approx(0, abs=0.05)
+    assert values["settling_ns"] == pytest.approx(100 * math.log(100) + 0.5, abs=0.5)
+
+
+def ramp_response(time, zeta, natural_hz, edge):
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - zeta**2)
+    responses = []
+    for delay in np.linspace(0, edge, 101):
+        late = np.clip(time - delay, 0, None)
+        responses.append(1 - np.exp(-zeta * omega * late) / math.sqrt(1 - zeta**2) * np.sin(damped * late + math.acos(zeta)))
+    return np.mean(responses, axis=0)
+
+
+def test_bias_step_of_a_second_order_loop(tmp_path):
+    code, log = run_case("bias_second_order.sp", "bias.sp", tmp_path)
+    assert code == 0, log
+    values = printed(log)
+
+    time = np.arange(0, 2e-6, 1e-11)
+    response = ramp_response(time, 0.5, 10e6, 1e-9)
+    settling_ns = time[np.nonzero(np.abs(response - 1) >= 0.01)[0][-1]] * 1e9
+    assert values["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.05)
+    assert values["settling_ns"] == pytest.approx(settling_ns, abs=0.5)
+
+
+def test_bias_step_without_bond_current_fails(tmp_path):
+    code, log = run_case("bias_first_order.sp", "bias.sp", tmp_path, lambda text: text.replace("lbsrc2 src", "lother src"))
+    assert "settling_ns" not in printed(log)
+    assert re.search(r"(?i)error|no such vector", log)
+
+
+def test_bias_step_of_a_short_run_fails(tmp_path):
+    code, log = run_case("bias_first_order.sp", "bias.sp", tmp_path, lambda text: text.replace(".tran 0.1n 2u", ".tran 0.1n 1.5u"))
+    assert "settling_ns" not in printed(log)
+    assert "stopped short" in log
+
+
+def test_bias_step_still_ringing_fails(tmp_path):
+    # damping 0.005 leaves the ring decaying over 3.2 us, past the end of the run
+    code, log = run_case("bias_second_order.sp", "bias.sp", tmp_path, lambda text: text.replace("rdamp buffer middle 159.155", "rdamp buffer middle 1.59155"))
+    assert "settling_ns" not in printed(log)
+    assert "not settled" in log
+
+
+def test_operating_point_of_a_load(tmp_path):
+    code, log = run_case("op_load.sp", "sp.sp", tmp_path)
+    assert code == 0, log
+    values = printed(log)
+
+    # 1.2 V over 100 + 20 + 0.05 ohm, the divider at half the supply
+    assert values["x_op_v"] == pytest.approx(1.2 * 20.05 / 120.05, abs=1e-5)
+    assert values["vcas_op_v"] == pytest.approx(0.6, abs=1e-5)
+    assert values["m1_op_ratio"] == pytest.approx(1.2 / 120.05 / 100e-6, rel=1e-4)
+
+
+def test_operating_point_without_bonds_fails(tmp_path):
+    code, log = run_case("op_load.sp", "sp.sp", tmp_path, lambda text: text.replace("lbsrc2 src", "lother src"))
+    assert "m1_op_ratio" not in printed(log)
+    assert re.search(r"(?i)error|no such vector", log)
+
+
+def headroom_case(folder, edit=None):
+    circuit = (CASES / "headroom_device.sp").read_text()
+    if edit:
+        circuit = edit(circuit)
+    deck = folder / "headroom_device.sp"
+    deck.write_text(circuit + "\n" + control_block("headroom.sp") + "\n.end\n")
+    return run_with_kit(deck, folder, [("cornerMOSlv.lib", "mos_tt")])
+
+
+def test_headroom_of_a_saturated_device(tmp_path):
+    values = printed(headroom_case(tmp_path))
+
+    # vds as forced less the bond drop, and a vdsat between zero and the gate overdrive plus a little
+    assert values["m1_vds_v"] == pytest.approx(0.5 - values["source_v"], abs=1e-5)
+    assert values["source_v"] > 0
+    assert 0.05 < values["m1_vdsat_v"] < 0.45
+    assert values["m1_margin_v"] == pytest.approx(values["m1_vds_v"] - values["m1_vdsat_v"], abs=1e-6)
+    assert values["m1_ratio"] == pytest.approx(values["drain_ratio"], rel=1e-4)
+    assert values["m2_margin_v"] > values["m1_margin_v"]
+
+
+def test_headroom_of_a_device_in_triode_is_negative(tmp_path):
+    values = printed(headroom_case(tmp_path, lambda text: text.replace("vx x 0 0.5", "vx x 0 0.05")))
+    assert values["m1_vds_v"] == pytest.approx(0.05 - values["source_v"], abs=1e-5)
+    assert values["m1_margin_v"] < 0
+
+
+def test_headroom_without_the_device_fails(tmp_path):
+    log = headroom_case(tmp_path, lambda text: text.replace("xm1a x gate", "xm1other x gate"))
+    assert "m1_margin_v" not in printed(log)
+    assert re.search(r"(?i)error|no such", log)
