@@ -2,10 +2,17 @@
 
 .subckt gurla_cascode ing gate src x out vcas vss
 * 96 unit fingers of 2.08 um, 96 times iref (9.6 mA) from a one-finger reference
-xm1 x gate src vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+* drawn as two halves of 48 either side of the reference, common-centroid
+xm1a x gate src vss sg13_lv_nmos w=99.84u l=0.13u ng=48 as=19.59p ad=18.97p ps=122.8u pd=118.1u
+xm1b x gate src vss sg13_lv_nmos w=99.84u l=0.13u ng=48 as=19.59p ad=18.97p ps=122.8u pd=118.1u
 
-* twice m1 so vgs2 leaves x above 0.35 V at slow and cold
-xm2 out vcas x vss sg13_lv_nmos w=399.36u l=0.13u ng=192 as=76.5p ad=75.88p ps=477.1u pd=472.3u
+* dummies at both ends of the input row, every terminal on vss
+xdummy1 vss vss vss vss sg13_lv_nmos w=4.16u l=0.13u ng=2 as=1.414p ad=0.7904p ps=9.68u pd=4.92u
+xdummy2 vss vss vss vss sg13_lv_nmos w=4.16u l=0.13u ng=2 as=1.414p ad=0.7904p ps=9.68u pd=4.92u
+
+* twice m1 so vgs2 leaves x above 0.35 V at slow and cold, drawn as two cells of 96 fingers
+xm2a out vcas x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm2b out vcas x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 
 * 0.15 pF trims cgs, the miller part of cgd and the pad into the last section
 xcex gate src cap_cmim w=10u l=10u

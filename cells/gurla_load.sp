@@ -8,5 +8,7 @@ xrdq out vdd vss rppd w=2u l=4u
 xct out vdd cap_cmim w=20u l=20u
 
 * output coupling, 10 pF so the drain sees close to the 50 ohm port
-xcout out rfout cap_cmim w=82u l=82u
+* two units of 58 um, because one 82 um square is over the kit's largest mim (MIM.g)
+xcout1 out rfout cap_cmim w=58u l=58u
+xcout2 out rfout cap_cmim w=58u l=58u
 .ends gurla_load

@@ -2,10 +2,18 @@
 
 .subckt gurla_step x mode vdd vss
 * three times m2, same finger; takes 3/4 of the signal current when on
-xm3 vdd gstep x vss sg13_lv_nmos w=1198.08u l=0.13u ng=576 as=228.3p ad=227.6p ps=1422u pd=1417u
+* drawn as six cells of 96 fingers in three rows
+xm3a vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm3b vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm3c vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm3d vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm3e vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
+xm3f vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 
 * rf ground on the steering gate, 10 pF against about 0.9 pF of cgs3
-xcg gstep vss cap_cmim w=82u l=82u
+* two units of 58 um, because one 82 um square is over the kit's largest mim (MIM.g)
+xcg1 gstep vss cap_cmim w=58u l=58u
+xcg2 gstep vss cap_cmim w=58u l=58u
 
 * mode driver, last stage from vdd so vcas is not loaded at a mode change
 * the 16 um pmos charges the 10 pF with a time constant near 5 ns, estimated

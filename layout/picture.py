@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+WIDTH = 1200
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: picture.py LAYOUT.gds OUTPUT.png")
+    gds, png = sys.argv[1:]
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    height = round(WIDTH * box.height() / box.width())
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(png, WIDTH, height)
+
+
+if __name__ == "__main__":
+    main()
