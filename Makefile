@@ -3,11 +3,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/gurla.toml
-BENCHES := sp noise power tran mc
+BENCHES := sp noise power tran bias mc
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test check layout layout-png signoff pending side-runs crossings clean
+.PHONY: all typical test check layout layout-png signoff pending side-runs crossings prelayout clean
 
 all: typical
 
@@ -17,7 +17,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # main job: every bench once at the typical corner
-typical: $(VENV)/ready
+typical: $(VENV)/ready layout
 	mkdir -p build
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done | tee build/typical.txt
 	$(VENV)/bin/python scripts/typical_table.py $(BENCHES) > build/typical.md
@@ -47,6 +47,10 @@ check: test signoff pending
 # sensitivity runs kept outside ci, results in doc/side_runs.rst
 side-runs: $(VENV)/ready
 	$(VENV)/bin/python scripts/side_runs.py > doc/side_runs.rst
+
+# the extracted core with the pre-layout gate allowance, results in doc/prelayout.rst
+prelayout: $(VENV)/ready layout
+	$(VENV)/bin/python scripts/prelayout.py > doc/prelayout.rst
 
 # crossing corners kept outside ci, results in doc/crossings.rst
 crossings: $(VENV)/ready

@@ -22,7 +22,7 @@ rbsrc2 bsrc2 vss 0.1
 lbc2 c2return bc2 0.8n
 rbc2 bc2 vss 0.1
 
-* chip ground, two down-bonds on each of two pads
+* chip ground, two down-bonds on each of three pads
 lbgnd1 vsschip bgnd1 {lreturn}
 rbgnd1 bgnd1 vss 0.1
 lbgnd2 vsschip bgnd2 {lreturn}
@@ -31,6 +31,10 @@ lbgnd3 vsschip bgnd3 {lreturn}
 rbgnd3 bgnd3 vss 0.1
 lbgnd4 vsschip bgnd4 {lreturn}
 rbgnd4 bgnd4 vss 0.1
+lbgnd5 vsschip bgnd5 {lreturn}
+rbgnd5 bgnd5 vss 0.1
+lbgnd6 vsschip bgnd6 {lreturn}
+rbgnd6 bgnd6 vss 0.1
 
 * chip supply, two bonds on each of two pads to the board's decoupled supply
 lbvdd1 vddchip bvdd1 {lsupply}
@@ -43,13 +47,16 @@ lbvdd4 vddchip bvdd4 {lsupply}
 rbvdd4 bvdd4 vdd 0.12
 
 * neighbouring bonds: ing beside the first src pad on the next side, the src pair,
-* the second src pad beside the first ground pad, the ground pair
+* the second src pad beside the first ground pad, the ground row, the last ground pad beside the first supply pad
 ksrc12 lbsrc1 lbsrc2 {ksrc}
 kingsrc lbing lbsrc1 0.1
 ksrcgnd lbsrc2 lbgnd1 {kgnd}
 kgnd12 lbgnd1 lbgnd2 0.5
 kgnd23 lbgnd2 lbgnd3 {kgnd}
 kgnd34 lbgnd3 lbgnd4 0.5
+kgnd45 lbgnd4 lbgnd5 {kgnd}
+kgnd56 lbgnd5 lbgnd6 0.5
+kgndvdd lbgnd6 lbvdd1 0.1
 kvdd12 lbvdd1 lbvdd2 0.5
 kvdd23 lbvdd2 lbvdd3 0.3
 kvdd34 lbvdd3 lbvdd4 0.5

@@ -11,9 +11,10 @@ xm3e vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps
 xm3f vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 
 * rf ground on the steering gate, 10 pF against about 0.9 pF of cgs3
+* held to vdd like the cascode gate, so that supply and ground bounce do not move the current split
 * two units of 58 um, because one 82 um square is over the kit's largest mim (MIM.g)
-xcg1 gstep vss cap_cmim w=58u l=58u
-xcg2 gstep vss cap_cmim w=58u l=58u
+xcg1 gstep vdd cap_cmim w=58u l=58u
+xcg2 gstep vdd cap_cmim w=58u l=58u
 
 * mode driver, last stage from vdd so vcas is not loaded at a mode change
 * the 16 um pmos charges the 10 pF with a time constant near 5 ns, estimated

@@ -36,6 +36,9 @@ GRID = 0.005
 
 PAD = 80.0
 
+# side of cex, set by the trim on the extracted core; xcex in cells/gurla_cascode.sp must carry the same w and l
+CEX_SIDE = 10.0
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -408,17 +411,18 @@ def mode_driver(d, nets):
 
 
 def east_capacitors(d, nets):
-    # steering gate rf ground and reference decoupling
-    mim(d, 300.0, 98.0, 58.0)
-    mim(d, 364.0, 98.0, 58.0)
+    # reference decoupling
     mim(d, 428.0, 98.0, 58.0)
-    gx, gy = nets["gstep"]
-    d.box("topmetal1", gx - 0.5, gy, 300.5, gy + 3.5)
-    d.box("topmetal1", 357.5, 120.0, 364.5, 130.0)
+
+    # vss from the transistor block to the ground pads and the damping resistors
+    # kept under 30 um wide, because wider Metal5 outside a mim needs slits (Slt.c)
     vx, vy = nets["vss"]
     d.box("metal5", vx - 5.0, vy, 300.0, vy + 3.7)
-    d.box("metal5", 358.5, 100.0, 363.5, 110.0)
-    d.box("metal5", 422.5, 100.0, 427.5, 110.0)
+    d.box("metal5", 299.4, 97.4, 428.0, 125.0)
+    for x in (318.0, 390.0):
+        d.box("metal5", x, 125.0, x + 28.0, 161.0)
+
+    # iref into the reference decoupling
     ix, iy = nets["iref"]
     d.box("topmetal1", ix, iy, 440.0, iy + 2.0)
     d.box("topmetal1", 430.0, iy, 440.0, 98.5)
@@ -437,6 +441,21 @@ def east_capacitors(d, nets):
         d.box("metal5", rx, 165.2, rx + 50.0, 172.0)
         d.box("topmetal1", x + 10.0, 237.0, x + 20.0, 252.0)
         d.stack(x + 10.0, 244.5, x + 20.0, 252.0, "topmetal1", "topmetal2")
+
+
+def step_capacitors(d, nets):
+    # steering gate rf ground above the supply band, bottom plates tapped down to it
+    for x in (300.0, 364.0):
+        mim(d, x, 262.0, 58.0)
+        d.box("metal5", x + 30.0, 245.0, x + 54.0, 262.0)
+        d.stack(x + 30.0, 245.0, x + 54.0, 253.0, "metal5", "topmetal2")
+    d.box("topmetal1", 357.5, 284.0, 364.5, 294.0)
+
+    # gstep north between the output coupling and the supply decoupling, under the vdd riser
+    gx, gy = nets["gstep"]
+    d.box("topmetal1", gx - 0.5, gy, 297.0, gy + 3.5)
+    d.box("topmetal1", 293.0, gy, 297.0, 290.0)
+    d.box("topmetal1", 293.0, 276.0, 300.5, 290.0)
 
 
 def load_and_bias_capacitors(d, nets):
@@ -482,22 +501,27 @@ def load_and_bias_capacitors(d, nets):
     d.box("metal5", 110.0, 238.0, 120.0, 252.0)
     d.stack(110.0, 244.0, 120.0, 252.0, "metal5", "topmetal2")
 
-    # input device gate: dc block, gate-source trim, the hub between them
+    # input device gate: dc block and the hub
     mim(d, 95.6, 96.0, 52.0)
-    mim(d, 144.0, 84.0, 10.0)
     gx, gy = nets["gate"]
     d.stack(gx, gy, gx + 5.0, gy + 5.0, "metal3", "topmetal1")
     d.box("metal5", 147.5, gy, gx + 0.5, gy + 5.0)
-    d.box("topmetal1", 152.0, 92.0, gx + 1.5, gy + 1.0)
-    d.box("topmetal1", 152.0, 92.0, 154.0, 94.0)
-    d.box("metal5", 154.0, 84.0, 166.0, 90.0)
-    d.stack(160.0, 84.0, 166.0, 90.0, "metal5", "topmetal2")
+    d.box("topmetal1", 152.0, 89.0, gx + 1.5, gy + 1.0)
+
+    # gate-source trim, hung from its upper right corner in the free corner west of the src pad
+    # so that any side from 6 to 16 um keeps clear of the dc block and the pad
+    right, top = 130.0, 93.0
+    mim(d, right - CEX_SIDE, top - CEX_SIDE, CEX_SIDE)
+    d.box("topmetal1", right - 4.0, top - 4.0, 152.0, top)
+    d.box("metal5", right - 6.0, 62.0, right, top - 3.0)
+    d.stack(right - 12.0, 62.0, right, 72.0, "metal5", "topmetal2")
+    d.box("topmetal2", right, 62.0, 175.0 - PAD / 2, 72.0)
 
 
 def pads_and_ladder(d):
     for net, cy in (("ina", 500.0), ("inm", 410.0), ("c2return", 320.0), ("inm", 230.0), ("ing", 140.0)):
         bondpad(d, net, PAD / 2, cy)
-    for net, cx in (("src", 175.0), ("src", 265.0), ("vss", 355.0), ("vss", 445.0)):
+    for net, cx in (("src", 175.0), ("src", 265.0), ("vss", 355.0), ("vss", 445.0), ("vss", 560.0)):
         bondpad(d, net, cx, PAD / 2)
     for cy in (140.0, 230.0):
         bondpad(d, "vdd", 560.0, cy)
@@ -531,13 +555,19 @@ def pads_and_ladder(d):
     d.box("topmetal2", 80.0, 465.0, 92.0, 478.0)
     d.box("topmetal1", 80.5, 465.0, 111.0, 478.0)
 
-    # src strap, vss leads to the capacitor bottom plates, vdd bands
+    # src strap, vss leads up to the ground wiring
     d.box("topmetal2", 168.0, PAD, 305.0, BLOCK_Y - 1.25)
-    d.box("topmetal2", 160.0, 84.0, 168.0, 90.0)
-    for x1, x2, join in ((320.0, 390.0, 330.0), (410.0, 480.0, 440.0)):
+    for x1, x2 in ((320.0, 390.0), (410.0, 480.0), (525.0, 595.0)):
         d.box("topmetal2", x1, PAD, x2, 91.0)
         d.stack(x1, 81.0, x2, 91.0, "metal5", "topmetal2")
+    for join in (330.0, 440.0):
         d.box("metal5", join, 91.0, join + 20.0, 98.5)
+
+    # corner ground pad joined to its neighbour's lead
+    d.box("topmetal2", 480.0, PAD, 525.0, 91.0)
+    d.box("metal5", 480.0, 81.0, 525.0, 91.0)
+
+    # vdd bands
     d.box("topmetal2", BLOCK_X + 106.0, BLOCK_Y + 9.6, 520.0, BLOCK_Y + 26.4)
     d.box("topmetal2", 105.0, 244.0, 520.0, 254.0)
     d.box("topmetal2", 290.0, BLOCK_Y + 9.6, 296.0, 254.0)
@@ -552,6 +582,7 @@ def main():
     nets = transistor_block(drawing)
     mode_driver(drawing, nets)
     east_capacitors(drawing, nets)
+    step_capacitors(drawing, nets)
     load_and_bias_capacitors(drawing, nets)
     pads_and_ladder(drawing)
 

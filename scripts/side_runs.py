@@ -24,8 +24,8 @@ RETURN_CORNERS = ["tt", "slow_cold"]
 NETLISTS = set()
 
 
-def run(bench, corner, change):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--at", change] if change else [])
+def run(bench, corner, change, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--at", change] if change else [])
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     # first line lists every printed figure, then one verdict line for each row

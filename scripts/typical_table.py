@@ -15,7 +15,7 @@ def main(benches):
             sys.exit(f"the {bench} table has no rows: {table}")
         header = header or lines[:2]
         rows += lines[2:]
-    print("Every bench once at tt, from `make` (signoff sim, schematic netlist).")
+    print("Every bench once at tt, from `make` (signoff sim, extracted netlist of gurla_core).")
     print()
     print("\n".join(header + rows))
 
