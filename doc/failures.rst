@@ -27,3 +27,58 @@ Instability through the chip's ground and supply bonds
 ------------------------------------------------------
 
 With the ground and supply bonds modelled, the first circuit was unstable in both modes at every corner (sp bench, K as low as -132 near 2.8 GHz in high gain). Tying one group at a time to the board ground showed that the body terminals of M1 and M2, the pad capacitance and the wire loads each close a loop through the ground bonds, and that the supply bond moves the cascode gate. The cascode gate's 5 pF was moved from VSS to VDD, and 20 pF of supply decoupling was added with the ground return doubled to two down-bonds on each of two ground pads. Undamped, the decoupling rang with the bonds near 1.4 GHz and took low-gain K to -8.7 at slow_cold, so each of its three units has 4 ohm (rppd) in series. Every row then held at the four corners (K 3.0 in high gain and 9.6 in low gain at slow_cold). A separate supply pad for M3's drain was tried and dropped, because the bond on M3's drain made high gain unstable near 5.5 GHz.
+
+Gain step set by the ground bond
+--------------------------------
+
+With M2's gate decoupled to VDD and M3's gate to VSS, the sweep of the ground-bond inductance (make side-runs, tt) gave a step of 18.3 dB with no ground bond and 12.4 dB only at the model value of 0.5 nH. Supply and ground bounce moved the two gates against each other and changed the current split. Both steering capacitor units now hold M3's gate to VDD like the cascode gate, which gave 12.3, 11.6 and 10.8 dB at 0, 0.5 and 1.0 nH on the schematic.
+
+High-gain instability at 1.3 times the ground bond
+--------------------------------------------------
+
+With two ground pads (four down-bonds), high-gain K at slow_cold fell to 0.01 at 0.65 nH a bond and -7.4 at 1.0 nH, near 5.7 GHz, while every row held at the model value of 0.5 nH. The instability follows the total ground-return inductance, and neither a resistor in M2's gate nor more damping on the supply decoupling helped. A third ground pad with two more down-bonds was added.
+
+Wide-line space between two wide lines went unseen
+--------------------------------------------------
+
+The first form of the rule script checked the metal against its own wide part, as the kit's deck does, and found nothing between two 0.5 um lines 0.2 um apart, because each wide part's copy of its own edge shields that edge. The script now checks spaces on the merged metal and keeps a pair only where a wide part's real edge runs along it for more than the run limit.
+
+LU.b on a tie ring took 16 s a case
+-----------------------------------
+
+Growing a polygon with a hole by a round disc is slow in KLayout, and the distance search repeats it about twelve times. Each tie edge is now grown into its own rounded strip and the strips are merged, which gives the same region 250 times faster.
+
+Metal1 notches at the substrate ties
+------------------------------------
+
+The ptap1 PCell draws its own Metal1 from 0.03 to 0.97 um of a 1 um tie, and a narrower Metal1 cover left 0.04 um notches that broke M1.b. The cover now matches the tie's Activ exactly, and the driver's tie runs its Metal1 into the VSS spine instead of stopping 0.1 um short.
+
+X and OUT heavily loaded on the first extraction
+------------------------------------------------
+
+The first drawing ran source and drain Metal2 side by side over the whole finger and covered the steering rows with a Metal4 plane. X came out at 965 fF (442 fF of it to VDD) and OUT at 224 fF. Sources are now tapped on the lower half of each finger and drains on the upper half, and the X buses are joined by five Metal4 straps, which gave 538 fF and 133 fF.
+
+Gate wiring coupled to the source and in series with the gate
+-------------------------------------------------------------
+
+The SRC TopMetal2 strap first covered Cex's top plate and the gate hub, adding 34 fF from gate to source, and the gate reached the M1 row through 32 um of 0.6 um Metal3, about 5 ohm. The strap now keeps off the gate wiring, and that run is 6.2 um wide with Metal4 over the source half of the row.
+
+GDS not repeatable
+------------------
+
+Two runs of the layout script gave different files because KLayout writes time stamps into the GDS header. They are switched off, so a redrawn core is byte for byte the same.
+
+Rule bench without its netlist
+------------------------------
+
+signoff refuses a command bench of a cell that never opens the extracted netlist, so the first rules bench gave no figure and the planted layout fault could not be judged. The rule script now takes the extracted netlist and fails unless it holds the subcircuit of the layout's top cell, so the figures always belong to the circuit that is simulated.
+
+A measurement window past the end of a run read zero
+----------------------------------------------------
+
+ngspice measures a window beyond the last time point as zero with no error, so a power run that stopped early would have passed the power row at 0 mW. The power, tran and bias benches now check where the run ended and print no figure when it is short.
+
+Output DC in the tone measurement
+---------------------------------
+
+The 0.9 V at RFOUT leaked into the quadrature integrals and made the shorter windows of the three-window tran bench read about 0.9 dB low. Each window's mean is now taken off before the products are formed.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -283,13 +284,33 @@ def measure(path, top_name=None):
     return figures
 
 
+def netlist_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such file")
+    names = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"))
+    if not names:
+        raise RuleError(f"{path}: no subcircuit")
+    return {name.lower() for name in names}
+
+
+def check_netlist(gds, top_name, netlist):
+    # the extracted netlist must come from this layout's top cell, so the figures belong to the circuit simulated
+    layout, cell = open_layout(gds, top_name)
+    if cell.name.lower() not in netlist_cells(netlist):
+        raise RuleError(f"{netlist}: no subcircuit {cell.name}, the cell measured in {gds}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b, wide-line spacing and SRC pads on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist extracted from the same layout, checked to hold its top cell")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.netlist:
+            check_netlist(arguments.gds, arguments.top, arguments.netlist)
         figures = measure(arguments.gds, arguments.top)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)

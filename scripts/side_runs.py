@@ -12,9 +12,9 @@ BENCH_ROWS = {"sp": ["s21_hg", "s11_hg", "s11_lg", "gain_step", "k_hg", "delta_h
 
 # src assembly: two down-bonds coupled by ksrc 0.3, so each bond is 2 Ls / 1.3 for an effective Ls
 LS_CASES = [
-    ("Ls 0.4 nH effective, nominal (two 0.62 nH bonds)", None),
-    ("Ls 0.28 nH effective, 0.7 times (two 0.43 nH bonds)", "lsrc=0.28n"),
-    ("Ls 0.6 nH effective, 1.5 times (two 0.92 nH bonds)", "lsrc=0.6n"),
+    ("Ls 0.46 nH effective, nominal (two 0.71 nH bonds)", None),
+    ("Ls 0.32 nH effective, 0.7 times (two 0.50 nH bonds)", "lsrc=0.32n"),
+    ("Ls 0.69 nH effective, 1.5 times (two 1.06 nH bonds)", "lsrc=0.69n"),
     ("input pads at 1.5 times (46.5 fF)", "padx=15.5f"),
 ]
 

@@ -347,3 +347,34 @@ def test_nothing_to_measure_fails(tmp_path):
     # layout with metal alone is a fair case for the spacing rules (and N+ alone for LU.b)
     boxes = [(rules.NWELL, (0, 0, 10, 10))] + n_strip(1, 5) + [(rules.DFPAD, (20, 0, 100, 80))]
     fails(run(draw(tmp_path / "empty.gds", boxes)), "nothing to measure")
+
+
+# netlist of the same layout
+
+def test_netlist_with_the_top_cell_is_accepted(tmp_path):
+    gds = draw(tmp_path / "case.gds", ptap(0, 0) + n_strip(2, 10), top="gurla_core")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT gurla_core ina vss\nX0 ina vss vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    done = run(gds, "--netlist", netlist)
+    assert done.returncode == 0, done.stderr
+    assert "lu_b_violations = 0" in done.stdout
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    gds = draw(tmp_path / "case.gds", ptap(0, 0) + n_strip(2, 10), top="gurla_core")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gurla_step x mode vdd vss\n.ends\n")
+    done = run(gds, "--netlist", netlist)
+    assert done.returncode != 0
+    assert "gurla_core" in done.stderr and not done.stdout
+
+
+@pytest.mark.parametrize("content", [None, "", "garbage without a subcircuit\n"])
+def test_missing_or_empty_netlist_fails(tmp_path, content):
+    gds = draw(tmp_path / "case.gds", ptap(0, 0) + n_strip(2, 10), top="gurla_core")
+    netlist = tmp_path / "cells.spice"
+    if content is not None:
+        netlist.write_text(content)
+    done = run(gds, "--netlist", netlist)
+    assert done.returncode != 0
+    assert not done.stdout
