@@ -1,7 +1,7 @@
 gurla noise figure, high-gain mode
 .include ../cells/gurla.sp
 
-.param vdd=1.2 lsrc=0.46n lreturn=0.5n padx=0
+.param vdd=1.2 lsrc=0.49n lreturn=0.5n padx=0
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u

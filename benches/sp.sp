@@ -1,7 +1,7 @@
 gurla s-parameters in both modes
 .include ../cells/gurla.sp
 
-.param vdd=1.2 lowgain=0 lsrc=0.46n lreturn=0.5n padx=0
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n padx=0
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 .include coils.sp
 .include gurla_match.sp
 
-.subckt gurla rfin rfout mode iref vdd vss lsrc=0.46n lreturn=0.5n padx=0
+.subckt gurla rfin rfout mode iref vdd vss lsrc=0.49n lreturn=0.5n padx=0
 xboard rfin ina inm ing src c2return vddchip vsschip vdd vss gurla_match lsrc={lsrc} lreturn={lreturn}
 xcore ina inm ing src c2return out rfout mode iref vddchip vsschip gurla_core
 

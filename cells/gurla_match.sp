@@ -1,14 +1,15 @@
 * board side of the input ladder, and every bond of the chip
 
-.subckt gurla_match rfin ina inm ing src c2return vddchip vsschip vdd vss lsrc=0.46n lreturn=0.5n lsupply=1n ksrc=0.3 kgnd=0.3
-* series section with the ina bond, 9.7 nH prototype, trimmed with lg, l2 and cex on the extracted core
-xl1 rfin ina gurla_coil_board l=9.38n q=30
+.subckt gurla_match rfin ina inm ing src c2return vddchip vsschip vdd vss lsrc=0.49n lreturn=0.5n lsupply=1n ksrc=0.3 kgnd=0.3
+* series section with the ina bond, 9.7 nH prototype; l1, l2, lg, lsrc and cex are trimmed together on the extracted core
+* so that s11 holds with and without the kit's pre-layout gate allowance
+xl1 rfin ina gurla_coil_board l=9.52n q=30
 
 * shunt assembly from an inm pad to ground, bond included, paired with c2 and its return bond
-xl2 inm vss gurla_coil_board l=1.5n q=30
+xl2 inm vss gurla_coil_board l=1.49n q=30
 
 * gate coil on the board, then the ing bond on its own so that it can couple to src
-xlg inm ingboard gurla_coil_board l=8.59n q=30
+xlg inm ingboard gurla_coil_board l=8.39n q=30
 lbing ingboard bing 0.8n
 rbing bing ing 0.1
 

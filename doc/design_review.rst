@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added two cases (rows 11 and 12). Every case below was taken into the design. The last column names the bench, test or run that covers it, and says where that part is not built yet. Figures in that column come from the clean-clone CI run of `signoff run signoff/gurla.toml` on the schematic, whose table is in the README. Figures in the failing-case column are the reviewers' hand estimates.
+The plan was reviewed twice by reviewers who had no part in it: once before design work, by hand, and again once the first circuit had landed, against the landed netlists, the kit's decks and a few simulations, looking for what breaks when the core is drawn, extracted and closed over corners and mode changes. A reading of the plan against the specification between the two rounds added two cases of its own (A and B). Every case below was taken into the design.
+
+The last column names the bench, test or run that covers each case. Unless a row says otherwise, its figures come from the clean-clone CI run of `signoff run` whose table is in the README, on the extracted core with the board, bonds and load coil attached. Figures in the failing-case column are the reviewers' own estimates or runs on the first circuit.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 1
      - In low-gain mode the gate of M3 reaches its level only through the driver, so at 2.4 GHz it follows X through Cgs3 and M3 takes far less than three quarters of the current (step near 10 dB with 100 ohm of driver, 4 dB with 1 kOhm).
      - high
-     - A 10 pF cap_cmim holds M3's gate to VSS (about ten times Cgs3). The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
-     - sp bench, step_db at every corner (11.84 to 12.04 dB). tran bench, lowest v(VCAS) across the mode toggle (1.1991 V at tt, 1.0792 V at slow_cold, within 1 mV of VDD). The planted fault that removes the capacitor is not built yet and is listed in signoff/pending.
+     - A 10 pF cap_cmim (two units) holds M3's gate to VDD, about ten times Cgs3. The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
+     - sp bench, step_db at every corner (11.31 to 11.57 dB). tran bench, lowest v(VCAS) across both mode edges (1.1913 V at tt, 1.0749 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step.
    * - 2
      - At 85 C and -40 C ngspice makes resistor noise at the circuit temperature, so a noise figure read from the source resistor's own noise is false (5.5 dB reads 4.86 dB at slow_hot).
      - medium
@@ -25,18 +30,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 3
      - At slow_hot and 2.7 GHz the hot ladder and M1's rising share of the noise put NF near 5.2 dB.
      - medium
-     - M1 runs at 96 times IREF (9.59 mA at tt in the power bench). The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
-     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (2.54 dB at slow_hot).
+     - M1 runs at 96 times IREF (ratio 96.97 at tt in the power bench). The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
+     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (2.91 dB at slow_hot).
    * - 4
      - A diode-connected reference sits 0.3 V above X, and drain-induced barrier lowering leaves M1 9 to 13 % short of its ratio.
      - medium
      - Mref is placed under a unit replica of M2 and takes its gate from the replica's drain, so its drain sits at the level of X.
-     - power bench prints the settled ratio I(M1)/IREF (95.85 at tt against 96 by design) and v(X).
+     - power bench prints the settled ratio I(M1)/IREF (96.97 at tt against 96 by design) and v(X). The sp bench prints both at its operating point at every corner (96.18 to 98.39).
    * - 5
      - At slow_cold the cascode's Vgs leaves X near 0.28 V and M1 only 0.1 V above saturation.
      - medium
      - M2 is twice as wide as M1 and M3 six times, which lowers Vgs2.
-     - sp bench writes v(X) to its log at every corner (0.350 V at slow_cold, 0.398 V at slow_hot). mc_yield runs at slow_cold. The crossing run that prints M1's vds less vdsat is not built yet and is listed in signoff/pending.
+     - sp bench prints v(X) at every corner (0.349 V at slow_cold). mc_yield runs at slow_cold. make crossings prints M1's vds less vdsat at every crossing (doc/crossings.rst).
    * - 6
      - A single bond to the SRC pad adds 0.5 to 1 nH to a degeneration of about 0.4 nH, which moves the real part to 110 to 171 ohm and loses S11 and S21.
      - high
@@ -45,12 +50,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 7
      - An input pad estimate of 50 fF is low. A stacked pad is near 75 fF, and a MIM bottom plate facing the pad adds about 33 fF.
      - medium
-     - The RF pads are 80 um squares on TopMetal2 alone (31 fF each from the kit's area and fringe capacitance). Bottom plates of C1, Cdc, Cex and Cout are counted as wire loads, and C2 has its bottom plate on VSS. Cex is set again from the extracted value once the core is drawn.
-     - make side-runs: sp and noise at tt with every input pad at 1.5 times its estimate.
+     - The RF pads are the kit's bondpad on TopMetal2 alone. Their capacitance, the bottom plates and the wiring now come from extraction, and Cex, Lg, L1, L2 and Ls were trimmed on the extracted core.
+     - Every row on the extracted core. make side-runs also loads every input pad with 15.5 fF more.
    * - 8
      - With every coil and capacitor of the ladder on the board and one input pad, the pad can only load the last section, not the first.
      - medium
-     - Resolved by case 11. The input pad now sits between L1 and the on-chip C1, in the first section, and L1 and C1 absorb it.
+     - Resolved by case A. The input pad now sits between L1 and the on-chip C1, in the first section, and L1 and C1 absorb it.
      - sp bench, S11 in both modes at every corner.
    * - 9
      - Near 0.1 GHz both ports are nearly lossless, and K's numerator is a difference of numbers near one that text output cannot resolve.
@@ -60,15 +65,73 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 10
      - The work was planned in too few steps for the time that each takes.
      - medium
-     - Four deliveries: the first circuit; corners and mismatch with the first circuit fault; the drawn core with the layout fault; the model, the second circuit fault and the datasheet.
+     - Replaced by case 19.
      - CI is green at each delivery.
-   * - 11
+   * - A
      - With C1 and C2 as board parts, the capacitor corners move only the last section, so S11 and S21 pass without the kit's spread in the first two sections.
      - medium
-     - C1 and C2 are cap_cmim in gurla_core. The core has pads INA (L1 to C1), two on INM (the shunt assembly L2 and the gate coil Lg, one bond each) and ING (Lg to Cdc). L2 is modelled as the whole assembly from its INM pad to ground, so the bond in series with the shunt branch is part of L2 and does not detune C2.
-     - sp and noise benches at every corner, which now move C1, C2, Cex and Cdc with the cap corner.
-   * - 12
+     - C1 and C2 are cap_cmim in gurla_core. The core has pads INA (L1 to C1), two on INM (the shunt assembly L2 and the gate coil Lg, one bond each) and ING (Lg to Cdc). L2 is modelled as the whole assembly from its INM pad to ground.
+     - sp and noise benches at every corner, which move C1, C2, Cex and Cdc with the cap corner.
+   * - B
      - The source connection is modelled as two bonds while the plan drew one SRC pad. One bond doubles Ls and costs about 3 dB of S21 at slow_hot, and no bench would see it.
      - high
-     - gurla_core has two SRC pads, one for each down-bond, both in the schematic's pad loads and in the board model.
-     - The layout script's check that both SRC pads are drawn comes with the layout and is listed in signoff/pending.
+     - gurla_core has two SRC pads, one for each down-bond, in the drawing and in the board model. The layout script refuses to write a GDS with fewer than two.
+     - Row src_pads of signoff/gurla_core.toml, counted on the drawn GDS by layout/rules.py (2).
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - signoff simulates every extracted MOS with pre_layout=0, which removes about a third of Cgs, and the extraction adds back only fringe. On the first circuit this alone took S11 in low gain to -6.91 dB at slow_hot.
+     - high
+     - Cex (now 7.3 um square), Lg, L1, L2 and the src assembly were trimmed together over the four corners on the extracted core, with pre_layout=0 as signoff simulates it and with pre_layout=1 restored on every MOS, so that S11 holds at both ends of the gate-capacitance uncertainty with the same margin. The pre_layout=1 runs are a recorded side run.
+     - Every S11 row on the extracted core (worst -9.64 dB in high gain at fast_cold, -9.74 dB in low gain at slow_cold). make prelayout writes doc/prelayout.rst.
+   * - 12
+     - Once the core is drawn, a fault that deletes M3's gate capacitor from the SPICE alone leaves it in the GDS, so LVS fails instead of gain_step.
+     - high
+     - The planted fault patches the cell and the layout script together, and its build redraws the GDS.
+     - [[fault]] step_cap in signoff/gurla.toml, which must fail spec:gain_step on the extracted core (without the capacitor the schematic gave 8.1 to 9.5 dB).
+   * - 13
+     - Every bench tied the chip's VSS to the board ground. With 0.1 nH between them the first circuit fell to K 0.82 and S11 -7.1 dB at tt.
+     - high
+     - The chip's ground, its supply and C2's return are bonds in cells/gurla_match.sp with K cards between neighbours. C2 has its own pad and down-bond, designed into the shunt section (C2 1.8 pF, L2 1.5 nH). Both cascode gates are decoupled to VDD. The supply has 20 pF on chip, damped by 4 ohm in each of three units. The ground return is three pads with two down-bonds each.
+     - Every row with the return modelled. make side-runs sweeps the ground bond from zero to twice its model value at tt and slow_cold (doc/side_runs.rst).
+   * - 14
+     - An 80 um TopMetal2 square without the pad marker is no pad to the DRC deck, and the kit's bondpad at its defaults is a stacked octagon of 50 to 55 fF.
+     - medium
+     - Every pad is the kit's bondpad PCell with shape square and stack nil, TopVia2 outside the passivation opening.
+     - drc of gurla_core (zero errors). The extraction gives 35 to 38 fF a pad against the 31 fF estimate.
+   * - 15
+     - Two 0.8 nH down-bonds at 88 um pitch couple with M near 0.4 nH, so in parallel they give 0.6 nH, not 0.4 nH.
+     - medium
+     - The src pair is sized for the effective Ls that the match wants (0.49 nH, two 0.75 nH bonds at k 0.3), with K cards between the src pair, ING and src, the ground bonds and the supply bonds.
+     - make side-runs states its Ls cases as effective values with the coupling.
+   * - 16
+     - The tran bench toggled MODE once, so the return to high gain, where M3's gate capacitor discharges through the driver's NMOS, was never simulated.
+     - low
+     - The tran bench runs high, low and high gain again and prints the gain in each window.
+     - Row function_return at every corner (13.75 dB at slow_hot).
+   * - 17
+     - Mref and its replica form a local loop that nothing stepped.
+     - low
+     - A bench steps IREF from 100 to 110 uA with a 1 ns edge and measures M1's current. It does not ring, so nothing was mended.
+     - Rows bias_overshoot and bias_settling at slow_cold and fast_cold (0 % overshoot, 543 ns to 1 % at slow_cold).
+   * - 18
+     - Cg and Cout are 82 um squares, beyond MIM.g (5625 um2 a device).
+     - medium
+     - Each is split into two 58 um units, drawn and listed in the schematic as two instances.
+     - drc and lvs of gurla_core.
+   * - 19
+     - Finding 10 split the work into four deliveries, but the first circuit met every row at every corner, so little corner work was left.
+     - low
+     - Three deliveries: the first circuit; corners closed and the drawn core; the model, the second circuit fault and the datasheet.
+     - CI is green at each delivery.

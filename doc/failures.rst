@@ -82,3 +82,8 @@ Output DC in the tone measurement
 ---------------------------------
 
 The 0.9 V at RFOUT leaked into the quadrature integrals and made the shorter windows of the three-window tran bench read about 0.9 dB low. Each window's mean is now taken off before the products are formed.
+
+Match lost with the gate allowance restored
+-------------------------------------------
+
+The first trim on the extracted core (Cex 8.2 um, L1 9.38 nH, L2 1.50 nH, Lg 8.59 nH, Ls 0.46 nH) left S11 at -9.64 dB in the worst corner as signoff simulates it, but with pre_layout=1 restored on every MOS (make prelayout) S11 in high gain rose to -6.51 dB at fast_cold, past the specification's -7 dB. The added gate capacitance lowers both the resonance and the real part gm Ls / Cgs. The trim was run again over both netlists at the four corners, holding S11 within -7.6 dB with the allowance restored, which set Cex to 7.3 um, L1 to 9.52 nH, L2 to 1.49 nH, Lg to 8.39 nH and Ls to 0.49 nH. Both ends of the uncertainty now meet the binding rows with about 0.6 dB in hand, and the stretch rows of -10 dB are missed in both.

@@ -37,7 +37,7 @@ GRID = 0.005
 PAD = 80.0
 
 # side of cex, set by the trim on the extracted core; xcex in cells/gurla_cascode.sp must carry the same w and l
-CEX_SIDE = 8.2
+CEX_SIDE = 7.3
 
 
 def snap(value):

@@ -12,14 +12,14 @@ BENCH_ROWS = {"sp": ["s21_hg", "s11_hg", "s11_lg", "gain_step", "k_hg", "delta_h
 
 # src assembly: two down-bonds coupled by ksrc 0.3, so each bond is 2 Ls / 1.3 for an effective Ls
 LS_CASES = [
-    ("Ls 0.46 nH effective, nominal (two 0.71 nH bonds)", None),
-    ("Ls 0.32 nH effective, 0.7 times (two 0.50 nH bonds)", "lsrc=0.32n"),
-    ("Ls 0.69 nH effective, 1.5 times (two 1.06 nH bonds)", "lsrc=0.69n"),
+    ("Ls 0.49 nH effective, nominal (two 0.75 nH bonds)", None),
+    ("Ls 0.34 nH effective, 0.7 times (two 0.53 nH bonds)", "lsrc=0.343n"),
+    ("Ls 0.74 nH effective, 1.5 times (two 1.13 nH bonds)", "lsrc=0.735n"),
     ("input pads at 1.5 times (46.5 fF)", "padx=15.5f"),
 ]
 
-# ground return: four down-bonds on two vss pads, model value 0.5 nH each
-RETURNS = ["0", "0.25n", "0.5n", "0.6n", "0.65n", "0.75n", "1n"]
+# ground return: six down-bonds on three vss pads, model value 0.5 nH each
+RETURNS = ["0", "0.25n", "0.5n", "0.75n", "0.85n", "1n"]
 RETURN_CORNERS = ["tt", "slow_cold"]
 NETLISTS = set()
 
@@ -32,9 +32,10 @@ def run(bench, corner, change, config=CONFIG):
     first = done.stdout.splitlines()[0] if done.stdout else ""
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", first.partition(": ")[2])}
     values, missed = {}, []
-    for name, verdict, netlist, value in re.findall(r"(?m)^row (\w+), (met|missed) on the ([\w ]+?): (\S+)", done.stdout):
+    # sim names the netlist only where it is not the extracted one
+    for name, verdict, netlist, value in re.findall(r"(?m)^row (\w+), (met|missed)(?: on the ([\w ]+?))?: (\S+)", done.stdout):
         values[name] = float(value)
-        NETLISTS.add(netlist)
+        NETLISTS.add(netlist or "extracted")
         if verdict == "missed":
             missed.append(name)
 
@@ -122,7 +123,7 @@ def main():
     print("Ground return")
     print("-------------")
     print()
-    print("The chip's vss reaches the board through four down-bonds on two pads, lreturn each, coupled to their")
+    print("The chip's vss reaches the board through six down-bonds on three pads, lreturn each, coupled to their")
     print("neighbours as in cells/gurla_match.sp. The sweep runs from zero to twice the model value of 0.5 nH.")
     print("At slow_cold, the corner where K is least, only the sp bench is run, so NF is not given there.")
     print()

@@ -8,29 +8,34 @@ The amplifier is one inductively degenerated cascode common-source stage. Its ga
  board                 chip           board              chip
  RFIN -- L1 --[INA]-- C1 --+--[INM]-- Lg --[ING]-- Cdc --+-- gate of M1
                            |    |                        |
-                          C2  [INM]-- L2 to VSS         Cex
+                          C2  [INM]-- L2 to ground      Cex
                            |                             |
-                          VSS                 SRC [2 pads] -- Ls (two down-bonds) to VSS
+                     [C2RETURN] -- own down-bond    SRC [2 pads] -- Ls (two down-bonds) to ground
 
  M1 drain (X) -- M2 (gate at VCAS) -- OUT -- Ld || Rdq || Ct to VDD, Cout -- RFOUT
- X -- M3 -- VDD, on when MODE is high (gate held by 10 pF and a two-inverter driver)
- IREF -- Mref under a replica of M2 -- Rb (20 kOhm) -- gate of M1;  VDD -- rppd and cap_cmim filter -- VCAS
+ X -- M3 -- VDD, on when MODE is high (gate held to VDD by 10 pF, two-inverter driver)
+ IREF -- Mref under a replica of M2 -- Rb (20 kOhm) -- gate of M1;  VDD -- rppd, and 5 pF to VDD -- VCAS
+ VDD -- 20 pF in three units, each with 4 ohm -- VSS;  VSS [3 pads] and VDD [2 pads], two bonds a pad
 ```
 
-The coils, the shunt assembly L2 and the degeneration Ls (two parallel down-bonds, one from each SRC pad) are board and assembly parts, modelled in `cells/coils.sp` and `cells/gurla_match.sp`. Every capacitor and resistor of the amplifier is the kit's cap_cmim or rppd inside `gurla_core`.
+The coils, the shunt assembly L2, the degeneration Ls (two parallel down-bonds, one from each SRC pad) and every bond of the chip are board and assembly parts, modelled in `cells/coils.sp` and `cells/gurla_match.sp` with the mutual inductance of neighbouring bonds. Every capacitor and resistor of the amplifier is the kit's cap_cmim or rppd inside `gurla_core`.
+
+The chip's ground reaches the board through bonds, so no shunt element of the RF path returns through it. C2 has its own pad and down-bond, and the bond is part of the shunt section (C2 1.8 pF with L2 1.5 nH give the prototype's susceptance and slope at 2.4 GHz). Both cascode gates, M2's and M3's, are decoupled to VDD, so supply and ground bounce move them together and leave the current split alone. The supply decoupling is damped, because undamped it rings with the bonds near 1.4 GHz.
 
 ## Blocks
 
 | File | Block | Contents |
 |---|---|---|
-| cells/gurla_ladder.sp | input ladder, on-chip part | C1 (series), C2 (shunt) |
-| cells/gurla_cascode.sp | cascode core | M1 (96 fingers of 2.08 um), M2 (twice M1), Cex, Cdc |
-| cells/gurla_step.sp | gain step | M3 (three times M2), 10 pF on its gate, two-inverter mode driver from VDD |
+| cells/gurla_ladder.sp | input ladder, on-chip part | C1 (series), C2 (shunt, to its own return pad) |
+| cells/gurla_cascode.sp | cascode core | M1 (96 fingers of 2.08 um, two halves), M2 (twice M1), row dummies, Cex (7.3 um), Cdc |
+| cells/gurla_step.sp | gain step | M3 (three times M2), 10 pF from its gate to VDD in two units, two-inverter mode driver from VDD |
 | cells/gurla_bias.sp | bias | Mref (one finger of M1) under a replica of M2, Rb = 20 kOhm, VCAS filter |
-| cells/gurla_load.sp | tuned load | Rdq, Ct, Cout (10 pF) |
-| cells/gurla_core.sp | core | the five blocks above, RF pad loads and estimated wire loads |
-| cells/gurla_match.sp, cells/coils.sp | board | L1, L2, Lg, Ls and the load coil Ld |
-| cells/gurla.sp | top | board, core and load coil attached |
+| cells/gurla_load.sp | tuned load | Rdq, Ct, Cout (10 pF in two units) |
+| cells/gurla_core.sp | core | the five blocks above and the damped supply decoupling; the drawn leaf |
+| layout/gurla_core.py | core layout | klayout.db script that draws gurla_core from the kit's PCells into build/gds/gurla_core.gds |
+| layout/rules.py | rule script | LU.b, the wide-line spacing rules and the SRC pad count, measured on the drawn GDS |
+| cells/gurla_match.sp, cells/coils.sp | board | L1, L2, Lg, Ls, every bond with its coupling, and the load coil Ld |
+| cells/gurla.sp | top | board, bonds, core and load coil attached |
 
 ## Ports
 
@@ -40,9 +45,15 @@ The coils, the shunt assembly L2 and the degeneration Ls (two parallel down-bond
 | RFOUT | output | to the passive mixer, loaded in every bench by 50 ohm at 0.9 V and the gate of a 40 um / 0.13 um mixer switch |
 | MODE | input | 1.2 V logic, high selects low gain |
 | IREF | input | 100 uA reference current into the chip |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | 1.08 to 1.32 V, on the board side of the supply and ground bonds |
 
-gurla_core adds the pad nets INA, INM (two pads), ING and SRC (two pads), and OUT, where the load coil attaches.
+gurla_core adds the pad nets INA, INM (two pads), C2RETURN, ING, SRC (two pads), VSS (three pads) and VDD (two pads), and OUT, where the load coil attaches. RFOUT, MODE, IREF and OUT are labelled on metal in the top cell.
+
+## Layout
+
+![gurla_core](doc/layout.png)
+
+The core is 600 um by 540 um (0.324 mm2) with twelve 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, SRC, SRC, VSS, VSS and VSS on the south side, and two VDD pads on the east side. M1 is drawn as two halves of 48 fingers either side of Mref, with dummies at the row ends and the replica below Mref, so the mirror is common-centroid. M2 and M3 lie in rows above it with X as a shared bus. Every pad is the kit's bondpad PCell (square, TopMetal2 only), and every capacitor above 5625 um2 is split into units. `make layout-png` draws the picture.
 
 ## Results
 
@@ -70,7 +81,14 @@ The table is spec/table.md of `signoff run signoff/gurla.toml` (signoff 1.6c) fr
 
 ## Sign-off
 
-`signoff` is the project's sign-off command and a tool that the project needs on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. The configuration is `signoff/gurla.toml`, which includes the locked limits in `signoff/gurla.limits.toml`. Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
+`signoff` is the project's sign-off command and a tool that the project needs on the machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. There are two configurations, and CI runs `signoff run` on both.
+
+| Configuration | Kind | Includes | Holds |
+|---|---|---|---|
+| signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the project's rows for the return to high gain and the bias step, and the planted fault step_cap |
+| signoff/gurla_core.toml | analog | signoff/gurla_core.limits.toml | DRC, LVS and extraction of the drawn core, the row s21_hg_core, the rule script's rows (lu_b, wide_space, src_pads) and the planted fault missing_ties |
+
+Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
 
 ## Use
 
@@ -78,15 +96,26 @@ Two commands do all set-up (a Python venv with the packages in `requirements.txt
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: every bench once at the typical corner (`signoff sim`), output in `build/typical.txt` |
-| `make check` | the tests: pytest, then `signoff run signoff/gurla.toml`, then the open items |
+| `make` | the main job: draws the core, then every bench once at the typical corner (`signoff sim`), output in `build/typical.txt` |
+| `make check` | the tests: pytest, then the drawn core, then `signoff run` on both configurations, then the open items |
 
-`make side-runs` repeats the sp and noise benches at tt with Ls at 0.7 and 1.5 times and with the input pads at 1.5 times their estimate, and writes `doc/side_runs.rst`. CI (`.ci/run`) installs what it needs and runs `make check`.
+Runs kept outside CI write their records into doc/ and are committed with their generators:
 
-The tools used are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`.
+| Command | Record |
+|---|---|
+| `make side-runs` | doc/side_runs.rst: Ls at 0.7 and 1.5 times its effective value, the input pads at 15.5 fF more, and the ground bond swept from zero to twice its model value |
+| `make crossings` | doc/crossings.rst: the benches at the crossings that the ranges allow (ss cold, ff hot at low supply, MOS against passives) |
+| `make prelayout` | doc/prelayout.rst: the sp bench on the extracted core with the kit's pre-layout gate allowance restored |
+| `make layout-png` | doc/layout.png |
+
+CI (`.ci/run`) installs what it needs and runs `make check`.
+
+The tools used are ngspice 45, KLayout 0.30 (the `klayout` Python package) with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, whose DRC, LVS and extraction use KLayout, Magic and netgen.
 
 ## Documents
 
 - `doc/design_review.rst`: cases found by review, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met, with cause and fix
-- `doc/side_runs.rst`: sensitivity to assembly inductance and pad capacitance
+- `doc/side_runs.rst`: sensitivity to assembly inductance, pad capacitance and the ground return
+- `doc/crossings.rst`: the crossing runs
+- `doc/prelayout.rst`: the match with the pre-layout gate allowance
