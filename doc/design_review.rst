@@ -21,7 +21,7 @@ First round
      - In low-gain mode the gate of M3 reaches its level only through the driver, so at 2.4 GHz it follows X through Cgs3 and M3 takes far less than three quarters of the current (step near 10 dB with 100 ohm of driver, 4 dB with 1 kOhm).
      - high
      - A 10 pF cap_cmim (two units) holds M3's gate to VDD, about ten times Cgs3. The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
-     - sp bench, step_db at every corner (11.31 to 11.57 dB). tran bench, lowest v(VCAS) across both mode edges (1.1913 V at tt, 1.0749 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step.
+     - sp bench, step_db at every corner (11.33 to 11.58 dB). tran bench, lowest v(VCAS) across both mode edges (1.1913 V at tt, 1.0749 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step.
    * - 2
      - At 85 C and -40 C ngspice makes resistor noise at the circuit temperature, so a noise figure read from the source resistor's own noise is false (5.5 dB reads 4.86 dB at slow_hot).
      - medium
@@ -31,7 +31,7 @@ First round
      - At slow_hot and 2.7 GHz the hot ladder and M1's rising share of the noise put NF near 5.2 dB.
      - medium
      - M1 runs at 96 times IREF (ratio 96.97 at tt in the power bench). The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
-     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (2.91 dB at slow_hot).
+     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (2.96 dB at slow_hot).
    * - 4
      - A diode-connected reference sits 0.3 V above X, and drain-induced barrier lowering leaves M1 9 to 13 % short of its ratio.
      - medium
@@ -94,7 +94,7 @@ Second round
      - signoff simulates every extracted MOS with pre_layout=0, which removes about a third of Cgs, and the extraction adds back only fringe. On the first circuit this alone took S11 in low gain to -6.91 dB at slow_hot.
      - high
      - Cex (now 7.3 um square), Lg, L1, L2 and the src assembly were trimmed together over the four corners on the extracted core, with pre_layout=0 as signoff simulates it and with pre_layout=1 restored on every MOS, so that S11 holds at both ends of the gate-capacitance uncertainty with the same margin. The pre_layout=1 runs are a recorded side run.
-     - Every S11 row on the extracted core (worst -9.64 dB in high gain at fast_cold, -9.74 dB in low gain at slow_cold). make prelayout writes doc/prelayout.rst.
+     - Every S11 row on the extracted core (worst -8.89 dB in high gain and -7.67 dB in low gain, both at slow_cold). make prelayout writes doc/prelayout.rst, whose worst with pre_layout=1 is -7.65 dB in high gain at fast_cold.
    * - 12
      - Once the core is drawn, a fault that deletes M3's gate capacitor from the SPICE alone leaves it in the GDS, so LVS fails instead of gain_step.
      - high
@@ -119,12 +119,12 @@ Second round
      - The tran bench toggled MODE once, so the return to high gain, where M3's gate capacitor discharges through the driver's NMOS, was never simulated.
      - low
      - The tran bench runs high, low and high gain again and prints the gain in each window.
-     - Row function_return at every corner (13.75 dB at slow_hot).
+     - Row function_return at every corner (13.83 dB at slow_hot).
    * - 17
      - Mref and its replica form a local loop that nothing stepped.
      - low
      - A bench steps IREF from 100 to 110 uA with a 1 ns edge and measures M1's current. It does not ring, so nothing was mended.
-     - Rows bias_overshoot and bias_settling at slow_cold and fast_cold (0 % overshoot, 543 ns to 1 % at slow_cold).
+     - Rows bias_overshoot and bias_settling at slow_cold and fast_cold (0 % overshoot, 541 ns to 1 % at slow_cold).
    * - 18
      - Cg and Cout are 82 um squares, beyond MIM.g (5625 um2 a device).
      - medium

@@ -1,6 +1,6 @@
 # Gurla
 
-Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode 12 dB down for strong blockers.
+Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode about 11.5 dB down for strong blockers.
 
 The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's bias does not change, so the match holds in both modes.
 
@@ -57,27 +57,39 @@ The core is 600 um by 540 um (0.324 mm2) with twelve 80 um pads: INA, INM, C2RET
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/gurla.toml` (signoff 1.6c) from `make check` on a clean clone of this circuit. Every figure comes from the schematic netlist with estimated pad and wire loads, because the core is not drawn yet. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. The model row has no bench yet and stands in signoff/pending.
+The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of this circuit with an empty HOME, which passed in 804 s. Every figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. The model row has no bench yet and stands in signoff/pending. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone they reached -9.64 dB, which then left -6.51 dB with the allowance restored.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 14.051 | dB | slow_hot | 14.051 | 15.392 | met on the schematic |
-| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.604 | dB | fast_cold | -12.062 | -10.604 | met on the schematic |
-| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -10.52 | dB | slow_hot | -12.178 | -10.52 | met on the schematic |
-| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 2.5358 | dB | slow_hot | 1.7566 | 2.5358 | met on the schematic |
-| Gain step at 2.4 GHz, S21 high-gain less S21 low-gain, before any trim | at least 10, at most 14 | 11.835 | dB | slow_cold | 11.835 | 12.035 | met on the schematic |
-| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.1753 |  | fast_cold | 5.1753 | 6.2836 | met on the schematic |
-| Determinant magnitude of S, high-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.9884 |  | fast_cold | 0.98328 | 0.9884 | met on the schematic |
-| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 80.306 |  | fast_cold | 80.306 | 100.61 | met on the schematic |
-| Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.9885 |  | fast_cold | 0.9834 | 0.9885 | met on the schematic |
-| Share of 100 mismatch samples meeting the S21 and noise-figure rows at 1.08 V, slow, -40 C | at least 0.95 | 1 |  | slow_cold, mean of 100 samples | 1 | 1 | met on the schematic |
-| Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.622 | mW | tt | 11.622 | 11.622 | met on the schematic |
-| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 15.498 | dB | tt | 15.498 | 15.498 | met on the schematic |
-| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 14.752 | dB | slow_hot | 14.752 | 15.885 | met on the schematic |
-| S11, high-gain mode, greatest over the band, extracted | at most -10 | -10.604 | dB | fast_cold | -12.062 | -10.604 | met on the schematic (stretch) |
-| S11, low-gain mode, greatest over the band, extracted | at most -10 | -10.52 | dB | slow_hot | -12.178 | -10.52 | met on the schematic (stretch) |
-| Input IIP3, low-gain mode, from the model | at least 0 |  | dBm |  |  |  | not measured (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 12.539 | dB | slow_hot | 12.539 | 14.063 | met | extracted |
+| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -8.8904 | dB | slow_cold | -12.234 | -8.8904 | met | extracted |
+| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -7.6673 | dB | slow_cold | -10.738 | -7.6673 | met | extracted |
+| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 2.9594 | dB | slow_hot | 1.8064 | 2.9594 | met | extracted |
+| Gain step at 2.4 GHz, S21 high-gain less S21 low-gain, before any trim | at least 10, at most 14 | 11.328 | dB | slow_cold | 11.328 | 11.58 | met | extracted |
+| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 3.6808 |  | fast_cold | 3.6808 | 3.9086 | met | extracted |
+| Determinant magnitude of S, high-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98829 |  | fast_cold | 0.98311 | 0.98829 | met | extracted |
+| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.5284 |  | slow_cold | 5.5284 | 7.3286 | met | extracted |
+| Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98839 |  | fast_cold | 0.98325 | 0.98839 | met | extracted |
+| Share of 100 mismatch samples meeting the S21 and noise-figure rows at 1.08 V, slow, -40 C | at least 0.95 | 1 |  | slow_cold, mean of 100 samples | 1 | 1 | met | extracted |
+| Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.756 | mW | tt | 11.756 | 11.756 | met | extracted |
+| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured | model, not built |
+| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 14.433 | dB | tt | 14.433 | 14.433 | met | extracted |
+| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 13.852 | dB | slow_hot | 13.852 | 14.74 | met | extracted |
+| S11, high-gain mode, greatest over the band, extracted | at most -10 | -8.8904 | dB | slow_cold | -12.234 | -8.8904 | missed (stretch) | extracted |
+| S11, low-gain mode, greatest over the band, extracted | at most -10 | -7.6673 | dB | slow_cold | -10.738 | -7.6673 | missed (stretch) | extracted |
+| Input IIP3, low-gain mode, from the model | at least 0 |  | dBm |  |  |  | not measured (stretch) | model, not built |
+| Transient gain of a 2.4 GHz tone after the return from low to high gain, every corner | at least 10 | 13.833 | dB | slow_hot | 13.833 | 14.713 | met | extracted |
+| Overshoot of M1's current after a 10% step of IREF (100 to 110 uA, 1 ns edge), share of the step | at most 10 | 0 | % | slow_cold | 0 | 0 | met | extracted |
+| Time from the IREF step until M1's current stays within 1% of its step | at most 1000 | 540.66 | ns | slow_cold | 374.17 | 540.66 | met | extracted |
+
+The drawn core, gurla_core.toml (DRC zero errors, LVS match, 3.24e5 um2):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| S21, high-gain mode, least over 2.1 to 2.7 GHz, drawn core extracted with coils and pads attached | at least 10 | 12.539 | dB | slow_hot | 12.539 | 14.063 | met | extracted |
+| N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b), project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| Spaces beside wide lines on Metal1 to Metal5 and TopMetal2 under the wide-line rules, project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| SRC pads drawn, one for each degeneration down-bond | at least 2 | 2 |  | tt | 2 | 2 | met | drawn GDS |
 
 ## Sign-off
 
