@@ -13,6 +13,9 @@ xlg inm ingboard gurla_coil_board l=8.39n q=30
 lbing ingboard bing 0.8n
 rbing bing ing 0.1
 
+* bond loss is 0.1 ohm (0.12 ohm on the supply), at or below the skin loss of 25 um gold at 2.4 GHz
+* (about 0.19 ohm/mm) for bonds of 0.5 to 1 mm, so the bonds never damp more than they would
+
 * degeneration: two down-bonds, fanned apart, sized for lsrc with their mutual inductance
 lbsrc1 src bsrc1 {2*lsrc/(1+ksrc)}
 rbsrc1 bsrc1 vss 0.1
@@ -23,7 +26,7 @@ rbsrc2 bsrc2 vss 0.1
 lbc2 c2return bc2 0.8n
 rbc2 bc2 vss 0.1
 
-* chip ground, two down-bonds on each of three pads
+* chip ground, two down-bonds on each of three pads, 0.5 nH each to the paddle
 lbgnd1 vsschip bgnd1 {lreturn}
 rbgnd1 bgnd1 vss 0.1
 lbgnd2 vsschip bgnd2 {lreturn}
@@ -37,7 +40,7 @@ rbgnd5 bgnd5 vss 0.1
 lbgnd6 vsschip bgnd6 {lreturn}
 rbgnd6 bgnd6 vss 0.1
 
-* chip supply, two bonds on each of two pads to the board's decoupled supply
+* chip supply, two bonds on each of two pads to the board's decoupled supply, 1 nH each to the trace
 lbvdd1 vddchip bvdd1 {lsupply}
 rbvdd1 bvdd1 vdd 0.12
 lbvdd2 vddchip bvdd2 {lsupply}
@@ -49,6 +52,7 @@ rbvdd4 bvdd4 vdd 0.12
 
 * neighbouring bonds: ing beside the first src pad on the next side, the src pair,
 * the second src pad beside the first ground pad, the ground row, the last ground pad beside the first supply pad
+* k 0.5 for two bonds on one pad, 0.3 for bonds of neighbouring pads fanned apart, 0.1 across a corner
 ksrc12 lbsrc1 lbsrc2 {ksrc}
 kingsrc lbing lbsrc1 0.1
 ksrcgnd lbsrc2 lbgnd1 {kgnd}

@@ -109,7 +109,7 @@ Second round
      - An 80 um TopMetal2 square without the pad marker is no pad to the DRC deck, and the kit's bondpad at its defaults is a stacked octagon of 50 to 55 fF.
      - medium
      - Every pad is the kit's bondpad PCell with shape square and stack nil, TopVia2 outside the passivation opening.
-     - drc of gurla_core (zero errors). The extraction gives 35 to 38 fF a pad against the 31 fF estimate.
+     - drc of gurla_core (zero errors). `signoff extract` of the drawn core gives 35 to 38 fF a pad against the 31 fF estimate.
    * - 15
      - Two 0.8 nH down-bonds at 88 um pitch couple with M near 0.4 nH, so in parallel they give 0.6 nH, not 0.4 nH.
      - medium

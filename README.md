@@ -57,7 +57,7 @@ The core is 600 um by 540 um (0.324 mm2) with twelve 80 um pads: INA, INM, C2RET
 
 ## Results
 
-The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of this circuit with an empty HOME, which passed in 804 s. Every figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. The model row has no bench yet and stands in signoff/pending. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone they reached -9.64 dB, which then left -6.51 dB with the allowance restored.
+The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of this circuit with an empty HOME, which passed in 804 s. Every figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. The model row has no bench yet and stands in signoff/pending. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
