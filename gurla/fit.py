@@ -1,0 +1,868 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from scipy.optimize import lsq_linear, minimize_scalar
+
+from gurla import model, rawfile, rf
+from gurla.model import Core, Device, Mode, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches" / "model"
+TOP = ROOT / "cells" / "gurla.sp"
+KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+CELL = "gurla_core"
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_MODELS = MOS_MODELS | {"cap_cmim", "rppd"}
+
+# nets of the model after the renaming, and wiring to any other net counts to vss
+MODEL_NETS = frozenset({"ina", "inm", "c2return", "ing", "gate", "src", "x", "out", "rfout", "vcas",
+                        "gstep", "iref", "vdd", "vss"})
+RENAMED = {"xstep_gstep": "gstep"}
+
+MODES = ("hg", "lg")
+
+# drain, gate and source of each finger group, whose fingers may be drawn either way round
+GROUPS = {"m1": ("x", "gate", "src"), "m2": ("out", "vcas", "x"), "m3": ("vdd", "xstep_gstep", "x")}
+DRIVER_PORTS = ("xstep_gstep", "mode", "vdd", "vss")
+DRIVER_INPUTS = ("mode", "xstep_modeb")
+
+CAPACITORS = {
+    "c1": ("ina", "inm"), "c2": ("inm", "c2return"), "cdc": ("ing", "gate"), "cex": ("gate", "src"),
+    "ct": ("out", "vdd"), "cout": ("out", "rfout"), "ccas": ("vcas", "vdd"), "cg": ("xstep_gstep", "vdd"),
+    "cref": ("iref", "vss"),
+}
+RESISTORS = {"rdq": ("out", "vdd"), "rb": ("gate", "iref"), "rcas": ("vdd", "vcas")}
+DECOUPLING_UNITS = 3
+
+# analyses of the block deck
+AC_POINTS = 7
+AC_BAND = (2.1e9, 2.7e9)
+CAPACITOR_FREQUENCY = 2.4e9
+GATE_NOISE_FREQUENCY = 1e9
+DRAIN_NOISE_FREQUENCY = 2.4e9
+SWEEP = 0.08
+SWEEP_STEP = 1e-3
+RESISTOR_DRIVE = 10e-3
+DRIVER_STEP = 1e-3
+TAU_BOUND = 20e-12
+
+# the induced gate noise is about 3e-5 of the drain's at 1 GHz, so the drain's share of each sum is
+# scaled down to keep the cross term near the size of both
+NOISE_WEIGHT = 0.01
+QUADRATURE_L = 1 / (2 * math.pi * GATE_NOISE_FREQUENCY)
+
+# ngspice -b exits 0 after most failures, so its log is searched for them
+LOG_FAILURES = re.compile(
+    r"^\s*error|error during|checkvalid|not available|aborted|timestep too small|singular matrix"
+    r"|no convergence|could not find|unknown (?:model|subckt|parameter)",
+    re.IGNORECASE,
+)
+
+
+class FitError(ValueError):
+    pass
+
+
+# netlist
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
+
+
+def spice_number(text: str) -> float:
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise FitError(f"{text!r} is not a number")
+    value = float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    if not math.isfinite(value):
+        raise FitError(f"{text!r} is not finite")
+    return value
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+    parameters: dict
+    line: str
+
+    def size(self):
+        return tuple(sorted(self.parameters.items()))
+
+
+@dataclass
+class Netlist:
+    path: Path
+    ports: tuple
+    instances: list
+    capacitors: list
+
+
+def read_netlist(path, cell: str = CELL) -> Netlist:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise FitError(f"{path}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+            continue
+        lines.append((number, line))
+
+    ports = None
+    instances, capacitors = [], []
+    inside = False
+    for number, line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        where = f"{path}:{number}"
+        if head == ".subckt":
+            if inside:
+                raise FitError(f"{where}: nested .subckt")
+            inside = True
+            if len(tokens) > 1 and tokens[1].lower() == cell:
+                if ports is not None:
+                    raise FitError(f"{where}: {cell} defined twice")
+                ports = tuple(token.lower() for token in tokens[2:])
+            continue
+        if head == ".ends":
+            if not inside:
+                raise FitError(f"{where}: .ends outside a subcircuit")
+            inside = False
+            continue
+        if head == ".end":
+            continue
+        if not inside:
+            raise FitError(f"{where}: unparsed line outside a subcircuit: {line!r}")
+        if ports is None:
+            # another cell's body is not read
+            continue
+        if head.startswith("x"):
+            instances.append(kit_instance(tokens, line, where))
+        elif head.startswith("c") and len(tokens) == 4:
+            capacitors.append((tokens[1].lower(), tokens[2].lower(), spice_number(tokens[3])))
+        elif head.startswith("r") and len(tokens) == 4 and "0" in (tokens[1], tokens[2]) \
+                and spice_number(tokens[3]) >= 1e12:
+            # a floating net's tie to ground
+            continue
+        else:
+            raise FitError(f"{where}: unparsed line {line!r}")
+    if inside:
+        raise FitError(f"{path}: subcircuit not closed by .ends")
+    if ports is None:
+        raise FitError(f"{path}: no subcircuit {cell}")
+    return Netlist(path, ports, instances, capacitors)
+
+
+def kit_instance(tokens, line, where) -> Instance:
+    first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    positional, named = tokens[:first], tokens[first:]
+    if any("=" not in token for token in named) or len(positional) < 4:
+        raise FitError(f"{where}: unparsed line {line!r}")
+    model = positional[-1].lower()
+    if model not in KIT_MODELS:
+        raise FitError(f"{where}: model {model} is none of the kit's {', '.join(sorted(KIT_MODELS))}")
+    nodes = tuple(token.lower() for token in positional[1:-1])
+    expected = 4 if model in MOS_MODELS else 3 if model == "rppd" else 2
+    if len(nodes) != expected:
+        raise FitError(f"{where}: {model} with {len(nodes)} nodes, {expected} expected")
+    parameters = {}
+    for token in named:
+        key, _, value = token.partition("=")
+        if not key or not value:
+            raise FitError(f"{where}: garbled parameter {token!r}")
+        parameters[key.lower()] = value.lower()
+    return Instance(tokens[0], nodes, model, parameters, line)
+
+
+def model_net(net: str) -> str:
+    net = RENAMED.get(net, net)
+    return net if net in MODEL_NETS else "vss"
+
+
+def wiring(netlist: Netlist) -> dict:
+    folded = {}
+    for first, second, value in netlist.capacitors:
+        pair = tuple(sorted((model_net(first), model_net(second))))
+        if pair[0] == pair[1]:
+            continue
+        folded[pair] = folded.get(pair, 0.0) + value
+    return folded
+
+
+# blocks of the netlist
+
+def fingers(netlist: Netlist, group: str) -> list:
+    drain, gate, source = GROUPS[group]
+    found = [item for item in netlist.instances
+             if item.model in MOS_MODELS and item.nodes[1] == gate and item.nodes[3] == "vss"
+             and {item.nodes[0], item.nodes[2]} == {drain, source}]
+    if not found:
+        raise FitError(f"{netlist.path}: no finger of {group.upper()} (gate on {gate}, channel"
+                       f" between {drain} and {source})")
+    return found
+
+
+def driver(netlist: Netlist) -> list:
+    found = [item for item in netlist.instances
+             if item.model in MOS_MODELS and item.nodes[1] in DRIVER_INPUTS]
+    if not any("xstep_gstep" in (item.nodes[0], item.nodes[2]) for item in found):
+        raise FitError(f"{netlist.path}: no mode driver device on xstep_gstep")
+    return found
+
+
+def passives(netlist: Netlist) -> dict:
+    found = {}
+    for name, nets in CAPACITORS.items():
+        found[name] = between(netlist, "cap_cmim", nets, name)
+    for name, nets in RESISTORS.items():
+        found[name] = between(netlist, "rppd", nets, name)
+
+    # supply decoupling: a unit from vdd to an inner net, damped from there to vss
+    found["cdec"], found["rdec"] = [], []
+    for resistor in netlist.instances:
+        if resistor.model != "rppd" or "vss" not in resistor.nodes[:2]:
+            continue
+        inner = resistor.nodes[0] if resistor.nodes[1] == "vss" else resistor.nodes[1]
+        if inner in netlist.ports:
+            continue
+        units = [item for item in netlist.instances
+                 if item.model == "cap_cmim" and set(item.nodes) == {"vdd", inner}]
+        if len(units) != 1:
+            raise FitError(f"{netlist.path}: damping resistor {resistor.name} on {inner} has"
+                           f" {len(units)} decoupling capacitors")
+        found["cdec"].append(units[0])
+        found["rdec"].append(resistor)
+    if not found["cdec"]:
+        raise FitError(f"{netlist.path}: no damped supply decoupling")
+    return found
+
+
+def between(netlist, model, nets, name) -> list:
+    found = [item for item in netlist.instances
+             if item.model == model and set(item.nodes[:2]) == set(nets)]
+    if not found:
+        raise FitError(f"{netlist.path}: no {model} between {nets[0]} and {nets[1]} ({name})")
+    return found
+
+
+# decks
+
+def subcircuit(name, ports, instances) -> str:
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *(item.line for item in instances),
+                      f".ends {name}"])
+
+
+def literal(value: float) -> str:
+    return repr(float(value))
+
+
+def bias(op: dict) -> dict:
+    reference = op["vss"]
+    return {
+        "gate": op["gate"] - reference, "x": op["x"] - reference, "src": op["src"] - reference,
+        "out": op["out"] - reference, "vcas": op["vcas"] - reference, "vdd": op["vdd"] - reference,
+        "xstep_gstep": op["gstep"] - reference, "iref": op["iref"] - reference,
+        "mode": op["mode"] - reference, "vss": 0.0,
+    }
+
+
+@dataclass
+class Probes:
+    capacitor_sizes: list
+    resistors: list
+
+
+def blocks_deck(netlist: Netlist, header: Path, operating_points: dict):
+    subcircuits = [subcircuit(f"fit_{group}", [*GROUPS[group], "vss"], fingers(netlist, group))
+                   for group in GROUPS]
+    subcircuits.append(subcircuit("fit_driver", DRIVER_PORTS, driver(netlist)))
+    parts = passives(netlist)
+
+    circuits = ["vsweep sweep 0 dc 0"]
+    for mode in MODES:
+        voltages = bias(operating_points[mode])
+        for group, (drain, gate, source) in GROUPS.items():
+            circuits.append(device_circuit(group + mode, group, voltages[drain], voltages[gate],
+                                           voltages[source]))
+        circuits.append(driver_circuit(mode, voltages))
+
+    # every distinct capacitor size once, every resistor at its own bias
+    voltages = bias(operating_points["hg"])
+    sizes = sorted({item.size() for name in CAPACITORS for item in parts[name]}
+                   | {item.size() for item in parts["cdec"]})
+    for index, size in enumerate(sizes):
+        text = " ".join(f"{key}={value}" for key, value in size)
+        circuits.append(f"xcap{index} cap{index} 0 cap_cmim {text}\nvcap{index} cap{index} 0 dc 0 ac 1")
+
+    # the dampers' inner nets sit at vss in dc, and rdq carries the coil's drop beside the drive
+    resistors = []
+    for name in (*RESISTORS, "rdec"):
+        for item in parts[name]:
+            first, second = (voltages.get(net, 0.0) for net in item.nodes[:2])
+            first, second = first + RESISTOR_DRIVE / 2, second - RESISTOR_DRIVE / 2
+            index = len(resistors)
+            resistors.append((name, first - second))
+            text = " ".join(f"{key}={value}" for key, value in item.parameters.items())
+            circuits.append(
+                f"xres{index} res{index}a res{index}b 0 rppd {text}\n"
+                f"vres{index}a res{index}a 0 dc {literal(first)}\n"
+                f"vres{index}b res{index}b 0 dc {literal(second)}"
+            )
+
+    text = Template((TEMPLATES / "blocks.sp").read_text()).substitute(
+        header=header, subcircuits="\n\n".join(subcircuits), circuits="\n\n".join(circuits),
+        analyses=analyses(len(sizes), len(resistors)),
+    )
+    return text, Probes(sizes, resistors)
+
+
+def device_circuit(prefix, group, drain, gate, source) -> str:
+    # m1's gate rides on the shared sweep source, which stays at 0 V outside the dc sweep
+    lines = [
+        f"* {group}, {prefix[2:]}",
+        f"x{prefix} {prefix}d {prefix}g {prefix}s 0 fit_{group}",
+        f"v{prefix}d {prefix}d 0 dc {literal(drain)} ac 0",
+        f"v{prefix}g {prefix}g {'sweep' if group == 'm1' else '0'} dc {literal(gate)} ac 0",
+        f"v{prefix}s {prefix}s 0 dc {literal(source)} ac 0",
+        f"h{prefix}d {prefix}nd 0 v{prefix}d 1",
+    ]
+    if group == "m1":
+        # gate current, and two sums of gate and drain currents in phase and in quadrature
+        lines += [
+            f"h{prefix}g {prefix}ng 0 v{prefix}g 1",
+            f"e{prefix}sum {prefix}sum {prefix}sumd {prefix}ng 0 1",
+            f"e{prefix}sumd {prefix}sumd 0 {prefix}nd 0 {NOISE_WEIGHT}",
+            f"g{prefix}q 0 {prefix}q {prefix}nd 0 {NOISE_WEIGHT}",
+            f"l{prefix}q {prefix}q 0 {literal(QUADRATURE_L)}",
+            f"e{prefix}quad {prefix}quad {prefix}quadd {prefix}ng 0 1",
+            f"e{prefix}quadd {prefix}quadd 0 {prefix}q 0 1",
+        ]
+    return "\n".join(lines)
+
+
+def driver_circuit(mode, voltages) -> str:
+    level = voltages["xstep_gstep"]
+    step = DRIVER_STEP if level < voltages["vdd"] / 2 else -DRIVER_STEP
+    prefix = f"drv{mode}"
+    return "\n".join([
+        f"* mode driver, {mode}",
+        f"x{prefix}a {prefix}a {prefix}in {prefix}vdd 0 fit_driver",
+        f"x{prefix}b {prefix}b {prefix}in {prefix}vdd 0 fit_driver",
+        f"v{prefix}in {prefix}in 0 dc {literal(voltages['mode'])}",
+        f"v{prefix}vdd {prefix}vdd 0 dc {literal(voltages['vdd'])}",
+        f"v{prefix}a {prefix}a 0 dc {literal(level)}",
+        f"v{prefix}b {prefix}b 0 dc {literal(level + step)}",
+    ])
+
+
+def device_prefixes():
+    return [group + mode for mode in MODES for group in GROUPS]
+
+
+def noise_runs():
+    runs = []
+    for mode in MODES:
+        for group in GROUPS:
+            runs.append((group + mode, "drain", "nd"))
+        runs += [(f"m1{mode}", "gate", "ng"), (f"m1{mode}", "sum", "sum"),
+                 (f"m1{mode}", "quadrature", "quad")]
+    return runs
+
+
+def analyses(capacitors: int, resistors: int) -> str:
+    prefixes = device_prefixes()
+    currents = [f"i(v{prefix}{terminal})" for prefix in prefixes for terminal in "gds"]
+    drivers = [f"i(vdrv{mode}{copy})" for mode in MODES for copy in "ab"]
+    lines = [
+        "op",
+        "write blocks_op.raw " + " ".join(
+            [f"i(v{prefix}d)" for prefix in prefixes] + drivers
+            + [f"i(vres{index}a)" for index in range(resistors)]),
+    ]
+
+    # admittance columns: gate, drain and source driven in turn
+    measured = currents + [f"i(vcap{index})" for index in range(capacitors)] + ["i(vmixer)"]
+    for terminal, name in zip("gds", ("gate", "drain", "source")):
+        lines += [f"alter @v{prefix}{terminal}[acmag]=1" for prefix in prefixes]
+        lines.append(f"ac lin {AC_POINTS} {AC_BAND[0]:g} {AC_BAND[1]:g}")
+        lines.append(f"write blocks_{name}.raw " + " ".join(measured))
+        lines += [f"alter @v{prefix}{terminal}[acmag]=0" for prefix in prefixes]
+
+    lines.append(f"dc vsweep {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}")
+    lines.append("write blocks_sweep.raw " + " ".join(f"i(vm1{mode}d)" for mode in MODES))
+
+    lines += [f"alter @v{prefix}g[acmag]=1" for prefix in prefixes]
+    for prefix, kind, node in noise_runs():
+        lines.append(f"noise v({prefix}{node}) v{prefix}g lin 2 {GATE_NOISE_FREQUENCY:g}"
+                     f" {DRAIN_NOISE_FREQUENCY:g}")
+        # noise leaves its integrated plot current, and the spectrum is the one before it
+        lines.append("setplot previous")
+        lines.append(f"write noise_{prefix}_{kind}.raw onoise_spectrum")
+    return "\n".join(lines)
+
+
+def lna_deck(header: Path, netlist: Path) -> str:
+    return Template((TEMPLATES / "lna.sp").read_text()).substitute(
+        header=header, netlist=netlist, top=TOP)
+
+
+# simulation
+
+def write_spiceinit(folder: Path):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FitError("PDK_ROOT is not set, so the kit's osdi models can't be found")
+    osdi = Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    paths = [osdi / f"{name}.osdi" for name in KIT_OSDI]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise FitError(f"kit osdi models missing: {', '.join(missing)}")
+    (folder / ".spiceinit").write_text(
+        "\n".join(["set num_threads=1", *(f"osdi {path}" for path in paths)]) + "\n")
+
+
+def simulate(folder: Path, name: str, text: str):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise FitError("ngspice is not on the PATH") from None
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise FitError(f"{deck}: ngspice exited with {done.returncode}, see {log}")
+    check_log(log)
+
+
+def check_log(path: Path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from None
+    failures = [line.strip() for line in text.splitlines() if LOG_FAILURES.search(line)]
+    if failures:
+        raise FitError(f"{path}: {failures[0]}" + (f" (and {len(failures) - 1} more)"
+                                                     if len(failures) > 1 else ""))
+    if "simulation executed from .control section" not in text.lower():
+        raise FitError(f"{path}: the control section did not finish")
+
+
+# results
+
+def single_values(path) -> dict:
+    plot = rawfile.read(path)
+    values = {}
+    for name in plot.names:
+        vector = plot[name]
+        if vector.size != 1:
+            raise FitError(f"{path}: {name} holds {vector.size} points, one expected")
+        values[name] = float(np.real(vector[0]))
+    return values
+
+
+def read_operating_point(path) -> dict:
+    # ngspice writes a let vector of the op plot as a voltage, v(op_x)
+    values = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in single_values(path).items()}
+    names = ("vss", "vdd", "gate", "x", "vcas", "out", "src", "gstep", "iref", "mode")
+    missing = [f"op_{name}" for name in names if f"op_{name}" not in values]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    return {name: values[f"op_{name}"] for name in names}
+
+
+def read_columns(folder: Path):
+    # column j drives terminal j with 1 V, and ngspice's branch current flows into the source
+    plots = [rawfile.read(folder / f"blocks_{name}.raw") for name in ("gate", "drain", "source")]
+    frequency = plots[0]["frequency"]
+    for plot in plots[1:]:
+        if not np.array_equal(frequency, plot["frequency"]):
+            raise FitError(f"{plot.path}: frequency grid differs from {plots[0].path.name}")
+    admittance = {}
+    for prefix in device_prefixes():
+        columns = [[-plot[f"i(v{prefix}{terminal})"] for terminal in "gds"] for plot in plots]
+        admittance[prefix] = np.transpose(np.array(columns), (2, 1, 0))
+    return frequency, admittance, plots[0]
+
+
+def capacitance(plot, source: str, frequency: float) -> float:
+    index = rawfile.at(plot["frequency"], frequency, plot.path.name)
+    impedance = 1 / -plot[f"i({source})"][index]
+    value = -1 / (2 * np.pi * frequency * impedance.imag)
+    if not value > 0:
+        raise FitError(f"{plot.path}: {source} gives a capacitance of {value}")
+    return float(value)
+
+
+def noise_power(path, frequency: float) -> float:
+    plot = rawfile.read(path)
+    index = rawfile.at(plot["frequency"], frequency, plot.path.name)
+    density = plot["onoise_spectrum"][index]
+    if np.iscomplexobj(density) or not density >= 0:
+        raise FitError(f"{path}: onoise_spectrum is not a density")
+    return float(density) ** 2
+
+
+# fits
+
+def device_admittance(device: Device, frequency) -> np.ndarray:
+    # terminal order gate, drain, source, currents into the device, bulk at ac ground
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2j * np.pi * frequency
+    gm = device.gm * np.exp(-omega * device.tau)
+    y = np.empty((frequency.size, 3, 3), dtype=complex)
+    y[:, 0, 0] = omega * (device.cgs + device.cgd + device.cgb)
+    y[:, 0, 1] = -omega * device.cgd
+    y[:, 0, 2] = -omega * device.cgs
+    y[:, 1, 0] = gm - omega * device.cgd
+    y[:, 1, 1] = device.gds + omega * (device.cgd + device.cdb)
+    y[:, 1, 2] = -gm - device.gds - device.gmb
+    y[:, 2, 0] = -gm - omega * device.cgs
+    y[:, 2, 1] = -device.gds
+    y[:, 2, 2] = gm + device.gds + device.gmb + omega * (device.cgs + device.csb)
+    return y
+
+
+SMALL_SIGNAL = ("gm", "gds", "cgs", "cgd", "gmb", "cgb", "csb", "cdb")
+
+
+def fit_device(frequency, y) -> Device:
+    frequency = np.asarray(frequency, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if y.shape != (frequency.size, 3, 3) or frequency.size < 2:
+        raise FitError(f"admittance of shape {y.shape} for {frequency.size} frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(y))):
+        raise FitError("admittance holds NaN or infinite values")
+    if not np.all(frequency > 0):
+        raise FitError("frequencies must be positive")
+
+    # each entry weighted by its own size, so the small ones (cgd, gds) count as much as gm
+    scale = np.sqrt(np.mean(np.abs(y) ** 2, axis=0))
+    scale = np.maximum(scale, 1e-9 * scale.max())
+    target = (y / scale).ravel()
+
+    def basis(tau):
+        columns = []
+        for name in SMALL_SIGNAL:
+            unit = Device(gm=0.0, gds=0.0, cgs=0.0, cgd=0.0, tau=tau)
+            setattr(unit, name, 1.0)
+            columns.append((device_admittance(unit, frequency) / scale).ravel())
+        matrix = np.array(columns).T
+        return np.vstack([matrix.real, matrix.imag])
+
+    stacked = np.concatenate([target.real, target.imag])
+
+    # linear once tau is fixed, with every value held non-negative as the model requires
+    def solve(tau):
+        result = lsq_linear(basis(tau), stacked, bounds=(0, np.inf), method="bvls")
+        return result.x, 2 * result.cost
+
+    found = minimize_scalar(lambda picoseconds: solve(picoseconds * 1e-12)[1],
+                            bounds=(-TAU_BOUND * 1e12, TAU_BOUND * 1e12), method="bounded",
+                            options={"xatol": 1e-7})
+    tau = float(found.x) * 1e-12
+    values, _ = solve(tau)
+    fitted = dict(zip(SMALL_SIGNAL, values))
+
+    # an off device (m3 in high gain) has no gm to delay, so its tau is left at zero
+    susceptance = 2 * np.pi * frequency.max() * (fitted["cgs"] + fitted["cgd"] + fitted["cgb"])
+    if fitted["gm"] < 0.01 * susceptance:
+        tau = 0.0
+        values, _ = solve(0.0)
+        fitted = dict(zip(SMALL_SIGNAL, values))
+    if abs(tau) > 0.99 * TAU_BOUND:
+        raise FitError(f"transconductance delay ran to the bound ({tau * 1e12:.3g} ps)")
+    return Device(tau=tau, **{name: float(value) for name, value in fitted.items()})
+
+
+def fit_taylor(voltage, current, degree: int = 5) -> tuple:
+    # coefficients of id about the bias, id = i0 + gm v + gm2 v^2 + gm3 v^3 + ...
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape or voltage.ndim != 1:
+        raise FitError("sweep voltage and current differ in shape")
+    if voltage.size < 2 * degree + 1:
+        raise FitError(f"sweep of {voltage.size} points is too short for degree {degree}")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise FitError("sweep holds NaN or infinite values")
+    if np.any(np.diff(voltage) <= 0):
+        raise FitError("sweep voltage is not strictly increasing")
+    if voltage[0] > -0.05 or voltage[-1] < 0.05:
+        raise FitError(f"sweep spans {voltage[0]:g} to {voltage[-1]:g} V, at least +/-50 mV needed")
+    coefficients = np.polynomial.polynomial.polyfit(voltage, current, degree)
+    return tuple(float(value) for value in coefficients[1:4])
+
+
+def correlation(gate, drain, sums) -> complex:
+    # each sum is (a, S) with S = |ig + a id|^2 = Sg + |a|^2 Sd + 2 Re(conj(a) <ig id*>),
+    # both currents taken into their terminals as in the model
+    if gate <= 0 or drain <= 0:
+        raise FitError(f"noise powers {gate:g} and {drain:g} must be positive")
+    matrix = np.array([[np.real(a), np.imag(a)] for a, _ in sums])
+    right = np.array([(power - gate - abs(a) ** 2 * drain) / 2 for a, power in sums])
+    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(right))):
+        raise FitError("noise sums hold NaN or infinite values")
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** 2:
+        raise FitError("noise sums are not independent")
+    real, imaginary = np.linalg.solve(matrix, right)
+    coefficient = complex(real, imaginary) / math.sqrt(gate * drain)
+    if abs(coefficient) > 1:
+        raise FitError(f"correlation coefficient {coefficient:.3g} is larger than one")
+    return coefficient
+
+
+# corner
+
+@dataclass
+class Measured:
+    devices: dict
+    gm_sweep: dict
+    drain_current: dict
+    gstep_resistance: dict
+    capacitors: dict
+    resistors: dict
+    c_mixer: float
+
+
+def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
+    frequency, admittance, first = read_columns(folder)
+    devices = {prefix: fit_device(frequency, y) for prefix, y in admittance.items()}
+
+    # m1's induced gate noise and correlation are measured, since the kit runs PSP with SWIGN=1.
+    # m2 and m3 keep none, because their gates sit on 5 pF and 10 pF to vdd, which short it out
+    for prefix, device in devices.items():
+        device.drain_noise = noise_power(folder / f"noise_{prefix}_drain.raw", DRAIN_NOISE_FREQUENCY)
+        if not prefix.startswith("m1"):
+            continue
+        gate = noise_power(folder / f"noise_{prefix}_gate.raw", GATE_NOISE_FREQUENCY)
+        drain = noise_power(folder / f"noise_{prefix}_drain.raw", GATE_NOISE_FREQUENCY)
+        quadrature = 2j * math.pi * GATE_NOISE_FREQUENCY * QUADRATURE_L * NOISE_WEIGHT
+        sums = [
+            (NOISE_WEIGHT, noise_power(folder / f"noise_{prefix}_sum.raw", GATE_NOISE_FREQUENCY)),
+            (quadrature, noise_power(folder / f"noise_{prefix}_quadrature.raw", GATE_NOISE_FREQUENCY)),
+        ]
+        device.gate_noise_1ghz = gate
+        device.correlation = correlation(gate, drain, sums)
+
+    # the model takes m1 as its only nonlinearity, so m2 and m3 keep no taylor coefficients
+    sweep = rawfile.read(folder / "blocks_sweep.raw")
+    gm_sweep = {}
+    for mode in MODES:
+        device = devices[f"m1{mode}"]
+        gm_sweep[mode], device.gm2, device.gm3 = fit_taylor(sweep[sweep.names[0]],
+                                                            -sweep[f"i(vm1{mode}d)"])
+
+    op_path = folder / "blocks_op.raw"
+    op = single_values(op_path)
+
+    def current(source):
+        if f"i({source})" not in op:
+            raise FitError(f"{op_path}: no i({source})")
+        return op[f"i({source})"]
+
+    drain_current = {prefix: -current(f"v{prefix}d") for prefix in device_prefixes()}
+    gstep_resistance = {}
+    for mode in MODES:
+        change = current(f"vdrv{mode}b") - current(f"vdrv{mode}a")
+        if change == 0:
+            raise FitError(f"{op_path}: the mode driver holds no current in {mode}")
+        gstep_resistance[mode] = abs(DRIVER_STEP / change)
+
+    sizes = {size: capacitance(first, f"vcap{index}", CAPACITOR_FREQUENCY)
+             for index, size in enumerate(probes.capacitor_sizes)}
+    capacitors = {name: [sizes[item.size()] for item in parts[name]] for name in (*CAPACITORS, "cdec")}
+    resistors = {}
+    for index, (name, across) in enumerate(probes.resistors):
+        flowing = -current(f"vres{index}a")
+        if not flowing * across > 0:
+            raise FitError(f"{op_path}: resistor {name} carries {flowing:g} A with {across:g} V across")
+        resistors.setdefault(name, []).append(across / flowing)
+
+    index = rawfile.at(first["frequency"], CAPACITOR_FREQUENCY, first.path.name)
+    c_mixer = float(-first["i(vmixer)"][index].imag / (2 * math.pi * CAPACITOR_FREQUENCY))
+    if not c_mixer > 0:
+        raise FitError(f"{first.path}: mixer switch gate capacitance {c_mixer:g} F")
+
+    return Measured(devices, gm_sweep, drain_current, gstep_resistance, capacitors, resistors, c_mixer)
+
+
+def parameters(measured: Measured, folded: dict, temperature: float) -> Parameters:
+    capacitors, resistors = measured.capacitors, measured.resistors
+    modes = {
+        mode: Mode(m1=measured.devices[f"m1{mode}"], m2=measured.devices[f"m2{mode}"],
+                   m3=measured.devices[f"m3{mode}"], gstep_resistance=measured.gstep_resistance[mode])
+        for mode in MODES
+    }
+    single = {name: sum(capacitors[name]) for name in CAPACITORS}
+
+    # the model stamps three equal decoupling units, so one unit is the equivalent third
+    core = Core(
+        **single,
+        cdec=sum(capacitors["cdec"]) / DECOUPLING_UNITS,
+        rdec=DECOUPLING_UNITS / sum(1 / value for value in resistors["rdec"]),
+        rdq=sum(resistors["rdq"]), rb=sum(resistors["rb"]), rcas=sum(resistors["rcas"]),
+        wiring=folded, c_mixer=measured.c_mixer,
+        high_gain=modes["hg"], low_gain=modes["lg"],
+    )
+    return Parameters(core=core, temperature=temperature)
+
+
+@dataclass
+class Transistors:
+    s21_hg_db: float
+    s21_lg_db: float
+    step_db: float
+    s21_hg_min_db: float
+    s11_hg_max_db: float
+    s11_lg_max_db: float
+
+
+def read_transistors(folder: Path) -> Transistors:
+    high = rf.load(folder / "sp_hg.raw")
+    low = rf.load(folder / "sp_lg.raw")
+    s21 = []
+    for network in (high, low):
+        index = rawfile.at(network.f, rf.STEP_FREQUENCY, network.name)
+        s21.append(float(rf.db(network.s[index, 1, 0])))
+    return Transistors(
+        s21_hg_db=s21[0], s21_lg_db=s21[1], step_db=s21[0] - s21[1],
+        s21_hg_min_db=rawfile.least(high.f, rf.db(high.s[:, 1, 0]), *rf.BAND, high.name)[0],
+        s11_hg_max_db=rawfile.greatest(high.f, rf.db(high.s[:, 0, 0]), *rf.BAND, high.name)[0],
+        s11_lg_max_db=rawfile.greatest(low.f, rf.db(low.s[:, 0, 0]), *rf.BAND, low.name)[0],
+    )
+
+
+MODEL_FIGURES = ("s21_hg_db", "s21_lg_db", "step_db", "step_error_db", "s21_hg_min_db", "s11_hg_max_db",
+                 "s11_lg_max_db", "nf_hg_max_db", "nf_hg_2p4_db")
+
+
+def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> dict:
+    predicted = model.figures(fitted)
+    missing = [name for name in (*MODEL_FIGURES, "iip3_hg_dbm", "iip3_lg_dbm") if name not in predicted]
+    if missing:
+        raise FitError(f"the model gives no {', '.join(missing)}")
+
+    # the locked comparison first, then the model's figures and the transistors' beside them
+    figures = {
+        "s21_error_db": abs(predicted["s21_hg_db"] - transistors.s21_hg_db),
+        "iip3_lg_dbm": predicted["iip3_lg_dbm"],
+        "iip3_hg_dbm": predicted["iip3_hg_dbm"],
+    }
+    for name in MODEL_FIGURES:
+        figures[f"model_{name}"] = predicted[name]
+    figures["transistor_s21_hg_db"] = transistors.s21_hg_db
+    figures["transistor_s21_lg_db"] = transistors.s21_lg_db
+    figures["transistor_step_db"] = transistors.step_db
+    figures["transistor_s21_hg_min_db"] = transistors.s21_hg_min_db
+    figures["transistor_s11_hg_max_db"] = transistors.s11_hg_max_db
+    figures["transistor_s11_lg_max_db"] = transistors.s11_lg_max_db
+    figures["s21_lg_error_db"] = abs(predicted["s21_lg_db"] - transistors.s21_lg_db)
+    figures["step_model_error_db"] = abs(predicted["step_db"] - transistors.step_db)
+
+    # fitted parameters
+    for prefix, device in measured.devices.items():
+        figures[f"{prefix}_id_ma"] = measured.drain_current[prefix] * 1e3
+        for name in ("gm", "gds", "gmb"):
+            figures[f"{prefix}_{name}_ms"] = getattr(device, name) * 1e3
+        for name in ("cgs", "cgd", "cgb", "csb", "cdb"):
+            figures[f"{prefix}_{name}_ff"] = getattr(device, name) * 1e15
+        figures[f"{prefix}_tau_ps"] = device.tau * 1e12
+        figures[f"{prefix}_drain_noise_pa"] = math.sqrt(device.drain_noise) * 1e12
+    for mode in MODES:
+        device = measured.devices[f"m1{mode}"]
+        figures[f"m1{mode}_gate_noise_1ghz_pa"] = math.sqrt(device.gate_noise_1ghz) * 1e12
+        figures[f"m1{mode}_correlation_real"] = device.correlation.real
+        figures[f"m1{mode}_correlation_imag"] = device.correlation.imag
+        figures[f"m1{mode}_gm_sweep_ms"] = measured.gm_sweep[mode] * 1e3
+        figures[f"m1{mode}_gm2_ma_v2"] = device.gm2 * 1e3
+        figures[f"m1{mode}_gm3_ma_v3"] = device.gm3 * 1e3
+        figures[f"gstep_resistance_{mode}_ohm"] = measured.gstep_resistance[mode]
+    core = fitted.core
+    for name in (*CAPACITORS, "cdec"):
+        figures[f"{name}_ff"] = getattr(core, name) * 1e15
+    for name in (*RESISTORS, "rdec"):
+        figures[f"{name}_ohm"] = getattr(core, name)
+    figures["c_mixer_ff"] = core.c_mixer * 1e15
+    figures["wiring_ff"] = sum(core.wiring.values()) * 1e15
+
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise FitError(f"not finite: {', '.join(bad)}")
+    return figures
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise FitError(f"{name} is not set")
+    return value
+
+
+def collect(folder: Path, netlist: Netlist, probes: Probes, temperature: float) -> dict:
+    for name in ("lna", "blocks"):
+        check_log(folder / f"{name}.log")
+    measured = read_blocks(folder, passives(netlist), probes)
+    fitted = parameters(measured, wiring(netlist), temperature)
+    return report(fitted, measured, read_transistors(folder))
+
+
+def run_corner() -> dict:
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist_path = Path(environment("SIGNOFF_NETLIST"))
+    try:
+        temperature = float(environment("SIGNOFF_TEMP")) + 273.15
+    except ValueError:
+        raise FitError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    for path in (folder, header, netlist_path):
+        if not path.exists():
+            raise FitError(f"{path} does not exist")
+
+    # the netlist is read first, so a netlist the fit can't use stops the bench before ngspice
+    netlist = read_netlist(netlist_path)
+    passives(netlist)
+    for group in GROUPS:
+        fingers(netlist, group)
+
+    write_spiceinit(folder)
+    simulate(folder, "lna", lna_deck(header, netlist_path))
+    operating_points = {mode: read_operating_point(folder / f"op_{mode}.raw") for mode in MODES}
+    text, probes = blocks_deck(netlist, header, operating_points)
+    simulate(folder, "blocks", text)
+    return collect(folder, netlist, probes, temperature)
+
+
+def main() -> int:
+    try:
+        figures = run_corner()
+    except (OSError, ValueError) as error:
+        print(f"gurla.fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

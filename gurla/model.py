@@ -1,0 +1,648 @@
+import math
+import numbers
+from dataclasses import dataclass, field, fields, is_dataclass
+
+import numpy as np
+import skrf
+from scipy.constants import Boltzmann
+
+from gurla import rawfile
+from gurla.noise import T0
+from gurla.rf import BAND, STEP_FREQUENCY, db
+
+
+@dataclass
+class Device:
+    # small signal of one finger group at its operating point, bulk on the chip's vss
+    gm: float
+    gds: float
+    cgs: float
+    cgd: float
+    gmb: float = 0.0
+    cgb: float = 0.0
+    csb: float = 0.0
+    cdb: float = 0.0
+    # transconductance delay, gm becomes gm exp(-j w tau)
+    tau: float = 0.0
+
+    # noise currents, one-sided A^2/Hz: the drain's with gate and source shorted, the induced
+    # gate current's at 1 GHz (it rises as f^2), and their correlation coefficient
+    # <ig id*> / sqrt(<|ig|^2> <|id|^2>), both currents flowing from their terminal through the
+    # device to the source
+    drain_noise: float = 0.0
+    gate_noise_1ghz: float = 0.0
+    correlation: complex = 0.0
+
+    # taylor coefficients of the drain current about the bias, id = gm v + gm2 v^2 + gm3 v^3
+    gm2: float = 0.0
+    gm3: float = 0.0
+
+
+@dataclass
+class Mode:
+    m1: Device
+    m2: Device
+    m3: Device
+    # the mode driver's output resistance holding m3's gate (nmos on in high gain, pmos in low)
+    gstep_resistance: float
+
+
+@dataclass
+class Board:
+    # board coils, q quoted at 2.4 GHz, each with its bonds as in cells/gurla_match.sp
+    l1: float = 9.52e-9
+    l2: float = 1.49e-9
+    lg: float = 8.39e-9
+    q: float = 30.0
+    q_frequency: float = 2.4e9
+
+    # bonds; k_corner couples ing to the first src bond and the last ground bond to the first
+    # supply bond, across a corner of the die
+    l_ing_bond: float = 0.8e-9
+    l_c2_bond: float = 0.8e-9
+    l_src: float = 0.49e-9
+    k_src: float = 0.3
+    l_return: float = 0.5e-9
+    l_supply: float = 1.0e-9
+    k_same_pad: float = 0.5
+    k_neighbour: float = 0.3
+    k_corner: float = 0.1
+    r_bond: float = 0.1
+    r_supply_bond: float = 0.12
+
+    # on-chip load coil, attached by the top level
+    ld: float = 2.5e-9
+    q_ld: float = 10.0
+    c_ld_substrate: float = 50e-15
+
+    z0: float = 50.0
+
+
+@dataclass
+class Core:
+    # kit capacitors and resistors at the corner; cout and cg are both units together,
+    # cdec and rdec are one of the three decoupling units
+    c1: float
+    c2: float
+    cdc: float
+    cex: float
+    ct: float
+    cout: float
+    ccas: float
+    cg: float
+    cref: float
+    cdec: float
+    rdec: float
+    rdq: float
+    rb: float
+    rcas: float
+
+    # extracted wiring and pad capacitance, farads, keyed by a sorted pair of the nets
+    # ina inm c2return ing gate src x out rfout vcas gstep iref vdd vss
+    wiring: dict[tuple[str, str], float]
+
+    # gate of the mixer switch that loads rfout, at 0.9 V
+    c_mixer: float
+
+    high_gain: Mode
+    low_gain: Mode
+
+
+@dataclass
+class Parameters:
+    core: Core
+    board: Board = field(default_factory=Board)
+    # every resistor and device of the circuit is at this temperature, kelvin
+    temperature: float = 300.15
+
+
+class ParameterError(ValueError):
+    pass
+
+
+LADDER_NETS = ("ina", "inm", "c2return")
+WIRING_NETS = ("ina", "inm", "c2return", "ing", "gate", "src", "x", "out", "rfout", "vcas", "gstep",
+               "iref", "vdd", "vss")
+NODES = ("ingboard", "ing", "gate", "src", "x", "out", "rfout", "vcas", "gstep", "iref", "vdd",
+         "vss")
+INDEX = {node: number for number, node in enumerate(NODES)}
+PORTS = ("ingboard", "rfout")
+SECTION_PAIRS = (("ina", "inm"), ("c2return", "inm"))
+MODES = {"hg": "high_gain", "lg": "low_gain"}
+STEP_IDEAL_DB = 20 * math.log10(4)
+TONE_SPACING = 10e6
+
+
+# parameter checks
+
+POSITIVE = {
+    Device: (),
+    Mode: ("gstep_resistance",),
+    Board: ("l1", "l2", "lg", "q", "q_frequency", "l_ing_bond", "l_c2_bond", "l_src", "l_return",
+            "l_supply", "ld", "q_ld", "z0"),
+    Core: ("c1", "c2", "cdc", "cex", "ct", "cout", "ccas", "cg", "cref", "cdec", "rdec", "rdq",
+           "rb", "rcas"),
+    Parameters: ("temperature",),
+}
+NON_NEGATIVE = {
+    Device: ("gm", "gds", "cgs", "cgd", "gmb", "cgb", "csb", "cdb", "drain_noise",
+             "gate_noise_1ghz"),
+    Mode: (),
+    Board: ("r_bond", "r_supply_bond", "c_ld_substrate"),
+    Core: ("c_mixer", "wiring"),
+    Parameters: (),
+}
+COUPLINGS = ("k_src", "k_same_pad", "k_neighbour", "k_corner")
+
+
+def check(parameters, path="parameters"):
+    kind = type(parameters)
+    if kind not in POSITIVE:
+        raise ParameterError(f"{path} is {kind.__name__}, not one of the model's dataclasses")
+    for item in fields(kind):
+        name = f"{path}.{item.name}"
+        try:
+            value = getattr(parameters, item.name)
+        except AttributeError:
+            raise ParameterError(f"{name} is missing") from None
+        if value is None:
+            raise ParameterError(f"{name} is missing")
+        if is_dataclass(value):
+            check(value, name)
+        elif item.name == "wiring":
+            check_wiring(value, name)
+        else:
+            check_number(kind, item.name, value, name)
+
+    # m1 must conduct in both modes
+    if kind is Core:
+        for mode in MODES.values():
+            gm = getattr(parameters, mode).m1.gm
+            if not gm > 0:
+                raise ParameterError(f"{path}.{mode}.m1.gm is {gm}, must be positive")
+
+
+def check_number(kind, attribute, value, name):
+    allowed = numbers.Number if attribute == "correlation" else numbers.Real
+    if isinstance(value, bool) or not isinstance(value, allowed):
+        raise ParameterError(f"{name} is {value!r}, not a number")
+    if not np.isfinite(value):
+        raise ParameterError(f"{name} is {value}")
+    if attribute in POSITIVE[kind] and not value > 0:
+        raise ParameterError(f"{name} is {value}, must be positive")
+    if attribute in NON_NEGATIVE[kind] and value < 0:
+        raise ParameterError(f"{name} is {value}, must not be negative")
+    if attribute in COUPLINGS and not 0 <= value < 1:
+        raise ParameterError(f"{name} is {value}, outside 0 to 1")
+    if attribute == "correlation" and abs(value) > 1:
+        raise ParameterError(f"{name} is {value}, larger than one in magnitude")
+
+
+def check_wiring(wiring, name):
+    if not isinstance(wiring, dict):
+        raise ParameterError(f"{name} is {type(wiring).__name__}, not a dict")
+    seen = set()
+    for pair, capacitance in wiring.items():
+        if not isinstance(pair, tuple) or len(pair) != 2 or pair[0] == pair[1]:
+            raise ParameterError(f"{name} has the key {pair!r}, not a pair of two nets")
+        for net in pair:
+            if net not in WIRING_NETS:
+                raise ParameterError(f"{name} has the unknown net {net!r} in {pair!r}")
+        key = tuple(sorted(pair))
+        if key in seen:
+            raise ParameterError(f"{name} holds {key!r} twice")
+        seen.add(key)
+        check_number(Core, "wiring", capacitance, f"{name}[{pair!r}]")
+
+
+def mode_of(parameters, mode):
+    if mode not in MODES:
+        raise ValueError(f"mode {mode!r} is neither 'hg' nor 'lg'")
+    return getattr(parameters.core, MODES[mode])
+
+
+def grid(frequency):
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if frequency.ndim != 1 or not np.all(np.isfinite(frequency)) or not np.all(frequency > 0):
+        raise ValueError("frequency must be a vector of positive values in Hz")
+    return frequency
+
+
+def wiring_pairs(core):
+    return {tuple(sorted(pair)): capacitance for pair, capacitance in core.wiring.items()}
+
+
+# elements
+
+def coil(inductance, q, q_frequency, omega):
+    # series loss fixed at its value for the quoted q, as in gurla_coil_board
+    return 2 * np.pi * q_frequency * inductance / q + 1j * omega * inductance
+
+
+def bond(inductance, resistance, omega):
+    return resistance + 1j * omega * inductance
+
+
+def capacitor(capacitance, omega):
+    return 1j * omega * capacitance
+
+
+def from_chain(frequency, abcd, z0=50.0):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                        s=skrf.network.a2s(abcd, z0), z0=z0)
+
+
+def series(frequency, impedance, z0=50.0):
+    abcd = np.zeros((frequency.size, 2, 2), dtype=complex)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
+    abcd[:, 0, 1] = impedance
+    return from_chain(frequency, abcd, z0)
+
+
+def shunt(frequency, admittance, z0=50.0):
+    abcd = np.zeros((frequency.size, 2, 2), dtype=complex)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
+    abcd[:, 1, 0] = admittance
+    return from_chain(frequency, abcd, z0)
+
+
+# input ladder
+
+def ladder_ground_capacitance(core):
+    # the pads' capacitance goes to the board ground rather than through the ground bonds, which
+    # moves S21 by about 0.01 dB at 2.4 GHz and by less than 0.1 dB across the band
+    ground = dict.fromkeys(LADDER_NETS, 0.0)
+    for pair, capacitance in wiring_pairs(core).items():
+        if pair in SECTION_PAIRS:
+            continue
+        for net in pair:
+            if net in LADDER_NETS:
+                ground[net] += capacitance
+    return ground
+
+
+def ladder(parameters, frequency):
+    # ends at the board side of the ing bond, which is placed with the other bonds in the
+    # amplifier because it couples to the first src bond
+    check(parameters)
+    frequency = grid(frequency)
+    omega = 2 * np.pi * frequency
+    board, core = parameters.board, parameters.core
+    wiring = wiring_pairs(core)
+    ground = ladder_ground_capacitance(core)
+
+    def board_coil(inductance):
+        return coil(inductance, board.q, board.q_frequency, omega)
+
+    # first section
+    l1 = series(frequency, board_coil(board.l1), board.z0)
+    ina = shunt(frequency, capacitor(ground["ina"], omega), board.z0)
+    c1 = series(frequency, 1 / capacitor(core.c1 + wiring.get(("ina", "inm"), 0.0), omega),
+                board.z0)
+
+    # shunt section at inm, c2 returned by its own bond
+    c2_return = 1 / (capacitor(ground["c2return"], omega)
+                     + 1 / bond(board.l_c2_bond, board.r_bond, omega))
+    c2_branch = 1 / capacitor(core.c2 + wiring.get(("c2return", "inm"), 0.0), omega) + c2_return
+    inm = shunt(frequency, 1 / board_coil(board.l2) + 1 / c2_branch
+                + capacitor(ground["inm"], omega), board.z0)
+
+    # gate coil
+    lg = series(frequency, board_coil(board.lg), board.z0)
+
+    return l1 ** ina ** c1 ** inm ** lg
+
+
+# amplifier nodal equations, board ground as reference
+
+def stamp(y, first, second, admittance):
+    # second is None for the board ground
+    i = INDEX[first]
+    y[:, i, i] += admittance
+    if second is not None:
+        j = INDEX[second]
+        y[:, j, j] += admittance
+        y[:, i, j] -= admittance
+        y[:, j, i] -= admittance
+
+
+def stamp_transconductance(y, drain, source, control, reference, transconductance):
+    # current from drain to source through the device, driven by v(control) - v(reference)
+    for node, sign in ((drain, 1), (source, -1)):
+        y[:, INDEX[node], INDEX[control]] += sign * transconductance
+        y[:, INDEX[node], INDEX[reference]] -= sign * transconductance
+
+
+def transistor(y, device, drain, gate, source, bulk, omega):
+    stamp_transconductance(y, drain, source, gate, source, device.gm * np.exp(-1j * omega * device.tau))
+    stamp_transconductance(y, drain, source, bulk, source, device.gmb)
+    stamp(y, drain, source, device.gds)
+    stamp(y, gate, source, capacitor(device.cgs, omega))
+    stamp(y, gate, drain, capacitor(device.cgd, omega))
+    stamp(y, gate, bulk, capacitor(device.cgb, omega))
+    stamp(y, source, bulk, capacitor(device.csb, omega))
+    stamp(y, drain, bulk, capacitor(device.cdb, omega))
+
+
+def bond_set(board):
+    # every bond of the core in its order around the die: ing, the src pair, six ground bonds
+    # and four supply bonds, two a pad; each couples to its neighbours in that row only, and the
+    # supply bonds end on the board ground because the board supply is decoupled
+    src = 2 * board.l_src / (1 + board.k_src)
+    ends = ([("ingboard", "ing")] + [("src", None)] * 2 + [("vss", None)] * 6
+            + [("vdd", None)] * 4)
+    inductance = np.array([board.l_ing_bond] + [src] * 2 + [board.l_return] * 6
+                          + [board.l_supply] * 4)
+    resistance = np.array([board.r_bond] * 9 + [board.r_supply_bond] * 4)
+    neighbours = [board.k_corner, board.k_src, board.k_neighbour,
+                  board.k_same_pad, board.k_neighbour, board.k_same_pad, board.k_neighbour,
+                  board.k_same_pad, board.k_corner,
+                  board.k_same_pad, board.k_neighbour, board.k_same_pad]
+    coupling = np.eye(len(ends))
+    for number, k in enumerate(neighbours):
+        coupling[number, number + 1] = coupling[number + 1, number] = k
+    return ends, coupling * np.sqrt(np.outer(inductance, inductance)), resistance
+
+
+def stamp_bonds(y, board, omega):
+    ends, inductance, resistance = bond_set(board)
+    incidence = np.zeros((len(NODES), len(ends)))
+    for number, (first, second) in enumerate(ends):
+        incidence[INDEX[first], number] = 1
+        if second is not None:
+            incidence[INDEX[second], number] = -1
+    impedance = np.diag(resistance) + 1j * omega[:, None, None] * inductance
+    y += incidence @ np.linalg.inv(impedance) @ incidence.T
+
+
+def amplifier_nodes(parameters, mode, omega):
+    # passive and device parts apart, because only the passive part makes thermal noise
+    board, core = parameters.board, parameters.core
+    devices = mode_of(parameters, mode)
+    shape = (omega.size, len(NODES), len(NODES))
+    passive = np.zeros(shape, dtype=complex)
+    active = np.zeros(shape, dtype=complex)
+
+    # input and degeneration
+    stamp(passive, "ing", "gate", capacitor(core.cdc, omega))
+    stamp(passive, "gate", "src", capacitor(core.cex, omega))
+    stamp_bonds(passive, board, omega)
+
+    # cascode and steering
+    transistor(active, devices.m1, "x", "gate", "src", "vss", omega)
+    transistor(active, devices.m2, "out", "vcas", "x", "vss", omega)
+    transistor(active, devices.m3, "vdd", "gstep", "x", "vss", omega)
+
+    # bias
+    stamp(passive, "gate", "iref", 1 / core.rb)
+    stamp(passive, "iref", "vss", capacitor(core.cref, omega))
+    stamp(passive, "vdd", "vcas", 1 / core.rcas)
+    stamp(passive, "vcas", "vdd", capacitor(core.ccas, omega))
+
+    # steering gate and its driver
+    stamp(passive, "gstep", "vdd", capacitor(core.cg, omega))
+    driver_rail = "vss" if mode == "hg" else "vdd"
+    stamp(passive, "gstep", driver_rail, 1 / devices.gstep_resistance)
+
+    # load
+    stamp(passive, "out", "vdd", 1 / coil(board.ld, board.q_ld, board.q_frequency, omega))
+    stamp(passive, "out", "vss", capacitor(board.c_ld_substrate, omega))
+    stamp(passive, "vdd", "vss", capacitor(board.c_ld_substrate, omega))
+    stamp(passive, "out", "vdd", 1 / core.rdq)
+    stamp(passive, "out", "vdd", capacitor(core.ct, omega))
+    stamp(passive, "out", "rfout", capacitor(core.cout, omega))
+    stamp(passive, "rfout", None, capacitor(core.c_mixer, omega))
+
+    # supply decoupling
+    for _ in range(3):
+        stamp(passive, "vdd", "vss", 1 / (core.rdec + 1 / capacitor(core.cdec, omega)))
+
+    # wiring
+    for (first, second), capacitance in wiring_pairs(core).items():
+        if first in INDEX and second in INDEX:
+            stamp(passive, first, second, capacitor(capacitance, omega))
+
+    return passive, active
+
+
+def port_reduction(y):
+    # returns the port admittance and the map from node currents to port short-circuit currents
+    ports = [INDEX[node] for node in PORTS]
+    inner = [INDEX[node] for node in NODES if node not in PORTS]
+    y_pp = y[:, ports][:, :, ports]
+    y_pi = y[:, ports][:, :, inner]
+    y_ip = y[:, inner][:, :, ports]
+    y_ii = y[:, inner][:, :, inner]
+    carried = np.linalg.solve(np.swapaxes(y_ii, 1, 2), np.swapaxes(y_pi, 1, 2))
+    carried = np.swapaxes(carried, 1, 2)
+    mapping = np.zeros((y.shape[0], 2, len(NODES)), dtype=complex)
+    mapping[:, :, ports] = -np.eye(2)
+    mapping[:, :, inner] = carried
+    return y_pp - carried @ y_ip, mapping
+
+
+def amplifier_admittance(parameters, mode, frequency):
+    omega = 2 * np.pi * frequency
+    passive, active = amplifier_nodes(parameters, mode, omega)
+    return port_reduction(passive + active)[0]
+
+
+def amplifier(parameters, mode, frequency):
+    check(parameters)
+    frequency = grid(frequency)
+    y = amplifier_admittance(parameters, mode, frequency)
+    z0 = parameters.board.z0
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                        s=skrf.network.y2s(y, z0), z0=z0)
+
+
+def lna(parameters, mode, frequency):
+    check(parameters)
+    mode_of(parameters, mode)
+    network = ladder(parameters, frequency) ** amplifier(parameters, mode, frequency)
+    network.name = f"gurla_model_{mode}"
+    return network
+
+
+# noise, correlation matrices after Hillbrand and Russer, "An efficient method for computer aided
+# noise analysis of linear amplifier networks" (IEEE Trans. Circuits and Systems, 1976)
+# one-sided densities throughout, so a passive network at T has 4kT Re Y where the paper writes 2kT
+
+def thermal_correlation(y, temperature):
+    return 2 * Boltzmann * temperature * (y + np.conj(np.swapaxes(y, 1, 2)))
+
+
+def chain_correlation(abcd, c_y):
+    transform = np.zeros_like(abcd)
+    transform[:, 0, 1] = abcd[:, 0, 1]
+    transform[:, 1, 0] = 1
+    transform[:, 1, 1] = abcd[:, 1, 1]
+    return transform @ c_y @ np.conj(np.swapaxes(transform, 1, 2))
+
+
+def cascade_correlation(abcd_first, c_first, c_second):
+    return c_first + abcd_first @ c_second @ np.conj(np.swapaxes(abcd_first, 1, 2))
+
+
+def noise_factor(c_a, source_impedance=50.0):
+    weights = np.array([1, source_impedance], dtype=complex)
+    excess = np.einsum("i,fij,j->f", weights, c_a, np.conj(weights)).real
+    return 1 + excess / (4 * Boltzmann * T0 * np.real(source_impedance))
+
+
+def passive_noise(network, temperature):
+    return chain_correlation(network.a, thermal_correlation(network.y, temperature))
+
+
+def device_sources(device, drain, gate, source, frequency):
+    # node injections of the induced gate current and the drain current, with their correlation
+    injections = np.zeros((len(NODES), 2))
+    for column, terminal in enumerate((gate, drain)):
+        injections[INDEX[terminal], column] = -1
+        injections[INDEX[source], column] = 1
+    gate_noise = device.gate_noise_1ghz * (frequency / 1e9) ** 2
+    cross = device.correlation * np.sqrt(gate_noise * device.drain_noise)
+    sources = np.zeros((frequency.size, 2, 2), dtype=complex)
+    sources[:, 0, 0] = gate_noise
+    sources[:, 0, 1] = cross
+    sources[:, 1, 0] = np.conj(cross)
+    sources[:, 1, 1] = device.drain_noise
+    return injections @ sources @ injections.T
+
+
+def amplifier_noise(parameters, mode, frequency):
+    # returns the amplifier's chain matrix and chain-form correlation matrix
+    omega = 2 * np.pi * frequency
+    devices = mode_of(parameters, mode)
+    passive, active = amplifier_nodes(parameters, mode, omega)
+    y, mapping = port_reduction(passive + active)
+
+    nodes = thermal_correlation(passive, parameters.temperature)
+    nodes = nodes + device_sources(devices.m1, "x", "gate", "src", frequency)
+    nodes = nodes + device_sources(devices.m2, "out", "vcas", "x", frequency)
+    nodes = nodes + device_sources(devices.m3, "vdd", "gstep", "x", frequency)
+    c_y = mapping @ nodes @ np.conj(np.swapaxes(mapping, 1, 2))
+
+    abcd = admittance_to_chain(y)
+    return abcd, chain_correlation(abcd, c_y)
+
+
+def admittance_to_chain(y):
+    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    abcd = np.empty_like(y)
+    abcd[:, 0, 0] = -y22 / y21
+    abcd[:, 0, 1] = -1 / y21
+    abcd[:, 1, 0] = -(y11 * y22 - y12 * y21) / y21
+    abcd[:, 1, 1] = -y11 / y21
+    return abcd
+
+
+def noise_figure_db(parameters, frequency, mode="hg"):
+    check(parameters)
+    frequency = grid(frequency)
+    network = ladder(parameters, frequency)
+    c_ladder = passive_noise(network, parameters.temperature)
+    c_amplifier = amplifier_noise(parameters, mode, frequency)[1]
+    c_total = cascade_correlation(network.a, c_ladder, c_amplifier)
+    return 10 * np.log10(noise_factor(c_total, parameters.board.z0))
+
+
+# third-order intercept, by nonlinear currents: m1's channel current is the only nonlinearity
+# and is injected into the linear network at the mixing frequencies
+
+def responses(parameters, mode, frequency):
+    # node voltages for a unit source voltage behind the ladder (column 0) and for a unit current
+    # from x to src through m1 with the source at zero (column 1), the port's 50 ohm on rfout
+    frequency = grid(frequency)
+    omega = 2 * np.pi * frequency
+    z0 = parameters.board.z0
+    a = ladder(parameters, frequency).a
+    thevenin_voltage = 1 / (a[:, 0, 0] + z0 * a[:, 1, 0])
+    thevenin_impedance = (a[:, 0, 1] + z0 * a[:, 1, 1]) / (a[:, 0, 0] + z0 * a[:, 1, 0])
+
+    passive, active = amplifier_nodes(parameters, mode, omega)
+    y = passive + active
+    stamp(y, "ingboard", None, 1 / thevenin_impedance)
+    stamp(y, "rfout", None, 1 / z0)
+    currents = np.zeros((frequency.size, len(NODES), 2), dtype=complex)
+    currents[:, INDEX["ingboard"], 0] = thevenin_voltage / thevenin_impedance
+    currents[:, INDEX["x"], 1] = -1
+    currents[:, INDEX["src"], 1] = 1
+    return np.linalg.solve(y, currents)
+
+
+def gate_source_gain(parameters, mode, frequency):
+    check(parameters)
+    voltage = responses(parameters, mode, frequency)
+    return voltage[:, INDEX["gate"], 0] - voltage[:, INDEX["src"], 0]
+
+
+def intercept_power_dbm(gate_gain, transconductance, gm2, gm3, second_order_impedance=0.0,
+                        source_resistance=50.0):
+    # tones of amplitude A at the gate give IM3 equal to the fundamental at
+    # A^2 = 4/3 |gm / gm3|, where gm2 feeds gm3 through the impedance its own products see
+    effective_gm3 = gm3 + 2 / 3 * gm2 ** 2 * second_order_impedance
+    if effective_gm3 == 0:
+        raise ParameterError("the effective gm3 is zero, so there is no third-order intercept")
+    gate_amplitude_squared = 4 / 3 * abs(transconductance / effective_gm3)
+    source_amplitude_squared = gate_amplitude_squared / abs(gate_gain) ** 2
+    return 10 * math.log10(source_amplitude_squared / (8 * source_resistance) / 1e-3)
+
+
+def iip3_dbm(parameters, mode):
+    # m1 alone, with its feedback through the degeneration, the gate network and cgd. in low gain
+    # m2 and m3 see equal vgs and vds, so the split is linear, and in high gain the fourfold
+    # output swing reaches m1 only through cgd and gds, which are taken as linear
+    check(parameters)
+    m1 = mode_of(parameters, mode).m1
+    frequency = [TONE_SPACING, STEP_FREQUENCY, 2 * STEP_FREQUENCY]
+    voltage = responses(parameters, mode, frequency)
+    vgs = voltage[:, INDEX["gate"]] - voltage[:, INDEX["src"]]
+    rfout = voltage[:, INDEX["rfout"]]
+
+    # output per gate volt over output per unit of nonlinear drain current, gm when nothing
+    # feeds back
+    transconductance = rfout[1, 0] / (vgs[1, 0] * rfout[1, 1])
+    second_order_impedance = 2 * vgs[0, 1] + vgs[2, 1]
+    return intercept_power_dbm(vgs[1, 0], transconductance, m1.gm2, m1.gm3,
+                               second_order_impedance, parameters.board.z0)
+
+
+# figures
+
+def band_grid(points=61):
+    return np.linspace(BAND[0], BAND[1], points)
+
+
+def summary(high, low, nf_frequency, nf_db):
+    frequency = high.f
+    if not np.array_equal(frequency, low.f):
+        raise ValueError("high and low gain networks are on different grids")
+    s21_high = db(high.s[:, 1, 0])
+    s21_low = db(low.s[:, 1, 0])
+    step_index = rawfile.at(frequency, STEP_FREQUENCY, "model")
+    figures = {
+        "s21_hg_db": float(s21_high[step_index]),
+        "s21_lg_db": float(s21_low[step_index]),
+        "s11_hg_max_db": rawfile.greatest(frequency, db(high.s[:, 0, 0]), *BAND, "model")[0],
+        "s11_lg_max_db": rawfile.greatest(frequency, db(low.s[:, 0, 0]), *BAND, "model")[0],
+        "s21_hg_min_db": rawfile.least(frequency, s21_high, *BAND, "model")[0],
+        "nf_hg_max_db": rawfile.greatest(nf_frequency, nf_db, *BAND, "model")[0],
+        "nf_hg_2p4_db": float(nf_db[rawfile.at(nf_frequency, STEP_FREQUENCY, "model")]),
+    }
+    figures["step_db"] = figures["s21_hg_db"] - figures["s21_lg_db"]
+    figures["step_error_db"] = figures["step_db"] - STEP_IDEAL_DB
+    return figures
+
+
+def figures(parameters):
+    check(parameters)
+    frequency = band_grid()
+    results = summary(lna(parameters, "hg", frequency), lna(parameters, "lg", frequency),
+                      frequency, noise_figure_db(parameters, frequency))
+    results["iip3_hg_dbm"] = iip3_dbm(parameters, "hg")
+    results["iip3_lg_dbm"] = iip3_dbm(parameters, "lg")
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise ValueError(f"model figure {name} is {value}")
+    return results

@@ -1,0 +1,472 @@
+import math
+import os
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gurla import fit, model, rawfile
+from gurla.model import Device
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "fit_core.spice"
+
+KNOWN = Device(gm=72e-3, gds=4.4e-3, cgs=152e-15, cgd=99e-15, gmb=9.2e-3, cgb=3.8e-15,
+               csb=52e-15, cdb=41e-15, tau=0.41e-12)
+BAND = np.linspace(2.1e9, 2.7e9, 7)
+
+
+def edited(tmp_path, replace_lines=None, drop=(), add=()):
+    # each key swaps the line of that instance, and drop removes the named instances
+    lines = CASE.read_text().splitlines()
+    out = []
+    for line in lines:
+        name = line.split(" ", 1)[0]
+        if name in drop:
+            continue
+        out.append((replace_lines or {}).get(name, line))
+    out[-1:-1] = list(add)
+    path = tmp_path / "gurla_core.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+# netlist reader
+
+def test_groups_and_parts_found_by_their_nets():
+    netlist = fit.read_netlist(CASE)
+    assert netlist.ports == ("ina", "inm", "ing", "src", "c2return", "out", "rfout", "mode", "iref",
+                             "vdd", "vss")
+    assert [item.name for item in fit.fingers(netlist, "m1")] == ["X0", "X1"]
+    assert [item.name for item in fit.fingers(netlist, "m2")] == ["X2", "X3"]
+    assert [item.name for item in fit.fingers(netlist, "m3")] == ["X4", "X5", "X6"]
+    assert [item.name for item in fit.driver(netlist)] == ["X10", "X11", "X12", "X13"]
+
+    # the continuation line belongs to its instance
+    assert fit.fingers(netlist, "m1")[0].parameters["pre_layout"] == "0"
+
+    parts = fit.passives(netlist)
+    names = {name: [item.name for item in items] for name, items in parts.items()}
+    assert names == {
+        "c1": ["X14"], "c2": ["X15"], "cdc": ["X16"], "cex": ["X17"], "ct": ["X18"],
+        "cout": ["X19", "X20"], "ccas": ["X21"], "cg": ["X22", "X23"], "cref": ["X24"],
+        "rdq": ["X31"], "rb": ["X32"], "rcas": ["X33"],
+        "cdec": ["X25", "X27", "X29"], "rdec": ["X26", "X28", "X30"],
+    }
+
+
+def test_wiring_is_folded_onto_the_model_nets():
+    folded = fit.wiring(fit.read_netlist(CASE))
+    expected = {
+        ("gate", "src"): 38.5e-15,
+        ("gstep", "x"): 100e-15,
+        ("vdd", "vss"): 7.9e-15,
+        ("gate", "vss"): 50.5e-15,
+        ("out", "rfout"): 14e-15,
+    }
+    assert set(folded) == set(expected)
+    for pair, value in expected.items():
+        assert folded[pair] == pytest.approx(value, rel=1e-12)
+
+
+def test_spice_numbers():
+    assert fit.spice_number("0.3952p") == pytest.approx(0.3952e-12, rel=1e-12)
+    assert fit.spice_number("1.31m") == pytest.approx(1.31e-3, rel=1e-12)
+    assert fit.spice_number("2meg") == pytest.approx(2e6, rel=1e-12)
+    assert fit.spice_number("5.15215e-14") == pytest.approx(5.15215e-14, rel=1e-12)
+    for text in ("1.2q", "p", "1e", "nan"):
+        with pytest.raises(fit.FitError):
+            fit.spice_number(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"add": ["L1 gate src 1n"]}, "unparsed line"),
+    ({"add": ["R1 gate src 10k"]}, "unparsed line"),
+    ({"replace_lines": {"Cw9": "Cw9 rfout out 14q"}}, "not a number"),
+    ({"replace_lines": {"X17": "X17 gate src cap_foo l=7.3u w=7.3u"}}, "model cap_foo"),
+    ({"replace_lines": {"X18": "X18 out vdd cap_cmim l=20u w"}}, "unparsed line"),
+    ({"drop": ["X0", "X1"]}, "no finger of M1"),
+    ({"drop": ["X4", "X5", "X6"]}, "no finger of M3"),
+    ({"drop": ["X17"]}, "gate and src"),
+    ({"drop": [".ends"]}, "not closed"),
+], ids=["coil", "resistor", "number", "model", "parameter", "no_m1", "no_m3", "no_cex", "no_ends"])
+def test_netlist_the_fit_cannot_use(tmp_path, change, message):
+    path = edited(tmp_path, **change)
+    with pytest.raises(fit.FitError, match=message):
+        netlist = fit.read_netlist(path)
+        fit.passives(netlist)
+        for group in fit.GROUPS:
+            fit.fingers(netlist, group)
+
+
+def test_missing_netlist_or_cell(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.read_netlist(tmp_path / "absent.spice")
+    path = tmp_path / "other.spice"
+    path.write_text(CASE.read_text().replace("gurla_core", "gurla_other"))
+    with pytest.raises(fit.FitError, match="no subcircuit gurla_core"):
+        fit.read_netlist(path)
+
+
+def operating_points():
+    high = {"vss": 0.2e-3, "vdd": 1.1996, "gate": 0.7, "x": 0.53, "vcas": 1.1996, "out": 1.163,
+            "src": 1e-3, "gstep": 0.2e-3, "iref": 0.7, "mode": 0.0}
+    low = high | {"x": 0.636, "gstep": 1.1996, "mode": 1.2}
+    return {"hg": high, "lg": low}
+
+
+def test_blocks_deck_copies_the_fingers(tmp_path):
+    netlist = fit.read_netlist(CASE)
+    text, probes = fit.blocks_deck(netlist, tmp_path / "header.spice", operating_points())
+    lines = text.splitlines()
+
+    start = lines.index(".subckt fit_m1 x gate src vss")
+    assert lines[start + 1] == fit.fingers(netlist, "m1")[0].line
+    assert lines[start + 3] == ".ends fit_m1"
+    assert ".subckt fit_driver xstep_gstep mode vdd vss" in lines
+
+    # seven distinct capacitor sizes, six resistors driven 10 mV past their bias
+    assert len(probes.capacitor_sizes) == 7
+    assert [name for name, _ in probes.resistors] == ["rdq", "rb", "rcas", "rdec", "rdec", "rdec"]
+    rdq = dict(probes.resistors)["rdq"]
+    assert rdq == pytest.approx(1.1996 - 1.163 + 0.01, rel=1e-12)
+    for name, across in probes.resistors[1:]:
+        assert across == pytest.approx(0.01, rel=1e-9), name
+
+    # biases taken from the chip's vss, drivers stepped towards the inside of the rails
+    sources = {line.split()[0]: float(line.split()[4]) for line in lines
+               if line.startswith("v") and " dc " in line}
+    assert sources["vm1hgg"] == pytest.approx(0.6998, abs=1e-12)
+    assert sources["vm3lgs"] == pytest.approx(0.6358, abs=1e-12)
+    assert sources["vdrvhga"] == pytest.approx(0.0, abs=1e-12)
+    assert sources["vdrvhgb"] == pytest.approx(0.001, abs=1e-12)
+    assert sources["vdrvlgb"] == pytest.approx(1.1984, abs=1e-12)
+
+
+def test_lna_deck_includes_the_corner_and_the_top(tmp_path):
+    text = fit.lna_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = text.splitlines()
+    assert lines[1:4] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
+                          f".include {ROOT / 'cells' / 'gurla.sp'}"]
+    assert "xdut rfin rfout mode iref vdd 0 gurla" in lines
+    assert sum(line.startswith("write op_") for line in lines) == 2
+
+
+# device fit
+
+def test_device_admittance_matches_the_model_stamp():
+    omega = 2 * np.pi * BAND
+    y = np.zeros((BAND.size, len(model.NODES), len(model.NODES)), dtype=complex)
+    model.transistor(y, KNOWN, "x", "gate", "src", "vss", omega)
+    terminals = [model.INDEX[node] for node in ("gate", "x", "src")]
+    np.testing.assert_allclose(y[:, terminals][:, :, terminals], fit.device_admittance(KNOWN, BAND),
+                               rtol=1e-12, atol=1e-18)
+
+
+@pytest.mark.parametrize("tau", [0.41e-12, -0.3e-12])
+def test_device_fit_recovers_lumped_values(tau):
+    device = replace(KNOWN, tau=tau)
+    fitted = fit.fit_device(BAND, fit.device_admittance(device, BAND))
+    for name in (*fit.SMALL_SIGNAL, "tau"):
+        assert getattr(fitted, name) == pytest.approx(getattr(device, name), rel=0.01), name
+
+
+def test_device_fit_of_an_off_device():
+    device = Device(gm=0.0, gds=0.0, cgs=547e-15, cgd=510e-15, cgb=74e-15, csb=229e-15, cdb=196e-15)
+    fitted = fit.fit_device(BAND, fit.device_admittance(device, BAND))
+    assert fitted.tau == 0
+    assert fitted.gm == pytest.approx(0, abs=1e-9)
+    for name in ("cgs", "cgd", "cgb", "csb", "cdb"):
+        assert getattr(fitted, name) == pytest.approx(getattr(device, name), rel=0.01), name
+
+
+def test_device_fit_rejects_garbled_input():
+    y = fit.device_admittance(KNOWN, BAND)
+    y[3, 1, 0] = np.nan
+    with pytest.raises(fit.FitError, match="NaN"):
+        fit.fit_device(BAND, y)
+    with pytest.raises(fit.FitError, match="shape"):
+        fit.fit_device(BAND[:-1], fit.device_admittance(KNOWN, BAND))
+
+
+# taylor coefficients
+
+def test_taylor_of_a_known_cubic():
+    voltage = np.linspace(-0.08, 0.08, 161)
+    current = 9.7e-3 + 72e-3 * voltage + 0.158 * voltage ** 2 - 0.013 * voltage ** 3 \
+        + 0.4 * voltage ** 4 - 2.0 * voltage ** 5
+    gm, gm2, gm3 = fit.fit_taylor(voltage, current)
+    assert gm == pytest.approx(72e-3, rel=1e-6)
+    assert gm2 == pytest.approx(0.158, rel=1e-6)
+    assert gm3 == pytest.approx(-0.013, rel=1e-4)
+
+    # a factor of two or a swapped sign in the cubic is seen
+    doubled = fit.fit_taylor(voltage, current - 0.013 * voltage ** 3)[2]
+    assert doubled == pytest.approx(-0.026, rel=1e-4)
+    flipped = fit.fit_taylor(voltage, current + 0.026 * voltage ** 3)[2]
+    assert flipped == pytest.approx(0.013, rel=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nan", "NaN"), ("short", "at least"), ("order", "not strictly increasing"), ("few", "too short"),
+])
+def test_taylor_rejects_a_bad_sweep(case, message):
+    voltage = np.linspace(-0.08, 0.08, 161)
+    current = 0.07 * voltage
+    if case == "nan":
+        current[40] = np.nan
+    elif case == "short":
+        voltage = voltage / 4
+    elif case == "order":
+        voltage = voltage[::-1]
+    elif case == "few":
+        voltage, current = voltage[::20], current[::20]
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_taylor(voltage, current)
+
+
+# noise correlation
+
+def noise_sums(gate, drain, coefficient, weights):
+    cross = coefficient * math.sqrt(gate * drain)
+    return [(a, gate + abs(a) ** 2 * drain + 2 * (np.conj(a) * cross).real) for a in weights]
+
+
+@pytest.mark.parametrize("coefficient", [0.35j, -0.35j, 0.2 + 0.3j, -0.5 - 0.1j])
+def test_correlation_recovered(coefficient):
+    gate, drain = 2.6e-26, 1.0e-21
+    weights = (0.01, 0.01j)
+    found = fit.correlation(gate, drain, noise_sums(gate, drain, coefficient, weights))
+    assert found == pytest.approx(coefficient, abs=1e-9)
+
+
+def test_correlation_rejects_impossible_sums():
+    gate, drain = 2.6e-26, 1.0e-21
+    with pytest.raises(fit.FitError, match="larger than one"):
+        fit.correlation(gate, drain, noise_sums(gate, drain, 1.5j, (0.01, 0.01j)))
+    with pytest.raises(fit.FitError, match="not independent"):
+        fit.correlation(gate, drain, noise_sums(gate, drain, 0.3j, (0.01, 0.02)))
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.correlation(0.0, drain, noise_sums(gate, drain, 0.3j, (0.01, 0.01j)))
+
+
+# results read back from a folder of known answers
+
+def write_raw(path, names, vectors, complex_values=False):
+    vectors = [np.asarray(vector, dtype=complex if complex_values else float) for vector in vectors]
+    header = ["Title: known answers", "Date: none", "Plotname: test",
+              f"Flags: {'complex' if complex_values else 'real'}",
+              f"No. Variables: {len(names)}", f"No. Points: {vectors[0].size}", "Variables:"]
+    header += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    data = np.array(vectors).T
+    if complex_values:
+        data = np.stack([data.real, data.imag], axis=-1)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
+DEVICES = {
+    "m1hg": KNOWN, "m1lg": replace(KNOWN, gm=74e-3, gds=4.0e-3),
+    "m2hg": replace(KNOWN, gm=90e-3, cgs=289e-15, cgd=193e-15, tau=0.49e-12),
+    "m2lg": replace(KNOWN, gm=35e-3, cgs=255e-15, cgd=192e-15, tau=0.68e-12),
+    "m3hg": Device(gm=0.0, gds=0.0, cgs=547e-15, cgd=510e-15, cgb=74e-15, csb=229e-15, cdb=196e-15),
+    "m3lg": replace(KNOWN, gm=106e-3, cgs=764e-15, cgd=577e-15, tau=0.67e-12),
+}
+DRAIN_NOISE = {"m1hg": 1.0e-21, "m1lg": 1.05e-21, "m2hg": 1.3e-21, "m2lg": 5.1e-22,
+               "m3hg": 8e-26, "m3lg": 1.5e-21}
+GATE_NOISE = {"m1hg": 2.6e-26, "m1lg": 2.5e-26}
+CORRELATION = {"m1hg": 0.35j, "m1lg": -0.002 + 0.36j}
+TAYLOR = {"hg": (72e-3, 0.158, -0.013), "lg": (74e-3, 0.162, -0.010)}
+GSTEP_RESISTANCE = {"hg": 82.7, "lg": 125.4}
+RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdec": 4.0}
+C_MIXER = 63.5e-15
+
+
+def known_folder(tmp_path):
+    folder = tmp_path / "corner"
+    folder.mkdir()
+    netlist = fit.read_netlist(CASE)
+    text, probes = fit.blocks_deck(netlist, folder / "header.spice", operating_points())
+    frequency = np.linspace(*fit.AC_BAND, fit.AC_POINTS)
+    omega = 2 * np.pi * frequency
+
+    # capacitor sizes numbered by their area
+    sizes = {size: 1.5e-15 * fit.spice_number(dict(size)["w"]) * fit.spice_number(dict(size)["l"])
+             * 1e12 for size in probes.capacitor_sizes}
+    for terminal, name in enumerate(("gate", "drain", "source")):
+        names, vectors = ["frequency"], [frequency]
+        for prefix, device in DEVICES.items():
+            y = fit.device_admittance(device, frequency)
+            for row, letter in enumerate("gds"):
+                names.append(f"i(v{prefix}{letter})")
+                vectors.append(-y[:, row, terminal])
+        for index, size in enumerate(probes.capacitor_sizes):
+            names.append(f"i(vcap{index})")
+            vectors.append(-1j * omega * sizes[size])
+        names.append("i(vmixer)")
+        vectors.append(-1j * omega * C_MIXER)
+        write_raw(folder / f"blocks_{name}.raw", names, vectors, complex_values=True)
+
+    noise_frequency = np.array([fit.GATE_NOISE_FREQUENCY, fit.DRAIN_NOISE_FREQUENCY])
+    for prefix, drain in DRAIN_NOISE.items():
+        write_raw(folder / f"noise_{prefix}_drain.raw", ["frequency", "onoise_spectrum"],
+                  [noise_frequency, np.sqrt([drain, drain])])
+    for prefix, gate in GATE_NOISE.items():
+        gate_noise = gate * (noise_frequency / 1e9) ** 2
+        write_raw(folder / f"noise_{prefix}_gate.raw", ["frequency", "onoise_spectrum"],
+                  [noise_frequency, np.sqrt(gate_noise)])
+        for kind in ("sum", "quadrature"):
+            powers = []
+            for f, g in zip(noise_frequency, gate_noise):
+                a = fit.NOISE_WEIGHT if kind == "sum" else \
+                    2j * math.pi * f * fit.QUADRATURE_L * fit.NOISE_WEIGHT
+                powers.append(noise_sums(g, DRAIN_NOISE[prefix], CORRELATION[prefix], [a])[0][1])
+            write_raw(folder / f"noise_{prefix}_{kind}.raw", ["frequency", "onoise_spectrum"],
+                      [noise_frequency, np.sqrt(powers)])
+
+    voltage = np.linspace(-fit.SWEEP, fit.SWEEP, 161)
+    sweep = [voltage]
+    for mode in fit.MODES:
+        gm, gm2, gm3 = TAYLOR[mode]
+        sweep.append(-(9.7e-3 + gm * voltage + gm2 * voltage ** 2 + gm3 * voltage ** 3))
+    write_raw(folder / "blocks_sweep.raw", ["v(v-sweep)", "i(vm1hgd)", "i(vm1lgd)"], sweep)
+
+    names, values = ["v(vdd)"], [1.2]
+    for prefix in fit.device_prefixes():
+        names.append(f"i(v{prefix}d)")
+        values.append(-9.7e-3)
+    for mode in fit.MODES:
+        names += [f"i(vdrv{mode}a)", f"i(vdrv{mode}b)"]
+        values += [0.0, -fit.DRIVER_STEP / GSTEP_RESISTANCE[mode]]
+    for index, (name, across) in enumerate(probes.resistors):
+        names.append(f"i(vres{index}a)")
+        values.append(-across / RESISTANCE[name])
+    write_raw(folder / "blocks_op.raw", names, [[value] for value in values])
+
+    for name in ("lna", "blocks"):
+        (folder / f"{name}.log").write_text("Note: Simulation executed from .control section\n")
+    return folder, netlist, probes, sizes
+
+
+def test_blocks_read_back_to_known_values(tmp_path):
+    folder, netlist, probes, sizes = known_folder(tmp_path)
+    parts = fit.passives(netlist)
+    measured = fit.read_blocks(folder, parts, probes)
+
+    for prefix, device in DEVICES.items():
+        fitted = measured.devices[prefix]
+        for name in fit.SMALL_SIGNAL:
+            assert getattr(fitted, name) == pytest.approx(getattr(device, name), rel=0.01,
+                                                          abs=1e-9), (prefix, name)
+        assert fitted.drain_noise == pytest.approx(DRAIN_NOISE[prefix], rel=1e-9)
+    for prefix, gate in GATE_NOISE.items():
+        assert measured.devices[prefix].gate_noise_1ghz == pytest.approx(gate, rel=1e-9)
+        assert measured.devices[prefix].correlation == pytest.approx(CORRELATION[prefix], abs=1e-6)
+    for mode, (gm, gm2, gm3) in TAYLOR.items():
+        assert measured.gm_sweep[mode] == pytest.approx(gm, rel=1e-6)
+        assert measured.devices[f"m1{mode}"].gm2 == pytest.approx(gm2, rel=1e-6)
+        assert measured.devices[f"m1{mode}"].gm3 == pytest.approx(gm3, rel=1e-4)
+        assert measured.gstep_resistance[mode] == pytest.approx(GSTEP_RESISTANCE[mode], rel=1e-9)
+        assert measured.drain_current[f"m1{mode}"] == pytest.approx(9.7e-3, rel=1e-12)
+
+    assert measured.capacitors["cex"] == pytest.approx([1.5e-15 * 7.3 ** 2], rel=1e-9)
+    assert measured.capacitors["cout"] == pytest.approx([1.5e-15 * 58 ** 2] * 2, rel=1e-9)
+    for name, value in RESISTANCE.items():
+        assert measured.resistors[name] == pytest.approx([value] * len(parts[name]), rel=1e-9)
+    assert measured.c_mixer == pytest.approx(C_MIXER, rel=1e-9)
+
+    # the model's parameters: both cg units together, one of the three decoupling units
+    parameters = fit.parameters(measured, fit.wiring(netlist), 300.15)
+    model.check(parameters)
+    assert parameters.core.cg == pytest.approx(2 * 1.5e-15 * 58 ** 2, rel=1e-9)
+    assert parameters.core.cdec == pytest.approx(1.5e-15 * 66 ** 2, rel=1e-9)
+    assert parameters.core.rdec == pytest.approx(4.0, rel=1e-9)
+    assert parameters.core.low_gain.m3.gm == pytest.approx(106e-3, rel=0.01)
+    assert parameters.core.high_gain.gstep_resistance == pytest.approx(82.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["blocks_gate.raw", "blocks_source.raw", "blocks_sweep.raw",
+                                  "blocks_op.raw", "noise_m3lg_drain.raw", "noise_m1hg_quadrature.raw"])
+def test_missing_result_fails(tmp_path, name):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(rawfile.RawfileError, match="no such file"):
+        fit.read_blocks(folder, fit.passives(netlist), probes)
+
+
+def test_not_a_number_in_a_result_fails(tmp_path):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    path = folder / "blocks_drain.raw"
+    content = bytearray(path.read_bytes())
+    offset = content.index(b"Binary:\n") + len(b"Binary:\n") + 3 * 16
+    content[offset:offset + 8] = np.array([np.nan], dtype="<f8").tobytes()
+    path.write_bytes(bytes(content))
+    with pytest.raises(rawfile.RawfileError, match="NaN"):
+        fit.read_blocks(folder, fit.passives(netlist), probes)
+
+
+def test_missing_vector_fails(tmp_path):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    write_raw(folder / "blocks_op.raw", ["v(vdd)", "i(vm1hgd)"], [[1.2], [-9.7e-3]])
+    with pytest.raises(fit.FitError, match="no i"):
+        fit.read_blocks(folder, fit.passives(netlist), probes)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "cannot read"),
+    ("Error: no such vector op_x\nNote: Simulation executed from .control section\n", "no such vector"),
+    ("Warning from checkvalid: vector i(vm1hgd) is not available or has zero length.\n"
+     "Note: Simulation executed from .control section\n", "checkvalid"),
+    ("doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+    ("Circuit: gurla model bench\n", "did not finish"),
+], ids=["missing", "error", "checkvalid", "timestep", "unfinished"])
+def test_failed_or_missing_log(tmp_path, log, message):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    path = folder / "blocks.log"
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    with pytest.raises(fit.FitError, match=message):
+        fit.collect(folder, netlist, probes, 300.15)
+
+
+def test_operating_point_lacking_a_net(tmp_path):
+    names = ["v(vdd)"] + [f"v(op_{name})" for name in ("vss", "vdd", "gate", "x", "vcas", "out",
+                                                       "src", "gstep", "iref")]
+    write_raw(tmp_path / "op_hg.raw", names, [[1.2]] * len(names))
+    with pytest.raises(fit.FitError, match="no op_mode"):
+        fit.read_operating_point(tmp_path / "op_hg.raw")
+    write_raw(tmp_path / "op_hg.raw", names + ["v(op_mode)"], [[1.2]] * (len(names) + 1))
+    assert fit.read_operating_point(tmp_path / "op_hg.raw")["gate"] == 1.2
+
+
+# the command
+
+def run_command(environment):
+    return subprocess.run([sys.executable, "-m", "gurla.fit"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_fails_without_its_environment():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    done = run_command(environment)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert done.stdout == ""
+
+
+def test_command_fails_on_a_netlist_without_m1(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    environment = os.environ | {
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_TEMP": "27",
+        "SIGNOFF_NETLIST": str(edited(tmp_path, drop=["X0", "X1"])),
+    }
+    done = run_command(environment)
+    assert done.returncode == 1
+    assert "no finger of M1" in done.stderr
+    assert done.stdout == ""
+    assert not (tmp_path / "lna.sp").exists()

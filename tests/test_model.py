@@ -1,0 +1,511 @@
+import copy
+import math
+import re
+
+import numpy as np
+import pytest
+import skrf
+from scipy.constants import Boltzmann
+
+from gurla import model, noise, rawfile, rf
+from conftest import CASES
+
+STEP_20LOG4 = 20 * math.log10(4)
+
+
+def device(**values):
+    return model.Device(**{"gm": 0.0, "gds": 0.0, "cgs": 0.0, "cgd": 0.0} | values)
+
+
+def parameters():
+    # round values of the right size, not a fit
+    m1 = device(gm=0.08, gds=4e-3, cgs=150e-15, cgd=100e-15, gmb=9e-3, csb=50e-15, cdb=40e-15,
+                tau=0.3e-12, drain_noise=1e-21, gm2=0.2, gm3=-0.3)
+    m2 = device(gm=0.09, gds=5e-3, cgs=290e-15, cgd=190e-15, gmb=8e-3, csb=80e-15, cdb=70e-15,
+                drain_noise=1.2e-21)
+    m3_off = device(cgs=550e-15, cgd=500e-15, cgb=70e-15, csb=220e-15, cdb=200e-15)
+    m2_split = device(gm=0.035, gds=3e-3, cgs=250e-15, cgd=190e-15, gmb=3e-3, csb=80e-15,
+                      cdb=70e-15, drain_noise=5e-22)
+    m3_split = device(gm=0.105, gds=9e-3, cgs=760e-15, cgd=570e-15, gmb=9e-3, csb=230e-15,
+                      cdb=200e-15, drain_noise=1.5e-21)
+    wiring = {("ina", "vss"): 38e-15, ("inm", "vss"): 101e-15, ("c2return", "vss"): 52e-15,
+              ("ing", "vss"): 40e-15, ("ina", "inm"): 2e-15, ("c2return", "inm"): 12e-15,
+              ("gate", "src"): 38e-15, ("vdd", "x"): 167e-15, ("gstep", "x"): 166e-15,
+              ("vdd", "vss"): 347e-15, ("out", "x"): 55e-15}
+    core = model.Core(c1=450e-15, c2=1.8e-12, cdc=4.06e-12, cex=80e-15, ct=600e-15,
+                      cout=10.1e-12, ccas=5.05e-12, cg=10.1e-12, cref=5.05e-12, cdec=6.53e-12,
+                      rdec=4.0, rdq=550.0, rb=20e3, rcas=10e3, wiring=wiring, c_mixer=40e-15,
+                      high_gain=model.Mode(m1, m2, m3_off, 300.0),
+                      low_gain=model.Mode(copy.deepcopy(m1), m2_split, m3_split, 600.0))
+    return model.Parameters(core=core)
+
+
+# ladder
+
+def chebyshev_prototype(frequency):
+    # 0.1 dB ripple, third order, low-pass to band-pass over 2.0 to 2.85 GHz at 50 ohm
+    g = (1.0316, 1.1474, 1.0316)
+    low, high = 2.0e9, 2.85e9
+    centre = 2 * np.pi * math.sqrt(low * high)
+    fraction = (high - low) / math.sqrt(low * high)
+    omega = 2 * np.pi * frequency
+
+    def lossless(inductance):
+        return model.coil(inductance, math.inf, 2.4e9, omega)
+
+    series_inductance = [g[0] * 50 / (fraction * centre), g[2] * 50 / (fraction * centre)]
+    series_capacitance = [fraction / (g[0] * 50 * centre), fraction / (g[2] * 50 * centre)]
+    shunt_capacitance = g[1] / (fraction * centre * 50)
+    shunt_inductance = fraction * 50 / (g[1] * centre)
+
+    first = model.series(frequency, lossless(series_inductance[0])
+                         + 1 / model.capacitor(series_capacitance[0], omega))
+    middle = model.shunt(frequency, 1 / lossless(shunt_inductance)
+                         + model.capacitor(shunt_capacitance, omega))
+    last = model.series(frequency, lossless(series_inductance[1])
+                        + 1 / model.capacitor(series_capacitance[1], omega))
+    return first ** middle ** last
+
+
+def test_chebyshev_prototype_has_its_ripple_and_edges():
+    frequency = np.linspace(2.0e9, 2.85e9, 851)
+    s21 = rf.db(chebyshev_prototype(frequency).s[:, 1, 0])
+    assert s21[0] == pytest.approx(-0.1, abs=0.003)
+    assert s21[-1] == pytest.approx(-0.1, abs=0.003)
+    assert s21.min() == pytest.approx(-0.1, abs=0.003)
+    assert s21.max() == pytest.approx(0.0, abs=1e-4)
+
+    outside = rf.db(chebyshev_prototype(np.array([1.7e9, 3.3e9])).s[:, 1, 0])
+    assert np.all(outside < -3)
+
+
+def test_lossless_ladder_is_noiseless():
+    frequency = np.linspace(2.1e9, 2.7e9, 7)
+    network = chebyshev_prototype(frequency)
+    factor = model.noise_factor(model.passive_noise(network, 300.0))
+    np.testing.assert_allclose(10 * np.log10(factor), 0.0, atol=1e-9)
+
+
+def resistive_pad(frequency, loss=4.0):
+    # matched pi pad of the given power loss, 150 and 37.5 ohm for a loss of 4 (6.02 dB)
+    k = math.sqrt(loss)
+    shunt = 50 * (k + 1) / (k - 1)
+    series = 50 * (k * k - 1) / (2 * k)
+    ones = np.ones(frequency.size)
+    return (model.shunt(frequency, ones / shunt) ** model.series(frequency, ones * series)
+            ** model.shunt(frequency, ones / shunt))
+
+
+@pytest.mark.parametrize("temperature, factor", [(noise.T0, 4.0), (2 * noise.T0, 7.0)])
+def test_matched_pad_noise_figure(temperature, factor):
+    frequency = np.array([2.1e9, 2.4e9, 2.7e9])
+    pad = resistive_pad(frequency)
+    assert np.abs(pad.s[:, 0, 0]).max() < 1e-12
+    assert rf.db(pad.s[:, 1, 0]) == pytest.approx(-6.0206, abs=1e-4)
+    figure = 10 * np.log10(model.noise_factor(model.passive_noise(pad, temperature)))
+    np.testing.assert_allclose(figure, 10 * math.log10(factor), atol=1e-9)
+    if temperature == noise.T0:
+        np.testing.assert_allclose(figure, 6.0206, atol=1e-4)
+
+
+def test_noise_cascade_of_two_pads_follows_friis():
+    frequency = np.array([2.4e9])
+    first, second = resistive_pad(frequency, 4.0), resistive_pad(frequency, 2.0)
+    correlation = model.cascade_correlation(first.a, model.passive_noise(first, noise.T0),
+                                            model.passive_noise(second, noise.T0))
+    assert model.noise_factor(correlation)[0] == pytest.approx(4.0 + (2.0 - 1) * 4.0, rel=1e-9)
+
+    reversed_order = model.cascade_correlation(second.a, model.passive_noise(second, noise.T0),
+                                               model.passive_noise(first, noise.T0))
+    assert model.noise_factor(reversed_order)[0] == pytest.approx(2.0 + (4.0 - 1) * 2.0, rel=1e-9)
+
+
+def test_src_pair_is_l_src_and_half_a_bond():
+    board = model.Board(l_src=0.6e-9, k_src=0.3, r_bond=0.1, k_neighbour=0.0, k_corner=0.0)
+    omega = np.array([2 * np.pi * 2.4e9])
+    y = np.zeros((1, len(model.NODES), len(model.NODES)), dtype=complex)
+    model.stamp_bonds(y, board, omega)
+    source = model.INDEX["src"]
+    impedance = 1 / y[0, source, source]
+    assert impedance.imag / omega[0] == pytest.approx(0.6e-9, rel=1e-9)
+    assert impedance.real == pytest.approx(0.05, rel=1e-9)
+
+
+def test_transistor_stamp_is_the_four_terminal_model():
+    omega = np.array([2 * np.pi * 2.4e9])
+    part = device(gm=0.1, gmb=0.02, gds=0.01, cgs=1e-13, cgd=2e-14, cgb=3e-15, csb=4e-14,
+                  cdb=5e-14, tau=1e-12)
+    y = np.zeros((1, len(model.NODES), len(model.NODES)), dtype=complex)
+    model.transistor(y, part, "x", "gate", "src", "vss", omega)
+    d, g, s, b = (model.INDEX[node] for node in ("x", "gate", "src", "vss"))
+    w = omega[0]
+    gm = 0.1 * np.exp(-1j * w * 1e-12)
+    assert y[0, d, g] == pytest.approx(gm - 1j * w * 2e-14)
+    assert y[0, d, b] == pytest.approx(0.02 - 1j * w * 5e-14)
+    assert y[0, d, s] == pytest.approx(-gm - 0.02 - 0.01)
+    assert y[0, s, g] == pytest.approx(-gm - 1j * w * 1e-13)
+    assert y[0, g, g] == pytest.approx(1j * w * (1e-13 + 2e-14 + 3e-15))
+    np.testing.assert_allclose(y[0].sum(axis=0), 0, atol=1e-15)
+    np.testing.assert_allclose(y[0].sum(axis=1), 0, atol=1e-15)
+
+
+def test_correlated_gate_and_drain_noise():
+    part = device(gm=0.1, drain_noise=4e-22, gate_noise_1ghz=1e-24, correlation=0.4j)
+    nodes = model.device_sources(part, "x", "gate", "src", np.array([2e9]))[0]
+    d, g, s = model.INDEX["x"], model.INDEX["gate"], model.INDEX["src"]
+    gate_noise = 1e-24 * 2 ** 2
+    cross = 0.4j * math.sqrt(gate_noise * 4e-22)
+
+    def close(value):
+        return pytest.approx(value, rel=1e-12, abs=0)
+
+    assert nodes[g, g] == close(gate_noise)
+    assert nodes[d, d] == close(4e-22)
+    assert nodes[g, d] == close(cross)
+    assert nodes[d, g] == close(np.conj(cross))
+    assert nodes[g, s] == close(-gate_noise - cross)
+    assert nodes[s, s] == close(gate_noise + 4e-22)
+
+
+# the whole lna against ngspice on the same linear circuit
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+DECK_TEMPERATURE = 300.15
+INCLUDE = {".include model_lna.sp": f".include {CASES / 'model_lna.sp'}"}
+
+
+def deck_values():
+    values = {}
+    for line in (CASES / "model_lna.sp").read_text().splitlines():
+        if line.startswith(".param"):
+            for name, number, unit in re.findall(r"(\w+)=([-+0-9.e]+)([fpnumk]?)(?=\s|$)", line):
+                values[name] = float(number) * UNITS[unit]
+    return values
+
+
+def deck_parameters():
+    values = deck_values()
+
+    def part(name):
+        fields = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb")
+        drain_noise = 4 * Boltzmann * DECK_TEMPERATURE / values[f"{name}_noise_resistance"]
+        return model.Device(**{field: values[f"{name}_{field}"] for field in fields},
+                            drain_noise=drain_noise, gm2=values.get(f"{name}_gm2", 0.0),
+                            gm3=values.get(f"{name}_gm3", 0.0))
+
+    nets = sorted(model.WIRING_NETS, key=len, reverse=True)
+    wiring = {}
+    for name, capacitance in values.items():
+        if name.startswith("w_"):
+            first = next(net for net in nets if name[2:].startswith(net + "_"))
+            wiring[(first, name[3 + len(first):])] = capacitance
+    mode = model.Mode(part("m1"), part("m2"), part("m3"), values["gstep_resistance"])
+    names = "c1 c2 cdc cex ct cout ccas cg cref cdec rdec rdq rb rcas c_mixer".split()
+    core = model.Core(**{name: values[name] for name in names}, wiring=wiring,
+                      high_gain=mode, low_gain=copy.deepcopy(mode))
+    return model.Parameters(core=core, temperature=DECK_TEMPERATURE)
+
+
+def run_linear_deck(simulate, folder, board_pads):
+    simulate("model_linear.sp", folder,
+             INCLUDE | {".param board_pads": f".param board_pads={board_pads}"})
+    network = rf.load(folder / "sp_hg.raw")
+    nf_frequency, nf_db = noise.spectrum(rawfile.read(folder / "noise_hg.raw"))
+    return network, nf_frequency, nf_db
+
+
+def test_deck_values_are_all_read():
+    values = deck_values()
+    assert values["c1"] == pytest.approx(449e-15)
+    assert values["rb"] == pytest.approx(20e3)
+    assert values["m1_gm"] == pytest.approx(72e-3)
+    assert values["m1_gm3"] == pytest.approx(-13)
+    parameters = deck_parameters()
+    assert parameters.core.wiring[("c2return", "inm")] == pytest.approx(11.6e-15)
+    assert parameters.core.wiring[("gate", "ing")] == pytest.approx(5.9e-15)
+    assert len(parameters.core.wiring) == 19
+
+
+def test_lna_equals_ngspice_on_its_own_topology(simulate, tmp_path):
+    # the three ladder pads on the board ground, as the model takes them
+    network, nf_frequency, nf_db = run_linear_deck(simulate, tmp_path, 1)
+    parameters = deck_parameters()
+    lna = model.lna(parameters, "hg", network.f)
+    np.testing.assert_allclose(lna.s, network.s, atol=1e-6)
+    np.testing.assert_allclose(model.noise_figure_db(parameters, nf_frequency), nf_db, atol=1e-4)
+
+
+def test_lna_against_ngspice_with_pads_on_the_chip_ground(simulate, tmp_path):
+    network, nf_frequency, nf_db = run_linear_deck(simulate, tmp_path, 0)
+    parameters = deck_parameters()
+    lna = model.lna(parameters, "hg", network.f)
+    s21_error = np.abs(rf.db(lna.s[:, 1, 0]) - rf.db(network.s[:, 1, 0]))
+    assert s21_error[rawfile.at(network.f, 2.4e9)] < 0.03
+    assert s21_error.max() < 0.1
+    np.testing.assert_allclose(model.noise_figure_db(parameters, nf_frequency), nf_db, atol=0.02)
+
+
+def tone_amplitudes(path, frequencies, start=20e-9):
+    plot = rawfile.read(path)
+    time, voltage = plot["time"], plot["v(rfout)"]
+    window = time >= start * (1 - 1e-9)
+    time, voltage = time[window][:-1], voltage[window][:-1]
+    assert np.allclose(np.diff(time), time[1] - time[0])
+    spectrum = np.fft.rfft(voltage) * 2 / time.size
+    bins = np.fft.rfftfreq(time.size, time[1] - time[0])
+    return [abs(spectrum[np.argmin(abs(bins - frequency))]) for frequency in frequencies]
+
+
+def test_intercept_matches_a_two_tone_transient(simulate, tmp_path):
+    simulate("model_tone.sp", tmp_path, INCLUDE)
+    first, second, low, high = tone_amplitudes(tmp_path / "tone.raw",
+                                               (2.39e9, 2.41e9, 2.37e9, 2.43e9))
+    assert abs(20 * math.log10(first / second)) < 0.1
+    assert abs(20 * math.log10(low / high)) < 0.3
+    tone_dbm = 10 * math.log10(1e-3 ** 2 / (8 * 50) / 1e-3)
+    fundamental = 20 * math.log10(first * second) / 2
+    product = 20 * math.log10(low * high) / 2
+    transient = tone_dbm + (fundamental - product) / 2
+    assert model.iip3_dbm(deck_parameters(), "hg") == pytest.approx(transient, abs=0.1)
+
+
+def test_pure_cubic_transconductor_intercept():
+    # A^2 = 4/3 gm/|gm3| at the gate, available power A^2 / (8 R)
+    expected = 10 * math.log10(4 / 3 * 0.1 / 0.5 / (8 * 50) / 1e-3)
+    assert expected == pytest.approx(-1.761, abs=1e-3)
+    assert model.intercept_power_dbm(1.0, 0.1, 0.0, -0.5) == pytest.approx(expected, abs=1e-9)
+    assert model.intercept_power_dbm(1.0, 0.1, 0.0, 0.5) == pytest.approx(expected, abs=1e-9)
+    assert model.intercept_power_dbm(2.0j, 0.1, 0.0, -0.5) == pytest.approx(
+        expected - 20 * math.log10(2), abs=1e-9)
+    assert model.intercept_power_dbm(1.0, 0.2, 0.0, -0.5) == pytest.approx(
+        expected + 10 * math.log10(2), abs=1e-9)
+
+
+def test_second_order_interaction_of_a_degenerated_device():
+    # resistive degeneration R: gm3 becomes gm3 - 2 gm2^2 R / (1 + gm R)
+    gm, gm2, gm3, resistance = 0.1, 0.2, -0.5, 10.0
+    effective = gm3 - 2 * gm2 ** 2 * resistance / (1 + gm * resistance)
+    source_side = -resistance / (1 + gm * resistance)
+    found = model.intercept_power_dbm(1.0, gm, gm2, gm3, 3 * source_side)
+    assert found == pytest.approx(10 * math.log10(4 / 3 * gm / abs(effective) / 400 / 1e-3),
+                                  abs=1e-9)
+    assert model.intercept_power_dbm(1.0, gm, gm2, -effective + gm3, 3 * source_side) > 30
+
+
+def test_intercept_needs_a_cubic_term():
+    values = parameters()
+    values.core.high_gain.m1.gm2 = 0.0
+    values.core.high_gain.m1.gm3 = 0.0
+    with pytest.raises(model.ParameterError):
+        model.iip3_dbm(values, "hg")
+
+
+# gain step
+
+def ideal_split():
+    values = parameters()
+    values.core.wiring = {}
+    values.board = model.Board(l_supply=1e-15, r_supply_bond=0.0, l_return=1e-15, r_bond=0.0)
+    m1 = device(gm=0.08, cgs=150e-15)
+    values.core.high_gain = model.Mode(m1, device(gm=0.05), device(), 300.0)
+    values.core.low_gain = model.Mode(m1, device(gm=0.05), device(gm=0.15), 600.0)
+    return values
+
+
+def test_ideal_one_to_three_split_steps_by_20_log_4():
+    frequency = model.band_grid()
+    high = model.lna(ideal_split(), "hg", frequency)
+    low = model.lna(ideal_split(), "lg", frequency)
+    step = rf.db(high.s[:, 1, 0]) - rf.db(low.s[:, 1, 0])
+    np.testing.assert_allclose(step, STEP_20LOG4, atol=1e-4)
+
+
+def test_split_toward_the_cascode_steps_the_other_way():
+    values = ideal_split()
+    values.core.low_gain = model.Mode(values.core.low_gain.m1, device(gm=0.15), device(gm=0.05),
+                                      600.0)
+    frequency = np.array([2.4e9])
+    step = (rf.db(model.lna(values, "hg", frequency).s[:, 1, 0])
+            - rf.db(model.lna(values, "lg", frequency).s[:, 1, 0]))
+    assert step[0] == pytest.approx(20 * math.log10(4 / 3), abs=1e-4)
+
+
+# figures and their picks
+
+def synthetic(frequency, s21_db, s11_db):
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20)
+    s[:, 0, 0] = 10 ** (np.asarray(s11_db) / 20)
+    s[:, 1, 1] = 0.1
+    s[:, 0, 1] = 0.01
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_summary_picks_the_worst_in_either_order(rising):
+    frequency = model.band_grid()
+    ramp = np.linspace(0.0, 1.0, frequency.size)
+    ramp = ramp if rising else ramp[::-1]
+    high = synthetic(frequency, 14 + ramp, -12 + 2 * ramp)
+    low = synthetic(frequency, 2 + 3 * ramp, -10 - 3 * ramp)
+    nf = 1.5 + 0.5 * ramp
+    figures = model.summary(high, low, frequency, nf)
+    assert figures["s21_hg_min_db"] == pytest.approx(14.0)
+    assert figures["s11_hg_max_db"] == pytest.approx(-10.0)
+    assert figures["s11_lg_max_db"] == pytest.approx(-10.0)
+    assert figures["nf_hg_max_db"] == pytest.approx(2.0)
+    assert figures["s21_hg_db"] == pytest.approx(14.5)
+    assert figures["s21_lg_db"] == pytest.approx(3.5)
+    assert figures["nf_hg_2p4_db"] == pytest.approx(1.75)
+    assert figures["step_db"] == pytest.approx(11.0)
+    assert figures["step_error_db"] == pytest.approx(11.0 - STEP_20LOG4)
+
+
+def test_summary_refuses_a_grid_without_the_band():
+    frequency = np.linspace(2.15e9, 2.7e9, 56)
+    flat = synthetic(frequency, np.full(56, 14.0), np.full(56, -12.0))
+    with pytest.raises(ValueError):
+        model.summary(flat, flat, frequency, np.full(56, 2.0))
+
+
+def test_figures_of_a_plain_parameter_set():
+    figures = model.figures(parameters())
+    assert set(figures) == {"s21_hg_db", "s21_lg_db", "s11_hg_max_db", "s11_lg_max_db",
+                            "s21_hg_min_db", "nf_hg_max_db", "nf_hg_2p4_db", "step_db",
+                            "step_error_db", "iip3_hg_dbm", "iip3_lg_dbm"}
+    assert all(math.isfinite(value) for value in figures.values())
+    assert 5 < figures["s21_hg_db"] < 25
+    assert 0 < figures["nf_hg_2p4_db"] <= figures["nf_hg_max_db"] < 5
+    assert figures["s21_hg_min_db"] <= figures["s21_hg_db"]
+    assert 9 < figures["step_db"] < 15
+
+
+def test_entry_points_agree():
+    values = parameters()
+    frequency = np.array([2.1e9, 2.4e9, 2.7e9])
+    lna = model.lna(values, "hg", frequency)
+    assert lna.s.shape == (3, 2, 2)
+    figures = model.figures(values)
+    assert rf.db(lna.s[1, 1, 0]) == pytest.approx(figures["s21_hg_db"], abs=1e-9)
+    nf = model.noise_figure_db(values, frequency)
+    assert nf[1] == pytest.approx(figures["nf_hg_2p4_db"], abs=1e-9)
+    assert model.iip3_dbm(values, "lg") == pytest.approx(figures["iip3_lg_dbm"], abs=1e-12)
+    assert isinstance(model.ladder(values, frequency), skrf.Network)
+
+
+# missing or garbled input
+
+def remove(attribute):
+    def edit(values):
+        delattr(values.core, attribute)
+    return edit
+
+
+def assign(path, value):
+    def edit(values):
+        *parents, name = path.split(".")
+        target = values
+        for parent in parents:
+            target = getattr(target, parent)
+        setattr(target, name, value)
+    return edit
+
+
+def set_wiring(pair, value):
+    def edit(values):
+        values.core.wiring[pair] = value
+    return edit
+
+
+GARBLED = {
+    "missing field": remove("cex"),
+    "field set to none": assign("core.cdc", None),
+    "negative capacitance": assign("core.c1", -450e-15),
+    "infinite capacitance": assign("core.c2", math.inf),
+    "nan capacitance": assign("core.ct", math.nan),
+    "negative device capacitance": assign("core.low_gain.m3.cgs", -1e-15),
+    "nan gm": assign("core.high_gain.m1.gm", math.nan),
+    "nan gm in low gain": assign("core.low_gain.m2.gm", math.nan),
+    "zero gm of m1": assign("core.low_gain.m1.gm", 0.0),
+    "text for a number": assign("core.rb", "20k"),
+    "negative wiring": set_wiring(("gate", "src"), -1e-15),
+    "nan wiring": set_wiring(("out", "x"), math.nan),
+    "unknown net": set_wiring(("gate", "xstep_gstep"), 1e-15),
+    "pair in both orders": set_wiring(("x", "out"), 1e-15),
+    "negative temperature": assign("temperature", -1.0),
+    "coupling of one": assign("board.k_src", 1.0),
+    "correlation above one": assign("core.high_gain.m1.correlation", 1.5j),
+    "missing board": assign("board", None),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+@pytest.mark.parametrize("entry", ["figures", "lna", "ladder", "noise_figure_db", "iip3_dbm"])
+def test_garbled_parameters_fail(name, entry):
+    values = parameters()
+    GARBLED[name](values)
+    frequency = np.array([2.4e9])
+    calls = {
+        "figures": lambda: model.figures(values),
+        "lna": lambda: model.lna(values, "lg", frequency),
+        "ladder": lambda: model.ladder(values, frequency),
+        "noise_figure_db": lambda: model.noise_figure_db(values, frequency),
+        "iip3_dbm": lambda: model.iip3_dbm(values, "hg"),
+    }
+    with pytest.raises(model.ParameterError):
+        calls[entry]()
+
+
+def test_unknown_mode_and_bad_frequency_fail():
+    values = parameters()
+    with pytest.raises(ValueError):
+        model.lna(values, "mid", np.array([2.4e9]))
+    with pytest.raises(ValueError):
+        model.noise_figure_db(values, np.array([2.4e9, math.nan]))
+    with pytest.raises(ValueError):
+        model.lna(values, "hg", np.array([0.0, 2.4e9]))
+
+
+def cell_values(path):
+    # instance and parameter values of a cell file, by the first word of their line
+    values = {}
+    for line in (CASES.parent.parent / "cells" / path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        for word in words[1:]:
+            name, equals, value = word.partition("=")
+            if equals:
+                values[(words[0], name)] = value
+        values[(words[0], None)] = words[-1]
+    return values
+
+
+def test_board_defaults_follow_the_cell_files():
+    match = cell_values("gurla_match.sp")
+    coils = cell_values("coils.sp")
+    top = cell_values("gurla.sp")
+    board = model.Board()
+    scale = {"n": 1e-9, "f": 1e-15, "g": 1e9}
+
+    def read(text):
+        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+    expected = {
+        "l1": match[("xl1", "l")], "l2": match[("xl2", "l")], "lg": match[("xlg", "l")],
+        "q": match[("xl1", "q")], "q_frequency": coils[(".subckt", "fq")],
+        "l_ing_bond": match[("lbing", None)], "l_c2_bond": match[("lbc2", None)],
+        "l_src": match[(".subckt", "lsrc")], "k_src": match[(".subckt", "ksrc")],
+        "l_return": match[(".subckt", "lreturn")], "l_supply": match[(".subckt", "lsupply")],
+        "k_same_pad": match[("kgnd12", None)], "k_neighbour": match[(".subckt", "kgnd")],
+        "k_corner": match[("kingsrc", None)], "r_bond": match[("rbsrc1", None)],
+        "r_supply_bond": match[("rbvdd1", None)],
+        "ld": top[("xld", "l")], "q_ld": top[("xld", "q")], "c_ld_substrate": coils[(".subckt", "csub")],
+    }
+    for name, text in expected.items():
+        assert getattr(board, name) == pytest.approx(read(text), rel=1e-9), name
+
+    # the couplings that the model takes from its three k values
+    assert read(match[("kvdd23", None)]) == board.k_neighbour
+    assert read(match[("kgndvdd", None)]) == board.k_corner
+    assert read(match[("kvdd12", None)]) == board.k_same_pad
