@@ -87,3 +87,8 @@ Match lost with the gate allowance restored
 -------------------------------------------
 
 The first trim on the extracted core (Cex 8.2 um, L1 9.38 nH, L2 1.50 nH, Lg 8.59 nH, Ls 0.46 nH) left S11 at -9.64 dB in the worst corner as signoff simulates it, but with pre_layout=1 restored on every MOS (make prelayout) S11 in high gain rose to -6.51 dB at fast_cold, past the specification's -7 dB. The added gate capacitance lowers both the resonance and the real part gm Ls / Cgs. The trim was run again over both netlists at the four corners, holding S11 within -7.6 dB with the allowance restored, which set Cex to 7.3 um, L1 to 9.52 nH, L2 to 1.49 nH, Lg to 8.39 nH and Ls to 0.49 nH. Both ends of the uncertainty now meet the binding rows with about 0.6 dB in hand, and the stretch rows of -10 dB are missed in both.
+
+Model S21 off by the coupling of the ING bond
+---------------------------------------------
+
+The first structure of the model ended the ladder at the chip side of the ING bond and left out the coupling between bonds of different groups. The 0.1 coupling between the ING bond and the first SRC bond alone moves S21 at 2.4 GHz by 0.34 dB, most of the model's 0.5 dB allowance. The ING bond now sits in the amplifier's nodal equations with every other bond of the chip and every coupling of cells/gurla_match.sp, and the ladder ends at the board side of that bond. The remaining simplification, the INA, INM and C2RETURN pads returned to the board ground instead of the chip's, costs 0.014 dB at 2.4 GHz against ngspice on the same linear circuit.

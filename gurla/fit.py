@@ -1,3 +1,5 @@
+import copy
+import itertools
 import math
 import os
 import re
@@ -48,8 +50,14 @@ AC_BAND = (2.1e9, 2.7e9)
 CAPACITOR_FREQUENCY = 2.4e9
 GATE_NOISE_FREQUENCY = 1e9
 DRAIN_NOISE_FREQUENCY = 2.4e9
-SWEEP = 0.08
-SWEEP_STEP = 1e-3
+
+# dc grid about each device's bias in vgs, vds and vbs, fitted to a full polynomial of total order 5.
+# on these spans every order-3 term lies within 1 % of its value on spans a quarter smaller (the
+# intercepts within 0.03 dB), where an order-3 fit would be 5 to 8 % off, and the condition number
+# is near 60. vbs has five levels, because the bulk terms are small
+TAYLOR_SPANS = (0.06, 0.1, 0.05)
+TAYLOR_STEPS = (0.015, 0.025, 0.025)
+TAYLOR_ORDER = 5
 RESISTOR_DRIVE = 10e-3
 DRIVER_STEP = 1e-3
 TAU_BOUND = 20e-12
@@ -297,7 +305,7 @@ def blocks_deck(netlist: Netlist, header: Path, operating_points: dict):
     subcircuits.append(subcircuit("fit_driver", DRIVER_PORTS, driver(netlist)))
     parts = passives(netlist)
 
-    circuits = ["vsweep sweep 0 dc 0"]
+    circuits = ["vtaylors taylors 0 dc 0\nvtaylorg taylorg taylors dc 0\nvtaylord taylord taylors dc 0"]
     for mode in MODES:
         voltages = bias(operating_points[mode])
         for group, (drain, gate, source) in GROUPS.items():
@@ -336,13 +344,13 @@ def blocks_deck(netlist: Netlist, header: Path, operating_points: dict):
 
 
 def device_circuit(prefix, group, drain, gate, source) -> str:
-    # m1's gate rides on the shared sweep source, which stays at 0 V outside the dc sweep
+    # every terminal rides on the dc grid's sources, which stay at 0 V outside the grid
     lines = [
         f"* {group}, {prefix[2:]}",
         f"x{prefix} {prefix}d {prefix}g {prefix}s 0 fit_{group}",
-        f"v{prefix}d {prefix}d 0 dc {literal(drain)} ac 0",
-        f"v{prefix}g {prefix}g {'sweep' if group == 'm1' else '0'} dc {literal(gate)} ac 0",
-        f"v{prefix}s {prefix}s 0 dc {literal(source)} ac 0",
+        f"v{prefix}d {prefix}d taylord dc {literal(drain)} ac 0",
+        f"v{prefix}g {prefix}g taylorg dc {literal(gate)} ac 0",
+        f"v{prefix}s {prefix}s taylors dc {literal(source)} ac 0",
         f"h{prefix}d {prefix}nd 0 v{prefix}d 1",
     ]
     if group == "m1":
@@ -407,9 +415,6 @@ def analyses(capacitors: int, resistors: int) -> str:
         lines.append(f"write blocks_{name}.raw " + " ".join(measured))
         lines += [f"alter @v{prefix}{terminal}[acmag]=0" for prefix in prefixes]
 
-    lines.append(f"dc vsweep {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}")
-    lines.append("write blocks_sweep.raw " + " ".join(f"i(vm1{mode}d)" for mode in MODES))
-
     lines += [f"alter @v{prefix}g[acmag]=1" for prefix in prefixes]
     for prefix, kind, node in noise_runs():
         lines.append(f"noise v({prefix}{node}) v{prefix}g lin 2 {GATE_NOISE_FREQUENCY:g}"
@@ -417,7 +422,29 @@ def analyses(capacitors: int, resistors: int) -> str:
         # noise leaves its integrated plot current, and the spectrum is the one before it
         lines.append("setplot previous")
         lines.append(f"write noise_{prefix}_{kind}.raw onoise_spectrum")
+
+    # dc grid, vgs and vds nested at each level of vbs. the grid's source node carries every gate,
+    # drain and source, so stepping it below the bulk moves vbs alone
+    gate, drain, _ = TAYLOR_SPANS
+    gate_step, drain_step, _ = TAYLOR_STEPS
+    terminals = [f"v({prefix}{terminal})" for prefix in prefixes for terminal in "gds"]
+    drains = [f"i(v{prefix}d)" for prefix in prefixes]
+    for index, level in enumerate(bulk_levels()):
+        lines.append(f"alter vtaylors dc = {literal(0.0 - level)}")
+        lines.append(f"dc vtaylorg {-gate:g} {gate:g} {gate_step:g} vtaylord {-drain:g} {drain:g}"
+                     f" {drain_step:g}")
+        lines.append(f"write blocks_taylor_{index}.raw " + " ".join(terminals + drains))
+    lines.append("alter vtaylors dc = 0")
     return "\n".join(lines)
+
+
+def grid_levels():
+    return [round(2 * span / step) + 1 for span, step in zip(TAYLOR_SPANS, TAYLOR_STEPS)]
+
+
+def bulk_levels():
+    count = grid_levels()[2]
+    return TAYLOR_STEPS[2] * (np.arange(count) - (count - 1) / 2)
 
 
 def lna_deck(header: Path, netlist: Path) -> str:
@@ -596,22 +623,45 @@ def fit_device(frequency, y) -> Device:
     return Device(tau=tau, **{name: float(value) for name, value in fitted.items()})
 
 
-def fit_taylor(voltage, current, degree: int = 5) -> tuple:
-    # coefficients of id about the bias, id = i0 + gm v + gm2 v^2 + gm3 v^3 + ...
-    voltage = np.asarray(voltage, dtype=float)
+def monomials(order, levels):
+    # exponents of vgs, vds and vbs up to the total order, each below its own number of grid levels
+    return [exponents for exponents in itertools.product(range(order + 1), repeat=3)
+            if sum(exponents) <= order and all(power < count for power, count in zip(exponents, levels))]
+
+
+def fit_taylor(voltages, current, order: int = TAYLOR_ORDER) -> tuple:
+    # drain current over a grid about the bias in (vgs, vds, vbs), returns the first-order slopes
+    # (gm, gds, gmb) and every order-2 and order-3 coefficient keyed by its exponents, A/V^n
+    voltages = np.asarray(voltages, dtype=float)
     current = np.asarray(current, dtype=float)
-    if voltage.shape != current.shape or voltage.ndim != 1:
-        raise FitError("sweep voltage and current differ in shape")
-    if voltage.size < 2 * degree + 1:
-        raise FitError(f"sweep of {voltage.size} points is too short for degree {degree}")
-    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-        raise FitError("sweep holds NaN or infinite values")
-    if np.any(np.diff(voltage) <= 0):
-        raise FitError("sweep voltage is not strictly increasing")
-    if voltage[0] > -0.05 or voltage[-1] < 0.05:
-        raise FitError(f"sweep spans {voltage[0]:g} to {voltage[-1]:g} V, at least +/-50 mV needed")
-    coefficients = np.polynomial.polynomial.polyfit(voltage, current, degree)
-    return tuple(float(value) for value in coefficients[1:4])
+    if voltages.ndim != 2 or voltages.shape[1] != 3 or current.shape != voltages.shape[:1]:
+        raise FitError(f"grid of shape {voltages.shape} with currents of shape {current.shape}")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(current))):
+        raise FitError("grid holds NaN or infinite values")
+
+    # bias at the centre of the grid
+    low, high = voltages.min(axis=0), voltages.max(axis=0)
+    centre, half = (low + high) / 2, (high - low) / 2
+    levels = [int(np.sum(np.diff(np.sort(column)) > 1e-6)) + 1 for column in voltages.T]
+    for name, count, span in zip(("vgs", "vds", "vbs"), levels, half):
+        if count < 5 or span < 0.02:
+            raise FitError(f"grid holds {count} levels of {name} over +/-{span * 1e3:.3g} mV,"
+                           " at least 5 over +/-20 mV needed")
+
+    # scaled to the grid's half spans, so the condition number measures the grid alone
+    terms = monomials(order, levels)
+    scaled = (voltages - centre) / half
+    matrix = np.stack([np.prod(scaled ** np.array(exponents), axis=1) for exponents in terms], axis=1)
+    solution, _, rank, singular = np.linalg.lstsq(matrix, current, rcond=None)
+    if rank < len(terms) or singular[0] > 1e4 * singular[-1]:
+        raise FitError(f"grid of {current.size} points does not determine {len(terms)} terms"
+                       f" (rank {rank}, condition {singular[0] / singular[-1]:.3g})")
+
+    coefficients = {exponents: float(value / np.prod(half ** np.array(exponents)))
+                    for exponents, value in zip(terms, solution)}
+    slopes = tuple(coefficients[exponents] for exponents in ((1, 0, 0), (0, 1, 0), (0, 0, 1)))
+    return slopes, {exponents: value for exponents, value in coefficients.items()
+                    if sum(exponents) in (2, 3)}
 
 
 def correlation(gate, drain, sums) -> complex:
@@ -637,7 +687,7 @@ def correlation(gate, drain, sums) -> complex:
 @dataclass
 class Measured:
     devices: dict
-    gm_sweep: dict
+    dc_slopes: dict
     drain_current: dict
     gstep_resistance: dict
     capacitors: dict
@@ -665,13 +715,21 @@ def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
         device.gate_noise_1ghz = gate
         device.correlation = correlation(gate, drain, sums)
 
-    # the model takes m1 as its only nonlinearity, so m2 and m3 keep no taylor coefficients
-    sweep = rawfile.read(folder / "blocks_sweep.raw")
-    gm_sweep = {}
-    for mode in MODES:
-        device = devices[f"m1{mode}"]
-        gm_sweep[mode], device.gm2, device.gm3 = fit_taylor(sweep[sweep.names[0]],
-                                                            -sweep[f"i(vm1{mode}d)"])
+    # dc grid, one file a level of vbs
+    plots = [rawfile.read(folder / f"blocks_taylor_{index}.raw") for index in range(grid_levels()[2])]
+    expected = grid_levels()[0] * grid_levels()[1]
+    for plot in plots:
+        points = plot[plot.names[0]].size
+        if points != expected:
+            raise FitError(f"{plot.path}: {points} points of the dc grid, {expected} expected")
+    dc_slopes = {}
+    for prefix, device in devices.items():
+        gate, drain, source = (np.concatenate([plot[f"v({prefix}{terminal})"] for plot in plots])
+                               for terminal in "gds")
+        current = -np.concatenate([plot[f"i(v{prefix}d)"] for plot in plots])
+        voltages = np.column_stack([gate - source, drain - source, -source])
+        dc_slopes[prefix], device.taylor = fit_taylor(voltages, current)
+        device.gm2, device.gm3 = device.taylor[(2, 0, 0)], device.taylor[(3, 0, 0)]
 
     op_path = folder / "blocks_op.raw"
     op = single_values(op_path)
@@ -704,7 +762,7 @@ def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
     if not c_mixer > 0:
         raise FitError(f"{first.path}: mixer switch gate capacitance {c_mixer:g} F")
 
-    return Measured(devices, gm_sweep, drain_current, gstep_resistance, capacitors, resistors, c_mixer)
+    return Measured(devices, dc_slopes, drain_current, gstep_resistance, capacitors, resistors, c_mixer)
 
 
 def parameters(measured: Measured, folded: dict, temperature: float) -> Parameters:
@@ -757,6 +815,16 @@ MODEL_FIGURES = ("s21_hg_db", "s21_lg_db", "step_db", "step_error_db", "s21_hg_m
                  "s11_lg_max_db", "nf_hg_max_db", "nf_hg_2p4_db")
 
 
+def vgs_only(parameters: Parameters) -> Parameters:
+    trimmed = copy.deepcopy(parameters)
+    for mode in MODES:
+        for name in model.CHANNELS:
+            device = getattr(model.mode_of(trimmed, mode), name)
+            device.taylor = {exponents: value for exponents, value in device.taylor.items()
+                             if exponents[1:] == (0, 0)}
+    return trimmed
+
+
 def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> dict:
     predicted = model.figures(fitted)
     missing = [name for name in (*MODEL_FIGURES, "iip3_hg_dbm", "iip3_lg_dbm") if name not in predicted]
@@ -769,6 +837,12 @@ def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> 
         "iip3_lg_dbm": predicted["iip3_lg_dbm"],
         "iip3_hg_dbm": predicted["iip3_hg_dbm"],
     }
+
+    # m1 alone, with every term and with its vgs terms alone
+    for mode in MODES:
+        figures[f"iip3_{mode}_m1_dbm"] = model.iip3_dbm(fitted, mode, ("m1",))
+        figures[f"iip3_{mode}_m1_vgs_dbm"] = model.iip3_dbm(vgs_only(fitted), mode, ("m1",))
+
     for name in MODEL_FIGURES:
         figures[f"model_{name}"] = predicted[name]
     figures["transistor_s21_hg_db"] = transistors.s21_hg_db
@@ -789,12 +863,14 @@ def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> 
             figures[f"{prefix}_{name}_ff"] = getattr(device, name) * 1e15
         figures[f"{prefix}_tau_ps"] = device.tau * 1e12
         figures[f"{prefix}_drain_noise_pa"] = math.sqrt(device.drain_noise) * 1e12
+        for exponents, value in device.taylor.items():
+            figures[f"{prefix}_taylor_{''.join(map(str, exponents))}_ma_vn"] = value * 1e3
     for mode in MODES:
         device = measured.devices[f"m1{mode}"]
         figures[f"m1{mode}_gate_noise_1ghz_pa"] = math.sqrt(device.gate_noise_1ghz) * 1e12
         figures[f"m1{mode}_correlation_real"] = device.correlation.real
         figures[f"m1{mode}_correlation_imag"] = device.correlation.imag
-        figures[f"m1{mode}_gm_sweep_ms"] = measured.gm_sweep[mode] * 1e3
+        figures[f"m1{mode}_gm_dc_ms"] = measured.dc_slopes[f"m1{mode}"][0] * 1e3
         figures[f"m1{mode}_gm2_ma_v2"] = device.gm2 * 1e3
         figures[f"m1{mode}_gm3_ma_v3"] = device.gm3 * 1e3
         figures[f"gstep_resistance_{mode}_ohm"] = measured.gstep_resistance[mode]

@@ -33,9 +33,14 @@ class Device:
     gate_noise_1ghz: float = 0.0
     correlation: complex = 0.0
 
-    # taylor coefficients of the drain current about the bias, id = gm v + gm2 v^2 + gm3 v^3
+    # drain current about the bias in vgs alone, id = gm v + gm2 v^2 + gm3 v^3
     gm2: float = 0.0
     gm3: float = 0.0
+
+    # every order-2 and order-3 term of the drain current in vgs, vds and vbs, keyed by their
+    # exponents, A/V^n. a (2, 0, 0) or (3, 0, 0) entry must equal gm2 or gm3, which stand in for it
+    # when it is left out
+    taylor: dict[tuple[int, int, int], float] = field(default_factory=dict)
 
 
 @dataclass
@@ -171,6 +176,8 @@ def check(parameters, path="parameters"):
             check(value, name)
         elif item.name == "wiring":
             check_wiring(value, name)
+        elif item.name == "taylor":
+            check_taylor(parameters, name)
         else:
             check_number(kind, item.name, value, name)
 
@@ -196,6 +203,23 @@ def check_number(kind, attribute, value, name):
         raise ParameterError(f"{name} is {value}, outside 0 to 1")
     if attribute == "correlation" and abs(value) > 1:
         raise ParameterError(f"{name} is {value}, larger than one in magnitude")
+
+
+def check_taylor(device, name):
+    if not isinstance(device.taylor, dict):
+        raise ParameterError(f"{name} is {type(device.taylor).__name__}, not a dict")
+    for exponents, value in device.taylor.items():
+        if (not isinstance(exponents, tuple) or len(exponents) != 3
+                or not all(isinstance(power, int) and not isinstance(power, bool) and power >= 0
+                           for power in exponents)
+                or sum(exponents) not in (2, 3)):
+            raise ParameterError(f"{name} has the key {exponents!r}, not the exponents of an"
+                                 " order-2 or order-3 term in vgs, vds and vbs")
+        check_number(Device, "taylor", value, f"{name}[{exponents!r}]")
+    for exponents, attribute in (((2, 0, 0), "gm2"), ((3, 0, 0), "gm3")):
+        if exponents in device.taylor and device.taylor[exponents] != getattr(device, attribute):
+            raise ParameterError(f"{name}[{exponents!r}] is {device.taylor[exponents]!r} but"
+                                 f" {attribute} is {getattr(device, attribute)!r}")
 
 
 def check_wiring(wiring, name):
@@ -547,12 +571,105 @@ def noise_figure_db(parameters, frequency, mode="hg"):
     return 10 * np.log10(noise_factor(c_total, parameters.board.z0))
 
 
-# third-order intercept, by nonlinear currents: m1's channel current is the only nonlinearity
-# and is injected into the linear network at the mixing frequencies
+# third-order intercept by nonlinear currents. every device's channel current is expanded to third
+# order in its own vgs, vds and vbs, and the products are injected into the linear network at the
+# tone spacing, at twice the tone and at 2 f1 - f2, which is taken at the tone itself
 
-def responses(parameters, mode, frequency):
-    # node voltages for a unit source voltage behind the ladder (column 0) and for a unit current
-    # from x to src through m1 with the source at zero (column 1), the port's 50 ohm on rfout
+# drain, gate and source of each device, bulk on the chip's vss
+CHANNELS = {"m1": ("x", "gate", "src"), "m2": ("out", "vcas", "x"), "m3": ("vdd", "gstep", "x")}
+
+
+@dataclass
+class Channel:
+    # node numbers of one device and its order-2 and order-3 terms
+    drain: int
+    gate: int
+    source: int
+    bulk: int
+    terms: dict
+
+
+@dataclass
+class Intermodulation:
+    # output per volt of source at the tone, and output at 2 f1 - f2 per cubed volt of two equal tones
+    fundamental: complex
+    product: complex
+
+
+def taylor_terms(device):
+    terms = {(2, 0, 0): device.gm2, (3, 0, 0): device.gm3} | device.taylor
+    return {exponents: value for exponents, value in terms.items() if value != 0}
+
+
+def controls(voltage, channel):
+    return np.array([voltage[channel.gate] - voltage[channel.source],
+                     voltage[channel.drain] - voltage[channel.source],
+                     voltage[channel.bulk] - voltage[channel.source]])
+
+
+def mixing(terms, order, first, last):
+    # every term of this order with each of its factors in turn taken from last and the others from
+    # first. for a tone u, mixing(terms, 2, u, u) / 2 is the current at twice the tone,
+    # mixing(terms, 2, u, conj(u)) the current at the spacing and mixing(terms, 3, u, conj(u)) the
+    # cubic terms' current at 2 f1 - f2
+    total = 0j
+    for exponents, value in terms.items():
+        if sum(exponents) != order:
+            continue
+        factors = [control for control, power in enumerate(exponents) for _ in range(power)]
+        for position, control in enumerate(factors):
+            others = factors[:position] + factors[position + 1:]
+            total += value * last[control] * np.prod([first[other] for other in others])
+    return total
+
+
+def intermodulation(admittance, drive, output, channels):
+    # admittance holds the nodal matrices at the spacing, the tone and twice the tone, and drive the
+    # node currents of one volt of source at the tone
+    spacing, tone, double = admittance
+    units = np.zeros((drive.size, len(channels)))
+    for column, channel in enumerate(channels):
+        units[channel.drain, column] = -1
+        units[channel.source, column] = 1
+    responses = np.linalg.solve(tone, np.column_stack([drive, units]))
+    signal, through_tone = responses[:, 0], responses[:, 1:]
+    through_spacing = np.linalg.solve(spacing, units)
+    through_double = np.linalg.solve(double, units)
+
+    # controlling voltages at the tone
+    voltages = [controls(signal, channel) for channel in channels]
+
+    # second-order currents
+    doubled = np.array([mixing(channel.terms, 2, voltage, voltage) / 2
+                        for channel, voltage in zip(channels, voltages)])
+    beat = np.array([mixing(channel.terms, 2, voltage, np.conj(voltage))
+                     for channel, voltage in zip(channels, voltages)])
+
+    # the voltages they make
+    doubled_voltage = through_double @ doubled
+    beat_voltage = through_spacing @ beat
+
+    # third-order current
+    third = np.array([mixing(channel.terms, 3, voltage, np.conj(voltage))
+                      + mixing(channel.terms, 2, np.conj(voltage), controls(doubled_voltage, channel))
+                      + mixing(channel.terms, 2, voltage, controls(beat_voltage, channel))
+                      for channel, voltage in zip(channels, voltages)])
+
+    return Intermodulation(complex(signal[output]), complex(through_tone[output] @ third))
+
+
+def intercept_dbm(result, source_resistance):
+    # tones of emf amplitude A, phasor A / 2, from source_resistance: the product equals the
+    # fundamental at (A / 2)^2 = |fundamental / product|, and each tone's available power is A^2 / 8 R
+    if result.product == 0:
+        raise ParameterError("no third-order product, so there is no third-order intercept")
+    amplitude_squared = 4 * abs(result.fundamental / result.product)
+    return 10 * math.log10(amplitude_squared / (8 * source_resistance) / 1e-3)
+
+
+def terminated(parameters, mode, frequency):
+    # nodal matrices with the source and ladder as their thevenin equivalent on ingboard and the
+    # port's 50 ohm on rfout, and the node currents of one volt of source
     frequency = grid(frequency)
     omega = 2 * np.pi * frequency
     z0 = parameters.board.z0
@@ -564,48 +681,27 @@ def responses(parameters, mode, frequency):
     y = passive + active
     stamp(y, "ingboard", None, 1 / thevenin_impedance)
     stamp(y, "rfout", None, 1 / z0)
-    currents = np.zeros((frequency.size, len(NODES), 2), dtype=complex)
-    currents[:, INDEX["ingboard"], 0] = thevenin_voltage / thevenin_impedance
-    currents[:, INDEX["x"], 1] = -1
-    currents[:, INDEX["src"], 1] = 1
-    return np.linalg.solve(y, currents)
+    drive = np.zeros((frequency.size, len(NODES)), dtype=complex)
+    drive[:, INDEX["ingboard"]] = thevenin_voltage / thevenin_impedance
+    return y, drive
 
 
-def gate_source_gain(parameters, mode, frequency):
+def channels(parameters, mode, devices=tuple(CHANNELS)):
+    found = []
+    for name in devices:
+        drain, gate, source = CHANNELS[name]
+        terms = taylor_terms(getattr(mode_of(parameters, mode), name))
+        if terms:
+            found.append(Channel(INDEX[drain], INDEX[gate], INDEX[source], INDEX["vss"], terms))
+    return found
+
+
+def iip3_dbm(parameters, mode, devices=tuple(CHANNELS)):
+    # capacitances and the transconductance delay stay linear
     check(parameters)
-    voltage = responses(parameters, mode, frequency)
-    return voltage[:, INDEX["gate"], 0] - voltage[:, INDEX["src"], 0]
-
-
-def intercept_power_dbm(gate_gain, transconductance, gm2, gm3, second_order_impedance=0.0,
-                        source_resistance=50.0):
-    # tones of amplitude A at the gate give IM3 equal to the fundamental at
-    # A^2 = 4/3 |gm / gm3|, where gm2 feeds gm3 through the impedance its own products see
-    effective_gm3 = gm3 + 2 / 3 * gm2 ** 2 * second_order_impedance
-    if effective_gm3 == 0:
-        raise ParameterError("the effective gm3 is zero, so there is no third-order intercept")
-    gate_amplitude_squared = 4 / 3 * abs(transconductance / effective_gm3)
-    source_amplitude_squared = gate_amplitude_squared / abs(gate_gain) ** 2
-    return 10 * math.log10(source_amplitude_squared / (8 * source_resistance) / 1e-3)
-
-
-def iip3_dbm(parameters, mode):
-    # m1 alone, with its feedback through the degeneration, the gate network and cgd. in low gain
-    # m2 and m3 see equal vgs and vds, so the split is linear, and in high gain the fourfold
-    # output swing reaches m1 only through cgd and gds, which are taken as linear
-    check(parameters)
-    m1 = mode_of(parameters, mode).m1
-    frequency = [TONE_SPACING, STEP_FREQUENCY, 2 * STEP_FREQUENCY]
-    voltage = responses(parameters, mode, frequency)
-    vgs = voltage[:, INDEX["gate"]] - voltage[:, INDEX["src"]]
-    rfout = voltage[:, INDEX["rfout"]]
-
-    # output per gate volt over output per unit of nonlinear drain current, gm when nothing
-    # feeds back
-    transconductance = rfout[1, 0] / (vgs[1, 0] * rfout[1, 1])
-    second_order_impedance = 2 * vgs[0, 1] + vgs[2, 1]
-    return intercept_power_dbm(vgs[1, 0], transconductance, m1.gm2, m1.gm3,
-                               second_order_impedance, parameters.board.z0)
+    y, drive = terminated(parameters, mode, [TONE_SPACING, STEP_FREQUENCY, 2 * STEP_FREQUENCY])
+    result = intermodulation(y, drive[1], INDEX["rfout"], channels(parameters, mode, devices))
+    return intercept_dbm(result, parameters.board.z0)
 
 
 # figures

@@ -145,6 +145,18 @@ def test_blocks_deck_copies_the_fingers(tmp_path):
     assert sources["vdrvhgb"] == pytest.approx(0.001, abs=1e-12)
     assert sources["vdrvlgb"] == pytest.approx(1.1984, abs=1e-12)
 
+    # every device rides on the dc grid, whose source level steps vbs and is left at zero
+    for prefix in fit.device_prefixes():
+        for terminal in "gds":
+            line = next(line for line in lines if line.startswith(f"v{prefix}{terminal} "))
+            assert line.split()[2] == f"taylor{terminal}"
+    grid = [line for line in lines if line.startswith("dc vtaylorg")]
+    assert grid == ["dc vtaylorg -0.06 0.06 0.015 vtaylord -0.1 0.1 0.025"] * 5
+    levels = [float(line.split("=")[1]) for line in lines if line.startswith("alter vtaylors dc")]
+    assert levels == pytest.approx([0.05, 0.025, 0.0, -0.025, -0.05, 0.0], abs=1e-15)
+    assert lines.index("alter vtaylors dc = 0") > max(index for index, line in enumerate(lines)
+                                                        if line.startswith(("dc ", "noise ", "ac ")))
+
 
 def test_lna_deck_includes_the_corner_and_the_top(tmp_path):
     text = fit.lna_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
@@ -194,38 +206,78 @@ def test_device_fit_rejects_garbled_input():
 
 # taylor coefficients
 
-def test_taylor_of_a_known_cubic():
-    voltage = np.linspace(-0.08, 0.08, 161)
-    current = 9.7e-3 + 72e-3 * voltage + 0.158 * voltage ** 2 - 0.013 * voltage ** 3 \
-        + 0.4 * voltage ** 4 - 2.0 * voltage ** 5
-    gm, gm2, gm3 = fit.fit_taylor(voltage, current)
-    assert gm == pytest.approx(72e-3, rel=1e-6)
-    assert gm2 == pytest.approx(0.158, rel=1e-6)
-    assert gm3 == pytest.approx(-0.013, rel=1e-4)
+# first-order slopes and every term of the drain current up to order 5 in vgs, vds and vbs, with an
+# order-7 term of the size that a device shows, round values near m1's
+SLOPES = (72e-3, 4.4e-3, 9.2e-3)
+TERMS = {
+    (2, 0, 0): 0.158, (1, 1, 0): 0.0227, (1, 0, 1): 0.044, (0, 2, 0): -0.0021, (0, 1, 1): 0.0021,
+    (0, 0, 2): 0.0057, (3, 0, 0): -0.0132, (2, 1, 0): 0.040, (2, 0, 1): 0.0098, (1, 2, 0): -0.020,
+    (1, 1, 1): 0.0094, (1, 0, 2): 0.0155, (0, 3, 0): 0.0027, (0, 2, 1): -0.0022, (0, 1, 2): 0.0012,
+    (0, 0, 3): 0.0034,
+}
+HIGHER = {(4, 0, 0): 0.4, (5, 0, 0): -2.0, (3, 1, 0): -0.5, (2, 2, 0): 0.3, (4, 0, 1): 1.2,
+          (1, 1, 2): 0.2, (0, 0, 4): 0.05, (7, 0, 0): 2.0}
+BIAS = np.array([0.6996, 0.5311, -0.0005])
 
-    # a factor of two or a swapped sign in the cubic is seen
-    doubled = fit.fit_taylor(voltage, current - 0.013 * voltage ** 3)[2]
-    assert doubled == pytest.approx(-0.026, rel=1e-4)
-    flipped = fit.fit_taylor(voltage, current + 0.026 * voltage ** 3)[2]
-    assert flipped == pytest.approx(0.013, rel=1e-4)
+
+def grid(spans=fit.TAYLOR_SPANS, steps=fit.TAYLOR_STEPS):
+    axes = [np.linspace(-span, span, round(2 * span / step) + 1) for span, step in zip(spans, steps)]
+    return BIAS + np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 3)
+
+
+def drain_current(voltages, slopes=SLOPES, terms=TERMS, higher=HIGHER):
+    offset = voltages - BIAS
+    current = 9.7e-3 + offset @ np.array(slopes)
+    for exponents, value in (terms | higher).items():
+        current = current + value * np.prod(offset ** np.array(exponents), axis=1)
+    return current
+
+
+def test_taylor_of_a_known_polynomial():
+    voltages = grid()
+    assert voltages.shape == (405, 3)
+    slopes, terms = fit.fit_taylor(voltages, drain_current(voltages))
+    assert slopes == pytest.approx(SLOPES, rel=1e-3)
+    assert set(terms) == set(TERMS)
+    for exponents, value in TERMS.items():
+        assert terms[exponents] == pytest.approx(value, rel=0.01), exponents
+
+    # a factor of two or a swapped sign in one cross term is seen, and the others stay
+    for factor in (2, -1):
+        changed = TERMS | {(2, 1, 0): factor * TERMS[(2, 1, 0)]}
+        _, terms = fit.fit_taylor(voltages, drain_current(voltages, terms=changed))
+        assert terms[(2, 1, 0)] == pytest.approx(factor * 0.040, rel=0.01)
+        assert terms[(1, 2, 0)] == pytest.approx(-0.020, rel=0.01)
+        assert terms[(3, 0, 0)] == pytest.approx(-0.0132, rel=0.01)
+
+
+def test_taylor_in_any_order_of_the_points():
+    voltages = grid()
+    order = np.random.default_rng(7).permutation(len(voltages))
+    _, terms = fit.fit_taylor(voltages[order], drain_current(voltages)[order])
+    assert terms[(0, 3, 0)] == pytest.approx(0.0027, rel=0.01)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("nan", "NaN"), ("short", "at least"), ("order", "not strictly increasing"), ("few", "too short"),
+    ("nan", "NaN"), ("shape", "shape"), ("bulk", "levels of vbs"), ("narrow", "levels of vgs"),
+    ("collinear", "does not determine"),
 ])
-def test_taylor_rejects_a_bad_sweep(case, message):
-    voltage = np.linspace(-0.08, 0.08, 161)
-    current = 0.07 * voltage
+def test_taylor_rejects_a_bad_grid(case, message):
+    voltages = grid()
+    if case == "bulk":
+        voltages = grid(steps=(0.015, 0.025, 0.05))
+    elif case == "narrow":
+        voltages = grid(spans=(0.01, 0.1, 0.05), steps=(0.0025, 0.025, 0.025))
+    elif case == "collinear":
+        voltages = voltages.copy()
+        voltages[:, 1] = BIAS[1] + 2 * (voltages[:, 0] - BIAS[0]) + 0.5 * (voltages[:, 2] - BIAS[2])
+    current = drain_current(voltages)
     if case == "nan":
         current[40] = np.nan
-    elif case == "short":
-        voltage = voltage / 4
-    elif case == "order":
-        voltage = voltage[::-1]
-    elif case == "few":
-        voltage, current = voltage[::20], current[::20]
+    elif case == "shape":
+        current = current[:-1]
     with pytest.raises(fit.FitError, match=message):
-        fit.fit_taylor(voltage, current)
+        fit.fit_taylor(voltages, current)
 
 
 # noise correlation
@@ -278,7 +330,16 @@ DRAIN_NOISE = {"m1hg": 1.0e-21, "m1lg": 1.05e-21, "m2hg": 1.3e-21, "m2lg": 5.1e-
                "m3hg": 8e-26, "m3lg": 1.5e-21}
 GATE_NOISE = {"m1hg": 2.6e-26, "m1lg": 2.5e-26}
 CORRELATION = {"m1hg": 0.35j, "m1lg": -0.002 + 0.36j}
-TAYLOR = {"hg": (72e-3, 0.158, -0.013), "lg": (74e-3, 0.162, -0.010)}
+GRID_SLOPES = {"m1hg": SLOPES, "m1lg": (74e-3, 4.0e-3, 9.4e-3), "m2hg": (90e-3, 5.6e-3, 8.5e-3),
+               "m2lg": (35e-3, 2.8e-3, 3.0e-3), "m3hg": (0.0, 0.0, 0.0),
+               "m3lg": (106e-3, 8.5e-3, 9.0e-3)}
+GRID_TERMS = {
+    "m1hg": TERMS, "m1lg": TERMS | {(3, 0, 0): -0.0106, (2, 1, 0): 0.027},
+    "m2hg": TERMS | {(2, 0, 0): 0.286, (3, 0, 0): 0.200, (2, 0, 1): 0.080},
+    "m2lg": TERMS | {(2, 0, 0): 0.168, (3, 0, 0): 0.371, (2, 1, 0): 0.003},
+    "m3hg": {},
+    "m3lg": TERMS | {(2, 0, 0): 0.504, (3, 0, 0): 1.113, (1, 1, 0): 0.076},
+}
 GSTEP_RESISTANCE = {"hg": 82.7, "lg": 125.4}
 RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdec": 4.0}
 C_MIXER = 63.5e-15
@@ -326,12 +387,31 @@ def known_folder(tmp_path):
             write_raw(folder / f"noise_{prefix}_{kind}.raw", ["frequency", "onoise_spectrum"],
                       [noise_frequency, np.sqrt(powers)])
 
-    voltage = np.linspace(-fit.SWEEP, fit.SWEEP, 161)
-    sweep = [voltage]
-    for mode in fit.MODES:
-        gm, gm2, gm3 = TAYLOR[mode]
-        sweep.append(-(9.7e-3 + gm * voltage + gm2 * voltage ** 2 + gm3 * voltage ** 3))
-    write_raw(folder / "blocks_sweep.raw", ["v(v-sweep)", "i(vm1hgd)", "i(vm1lgd)"], sweep)
+    # dc grid: gate inside drain inside the source level, every terminal moved by the source level
+    gate_steps, drain_steps, bulk_steps = (np.linspace(-span, span, count) for span, count
+                                           in zip(fit.TAYLOR_SPANS, fit.grid_levels()))
+    gate_offset = np.tile(gate_steps, drain_steps.size)
+    drain_offset = np.repeat(drain_steps, gate_steps.size)
+    for index, level in enumerate(bulk_steps):
+        names, vectors, currents = ["v(v-sweep)"], [gate_offset], []
+        for prefix in fit.device_prefixes():
+            mode = prefix[2:]
+            bias = fit.bias(operating_points()[mode])
+            drain, gate, source = (bias[net] for net in fit.GROUPS[prefix[:2]])
+            terminals = {"g": gate + gate_offset - level, "d": drain + drain_offset - level,
+                         "s": np.full(gate_offset.size, source - level)}
+            for terminal in "gds":
+                names.append(f"v({prefix}{terminal})")
+                vectors.append(terminals[terminal])
+            offset = np.column_stack([terminals["g"] - terminals["s"], terminals["d"] - terminals["s"],
+                                      -terminals["s"]]) - [gate - source, drain - source, -source]
+            current = 9.7e-3 + offset @ np.array(GRID_SLOPES[prefix])
+            for exponents, value in GRID_TERMS[prefix].items():
+                current = current + value * np.prod(offset ** np.array(exponents), axis=1)
+            currents.append((f"i(v{prefix}d)", -current))
+        names += [name for name, _ in currents]
+        vectors += [vector for _, vector in currents]
+        write_raw(folder / f"blocks_taylor_{index}.raw", names, vectors)
 
     names, values = ["v(vdd)"], [1.2]
     for prefix in fit.device_prefixes():
@@ -364,10 +444,16 @@ def test_blocks_read_back_to_known_values(tmp_path):
     for prefix, gate in GATE_NOISE.items():
         assert measured.devices[prefix].gate_noise_1ghz == pytest.approx(gate, rel=1e-9)
         assert measured.devices[prefix].correlation == pytest.approx(CORRELATION[prefix], abs=1e-6)
-    for mode, (gm, gm2, gm3) in TAYLOR.items():
-        assert measured.gm_sweep[mode] == pytest.approx(gm, rel=1e-6)
-        assert measured.devices[f"m1{mode}"].gm2 == pytest.approx(gm2, rel=1e-6)
-        assert measured.devices[f"m1{mode}"].gm3 == pytest.approx(gm3, rel=1e-4)
+    for prefix, terms in GRID_TERMS.items():
+        fitted = measured.devices[prefix]
+        assert measured.dc_slopes[prefix] == pytest.approx(GRID_SLOPES[prefix], rel=1e-6, abs=1e-12)
+        assert set(fitted.taylor) == set(TERMS)
+        for exponents in TERMS:
+            assert fitted.taylor[exponents] == pytest.approx(terms.get(exponents, 0.0), rel=1e-6,
+                                                            abs=1e-9), (prefix, exponents)
+        assert fitted.gm2 == fitted.taylor[(2, 0, 0)]
+        assert fitted.gm3 == fitted.taylor[(3, 0, 0)]
+    for mode in fit.MODES:
         assert measured.gstep_resistance[mode] == pytest.approx(GSTEP_RESISTANCE[mode], rel=1e-9)
         assert measured.drain_current[f"m1{mode}"] == pytest.approx(9.7e-3, rel=1e-12)
 
@@ -387,13 +473,55 @@ def test_blocks_read_back_to_known_values(tmp_path):
     assert parameters.core.high_gain.gstep_resistance == pytest.approx(82.7, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["blocks_gate.raw", "blocks_source.raw", "blocks_sweep.raw",
+@pytest.mark.parametrize("name", ["blocks_gate.raw", "blocks_source.raw", "blocks_taylor_2.raw",
                                   "blocks_op.raw", "noise_m3lg_drain.raw", "noise_m1hg_quadrature.raw"])
 def test_missing_result_fails(tmp_path, name):
     folder, netlist, probes, _ = known_folder(tmp_path)
     (folder / name).unlink()
     with pytest.raises(rawfile.RawfileError, match="no such file"):
         fit.read_blocks(folder, fit.passives(netlist), probes)
+
+
+def test_short_or_incomplete_grid_fails(tmp_path):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    path = folder / "blocks_taylor_3.raw"
+    plot = rawfile.read(path)
+    write_raw(path, plot.names, [plot[name][:-9] for name in plot.names])
+    with pytest.raises(fit.FitError, match="72 points of the dc grid, 81 expected"):
+        fit.read_blocks(folder, fit.passives(netlist), probes)
+
+    (tmp_path / "again").mkdir()
+    folder, netlist, probes, _ = known_folder(tmp_path / "again")
+    path = folder / "blocks_taylor_1.raw"
+    plot = rawfile.read(path)
+    names = [name for name in plot.names if name != "v(m2lgd)"]
+    write_raw(path, names, [plot[name] for name in names])
+    with pytest.raises(rawfile.RawfileError, match="no vector v\\(m2lgd\\)"):
+        fit.read_blocks(folder, fit.passives(netlist), probes)
+
+
+def test_report_gives_the_intercepts_and_every_term(tmp_path):
+    folder, netlist, probes, _ = known_folder(tmp_path)
+    measured = fit.read_blocks(folder, fit.passives(netlist), probes)
+    fitted = fit.parameters(measured, fit.wiring(netlist), 300.15)
+    transistors = fit.Transistors(14.5, 2.9, 11.6, 13.8, -12.2, -10.5)
+    figures = fit.report(fitted, measured, transistors)
+
+    assert figures["iip3_hg_dbm"] == pytest.approx(model.iip3_dbm(fitted, "hg"), abs=1e-12)
+    assert figures["iip3_lg_m1_dbm"] == pytest.approx(model.iip3_dbm(fitted, "lg", ("m1",)), abs=1e-12)
+    assert figures["m2lg_taylor_300_ma_vn"] == pytest.approx(371, rel=1e-6)
+    assert figures["m1hg_taylor_021_ma_vn"] == pytest.approx(-2.2, rel=1e-6)
+    assert figures["m1hg_gm3_ma_v3"] == figures["m1hg_taylor_300_ma_vn"]
+    assert sum(name.startswith("m3lg_taylor_") for name in figures) == 16
+
+    # vgs terms alone keep the pure terms and nothing else
+    trimmed = fit.vgs_only(fitted)
+    assert trimmed.core.low_gain.m1.taylor == {(2, 0, 0): pytest.approx(0.158),
+                                               (3, 0, 0): pytest.approx(-0.0106)}
+    assert fitted.core.low_gain.m1.taylor[(2, 1, 0)] == pytest.approx(0.027)
+    assert figures["iip3_lg_m1_vgs_dbm"] == pytest.approx(model.iip3_dbm(trimmed, "lg", ("m1",)),
+                                                          abs=1e-12)
+    assert figures["iip3_lg_m1_vgs_dbm"] != pytest.approx(figures["iip3_lg_m1_dbm"], abs=0.1)
 
 
 def test_not_a_number_in_a_result_fails(tmp_path):

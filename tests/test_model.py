@@ -174,9 +174,9 @@ DECK_TEMPERATURE = 300.15
 INCLUDE = {".include model_lna.sp": f".include {CASES / 'model_lna.sp'}"}
 
 
-def deck_values():
+def deck_values(name="model_lna.sp"):
     values = {}
-    for line in (CASES / "model_lna.sp").read_text().splitlines():
+    for line in (CASES / name).read_text().splitlines():
         if line.startswith(".param"):
             for name, number, unit in re.findall(r"(\w+)=([-+0-9.e]+)([fpnumk]?)(?=\s|$)", line):
                 values[name] = float(number) * UNITS[unit]
@@ -245,9 +245,9 @@ def test_lna_against_ngspice_with_pads_on_the_chip_ground(simulate, tmp_path):
     np.testing.assert_allclose(model.noise_figure_db(parameters, nf_frequency), nf_db, atol=0.02)
 
 
-def tone_amplitudes(path, frequencies, start=20e-9):
+def tone_amplitudes(path, frequencies, start=20e-9, node="v(rfout)"):
     plot = rawfile.read(path)
-    time, voltage = plot["time"], plot["v(rfout)"]
+    time, voltage = plot["time"], plot[node]
     window = time >= start * (1 - 1e-9)
     time, voltage = time[window][:-1], voltage[window][:-1]
     assert np.allclose(np.diff(time), time[1] - time[0])
@@ -269,27 +269,246 @@ def test_intercept_matches_a_two_tone_transient(simulate, tmp_path):
     assert model.iip3_dbm(deck_parameters(), "hg") == pytest.approx(transient, abs=0.1)
 
 
+# nonlinear currents in small networks of known answer
+
+SMALL = ("g", "s", "d", "o", "ground")
+SPOT = {name: number for number, name in enumerate(SMALL)}
+SOURCE_RESISTANCE = 50.0
+
+
+def small_network(shunts, devices, frequencies=(10e6, 2.4e9, 4.8e9)):
+    # shunts maps a pair of nodes (second None for the reference) to its admittance at omega, and
+    # devices lists (drain, gate, source, gm, gds); g is driven from 50 ohm, ground is held to the
+    # reference and a node left unused leaks 1 pS
+    matrices = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        y = np.zeros((len(SMALL), len(SMALL)), dtype=complex)
+
+        def stamp(first, second, admittance):
+            i = SPOT[first]
+            y[i, i] += admittance
+            if second is not None:
+                j = SPOT[second]
+                y[j, j] += admittance
+                y[i, j] -= admittance
+                y[j, i] -= admittance
+
+        stamp("g", None, 1 / SOURCE_RESISTANCE)
+        stamp("ground", None, 1e9)
+        for node in SMALL:
+            stamp(node, None, 1e-12)
+        for (first, second), admittance in shunts.items():
+            stamp(first, second, admittance(omega))
+        for drain, gate, source, gm, gds in devices:
+            stamp(drain, source, gds)
+            for node, sign in ((drain, 1), (source, -1)):
+                y[SPOT[node], SPOT[gate]] += sign * gm
+                y[SPOT[node], SPOT[source]] -= sign * gm
+        matrices.append(y)
+    drive = np.zeros(len(SMALL), dtype=complex)
+    drive[SPOT["g"]] = 1 / SOURCE_RESISTANCE
+    return np.array(matrices), drive
+
+
+def channel(drain, gate, source, terms):
+    return model.Channel(SPOT[drain], SPOT[gate], SPOT[source], SPOT["ground"], terms)
+
+
+def small_intercept(shunts, devices, channels, output="d"):
+    admittance, drive = small_network(shunts, devices)
+    result = model.intermodulation(admittance, drive, SPOT[output], channels)
+    return model.intercept_dbm(result, SOURCE_RESISTANCE)
+
+
+def available_dbm(amplitude_squared):
+    return 10 * math.log10(amplitude_squared / (8 * SOURCE_RESISTANCE) / 1e-3)
+
+
 def test_pure_cubic_transconductor_intercept():
-    # A^2 = 4/3 gm/|gm3| at the gate, available power A^2 / (8 R)
-    expected = 10 * math.log10(4 / 3 * 0.1 / 0.5 / (8 * 50) / 1e-3)
+    # the gate follows the source emf, A^2 = 4/3 gm / |gm3|
+    load = {("d", None): lambda omega: 0.005}
+
+    def intercept(gm, gm3):
+        return small_intercept(load, [("d", "g", "ground", gm, 0.0)],
+                               [channel("d", "g", "ground", {(3, 0, 0): gm3})])
+
+    expected = available_dbm(4 / 3 * 0.1 / 0.5)
     assert expected == pytest.approx(-1.761, abs=1e-3)
-    assert model.intercept_power_dbm(1.0, 0.1, 0.0, -0.5) == pytest.approx(expected, abs=1e-9)
-    assert model.intercept_power_dbm(1.0, 0.1, 0.0, 0.5) == pytest.approx(expected, abs=1e-9)
-    assert model.intercept_power_dbm(2.0j, 0.1, 0.0, -0.5) == pytest.approx(
-        expected - 20 * math.log10(2), abs=1e-9)
-    assert model.intercept_power_dbm(1.0, 0.2, 0.0, -0.5) == pytest.approx(
-        expected + 10 * math.log10(2), abs=1e-9)
+    assert intercept(0.1, -0.5) == pytest.approx(expected, abs=1e-6)
+    assert intercept(0.1, 0.5) == pytest.approx(expected, abs=1e-6)
+    assert intercept(0.2, -0.5) == pytest.approx(expected + 10 * math.log10(2), abs=1e-6)
+    assert intercept(0.1, -1.0) == pytest.approx(expected - 10 * math.log10(2), abs=1e-6)
 
 
 def test_second_order_interaction_of_a_degenerated_device():
-    # resistive degeneration R: gm3 becomes gm3 - 2 gm2^2 R / (1 + gm R)
+    # resistive degeneration R: id = gm/(1 + gm R) vg + ... + effective/(1 + gm R)^4 vg^3 with
+    # effective = gm3 - 2 gm2^2 R / (1 + gm R), so A^2 = 4/3 gm (1 + gm R)^3 / |effective|
     gm, gm2, gm3, resistance = 0.1, 0.2, -0.5, 10.0
+    shunts = {("s", None): lambda omega: 1 / resistance, ("d", None): lambda omega: 0.005}
+    devices = [("d", "g", "s", gm, 0.0)]
     effective = gm3 - 2 * gm2 ** 2 * resistance / (1 + gm * resistance)
-    source_side = -resistance / (1 + gm * resistance)
-    found = model.intercept_power_dbm(1.0, gm, gm2, gm3, 3 * source_side)
-    assert found == pytest.approx(10 * math.log10(4 / 3 * gm / abs(effective) / 400 / 1e-3),
-                                  abs=1e-9)
-    assert model.intercept_power_dbm(1.0, gm, gm2, -effective + gm3, 3 * source_side) > 30
+    found = small_intercept(shunts, devices, [channel("d", "g", "s", {(2, 0, 0): gm2, (3, 0, 0): gm3})])
+    expected = available_dbm(4 / 3 * gm * (1 + gm * resistance) ** 3 / abs(effective))
+    assert found == pytest.approx(expected, abs=1e-6)
+
+    # the second-order path cancels the cubic term
+    cancelled = {(2, 0, 0): gm2, (3, 0, 0): 2 * gm2 ** 2 * resistance / (1 + gm * resistance)}
+    assert small_intercept(shunts, devices, [channel("d", "g", "s", cancelled)]) > found + 60
+
+
+def test_drain_cubic_alone_gives_its_intercept():
+    # v(d) = -gm A / G, and the cubic current c v(d)^3 returns through G: A^2 = 4/3 G^3 / (|c| gm^2)
+    gm, gds, load, cubic = 0.1, 0.001, 0.005, 0.05
+    shunts = {("d", None): lambda omega: load}
+    devices = [("d", "g", "ground", gm, gds)]
+    conductance = load + gds
+
+    def intercept(terms):
+        return small_intercept(shunts, devices, [channel("d", "g", "ground", terms)])
+
+    expected = available_dbm(4 / 3 * conductance ** 3 / (cubic * gm ** 2))
+    assert expected == pytest.approx(-28.42, abs=0.01)
+    assert intercept({(0, 3, 0): cubic}) == pytest.approx(expected, abs=1e-6)
+    assert intercept({(0, 3, 0): -cubic}) == pytest.approx(expected, abs=1e-6)
+    assert intercept({(0, 3, 0): 2 * cubic}) == pytest.approx(expected - 10 * math.log10(2), abs=1e-6)
+
+    # the same term read as vgs or vbs sees no signal
+    for exponents in ((3, 0, 0), (0, 0, 3)):
+        with pytest.raises(model.ParameterError):
+            small_intercept(shunts, [("d", "ground", "ground", gm, gds)],
+                            [channel("d", "ground", "ground", {exponents: cubic})])
+
+
+def test_bulk_cubic_with_its_source_on_the_driven_node():
+    # b's source is g, so vbs = -v(g), and its current into g returns through the 50 ohm and a's gm:
+    # v(d) at 2 f1 - f2 is i3 (1 + 50 gm) / G, so A^2 = 4/3 gm / (|c| (1 + 50 gm))
+    gm, load, cubic = 0.1, 0.005, 0.5
+    shunts = {("d", None): lambda omega: load}
+    devices = [("d", "g", "ground", gm, 0.0)]
+    found = small_intercept(shunts, devices, [channel("d", "ground", "g", {(0, 0, 3): cubic})])
+    assert found == pytest.approx(available_dbm(4 / 3 * gm / (cubic * (1 + 50 * gm))), abs=1e-6)
+
+
+def test_channels_that_cancel_by_construction():
+    # a's cubic in its vgs and b's in its vds = k vgs, with b = -a / k^3, make opposite currents
+    gm, load, cubic = 0.1, 0.005, -0.5
+    shunts = {("d", None): lambda omega: load}
+    devices = [("d", "g", "ground", gm, 0.0)]
+    ratio = -gm / load
+    first = channel("d", "g", "ground", {(3, 0, 0): cubic})
+    admittance, drive = small_network(shunts, devices)
+
+    def product(channels):
+        return model.intermodulation(admittance, drive, SPOT["d"], channels)
+
+    alone = product([first])
+    size = abs(alone.product)
+    for sign, factor in ((-1, 0.0), (1, 2.0)):
+        second = channel("d", "ground", "ground", {(0, 3, 0): sign * cubic / ratio ** 3})
+        both = product([first, second])
+        assert abs(both.product) == pytest.approx(factor * size, abs=1e-9 * size)
+        assert both.fundamental == pytest.approx(alone.fundamental, rel=1e-12)
+    doubled = model.intercept_dbm(both, SOURCE_RESISTANCE)
+    assert doubled == pytest.approx(model.intercept_dbm(alone, SOURCE_RESISTANCE) - 10 * math.log10(2),
+                                    abs=1e-6)
+
+
+def test_two_channels_match_a_two_tone_transient(simulate, tmp_path):
+    # a degenerated device and its cascode, each a polynomial in two or three node voltages
+    values = deck_values("model_channels.sp")
+    shunts = {
+        ("g", "ground"): lambda omega: 1j * omega * values["cg"],
+        ("g", "s"): lambda omega: 1j * omega * values["cgs"],
+        ("s", "ground"): lambda omega: (1 / values["rdegeneration"]
+                                        + 1j * omega * values["cdegeneration"]),
+        ("d", "ground"): lambda omega: 1j * omega * values["cd"],
+        ("o", "ground"): lambda omega: 1 / values["rload"] + 1j * omega * values["cload"],
+    }
+    devices = [("d", "g", "s", values["m1_gm"], values["m1_gds"]),
+               ("o", "ground", "d", values["m2_gm"], values["m2_gds"])]
+
+    def terms(name):
+        return {tuple(int(digit) for digit in key[len(name) + 2:]): value
+                for key, value in values.items() if key.startswith(name + "_t")}
+
+    assert terms("m1")[(2, 1, 0)] == pytest.approx(0.4)
+    assert len(terms("m1")) == 9 and len(terms("m2")) == 6
+    deck = (CASES / "model_channels.sp").read_text()
+    assert all(f"={{{name}}}" in deck for name in values if "_t" in name)
+    admittance, drive = small_network(shunts, devices, (20e6, 2.4e9, 4.8e9))
+    result = model.intermodulation(admittance, drive, SPOT["o"],
+                                   [channel("d", "g", "s", terms("m1")),
+                                    channel("o", "ground", "d", terms("m2"))])
+    predicted = model.intercept_dbm(result, SOURCE_RESISTANCE)
+
+    simulate("model_channels.sp", tmp_path)
+    first, second, low, high = tone_amplitudes(tmp_path / "channels.raw",
+                                               (2.39e9, 2.41e9, 2.37e9, 2.43e9), node="v(o)")
+    tone_dbm = available_dbm(20e-3 ** 2)
+    fundamental = 20 * math.log10(first * second) / 2
+    product = 20 * math.log10(low * high) / 2
+    assert fundamental - product > 40
+    assert predicted == pytest.approx(tone_dbm + (fundamental - product) / 2, abs=0.2)
+
+
+# the lna's intercept
+
+def closed_form_intercept(parameters, mode):
+    # m1's vgs terms alone: gm3 + 2/3 gm2^2 (2 Z(spacing) + Z(2 f)), with Z the vgs that a unit
+    # drain current makes, referred to the source through the gate's gain
+    m1 = model.mode_of(parameters, mode).m1
+    y, drive = model.terminated(parameters, mode, [model.TONE_SPACING, model.STEP_FREQUENCY,
+                                                   2 * model.STEP_FREQUENCY])
+    columns = np.zeros((3, len(model.NODES), 2), dtype=complex)
+    columns[:, :, 0] = drive
+    columns[:, model.INDEX["x"], 1] = -1
+    columns[:, model.INDEX["src"], 1] = 1
+    voltage = np.linalg.solve(y, columns)
+    vgs = voltage[:, model.INDEX["gate"]] - voltage[:, model.INDEX["src"]]
+    rfout = voltage[:, model.INDEX["rfout"]]
+    transconductance = rfout[1, 0] / (vgs[1, 0] * rfout[1, 1])
+    effective = m1.gm3 + 2 / 3 * m1.gm2 ** 2 * (2 * vgs[0, 1] + vgs[2, 1])
+    return available_dbm(4 / 3 * abs(transconductance / effective) / abs(vgs[1, 0]) ** 2)
+
+
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+def test_vgs_terms_of_m1_alone_give_the_closed_form(mode):
+    values = parameters()
+    expected = closed_form_intercept(values, mode)
+    assert {"hg": 2.3327, "lg": 1.4075}[mode] == pytest.approx(expected, abs=1e-4)
+    assert model.iip3_dbm(values, mode) == pytest.approx(expected, abs=1e-9)
+
+    # the same terms held in the taylor field
+    m1 = model.mode_of(values, mode).m1
+    m1.taylor = {(2, 0, 0): m1.gm2, (3, 0, 0): m1.gm3}
+    assert model.iip3_dbm(values, mode) == pytest.approx(expected, abs=1e-9)
+    m1.gm2 = m1.gm3 = 0.0
+    m1.taylor = {(2, 0, 0): 0.2, (3, 0, 0): -0.3}
+    with pytest.raises(model.ParameterError):
+        model.iip3_dbm(values, mode)
+
+
+def with_cascode_terms():
+    values = parameters()
+    for mode in ("hg", "lg"):
+        devices = model.mode_of(values, mode)
+        devices.m1.taylor = {(2, 1, 0): 0.04, (1, 2, 0): -0.02, (1, 1, 0): 0.02, (2, 0, 1): 0.01}
+        devices.m2.taylor = {(2, 0, 0): 0.28, (3, 0, 0): 0.2, (1, 1, 0): 0.03, (2, 1, 0): 0.05}
+        devices.m2.gm2, devices.m2.gm3 = 0.28, 0.2
+    return values
+
+
+def test_cascode_terms_move_the_intercept_and_nothing_else():
+    plain, full = parameters(), with_cascode_terms()
+    frequency = np.array([2.1e9, 2.4e9, 2.7e9])
+    for mode in ("hg", "lg"):
+        np.testing.assert_array_equal(model.lna(plain, mode, frequency).s,
+                                      model.lna(full, mode, frequency).s)
+        assert abs(model.iip3_dbm(full, mode) - model.iip3_dbm(plain, mode)) > 0.3
+        assert model.iip3_dbm(full, mode, ("m1",)) != model.iip3_dbm(plain, mode)
+    np.testing.assert_array_equal(model.noise_figure_db(plain, frequency),
+                                  model.noise_figure_db(full, frequency))
 
 
 def test_intercept_needs_a_cubic_term():
@@ -436,6 +655,14 @@ GARBLED = {
     "coupling of one": assign("board.k_src", 1.0),
     "correlation above one": assign("core.high_gain.m1.correlation", 1.5j),
     "missing board": assign("board", None),
+    "first-order taylor term": assign("core.high_gain.m1.taylor", {(1, 0, 0): 0.07}),
+    "fourth-order taylor term": assign("core.low_gain.m2.taylor", {(2, 2, 0): 0.1}),
+    "taylor key not exponents": assign("core.high_gain.m2.taylor", {"210": 0.04}),
+    "taylor term set to none": assign("core.low_gain.m1.taylor", {(2, 1, 0): None}),
+    "nan taylor term": assign("core.high_gain.m1.taylor", {(1, 2, 0): math.nan}),
+    "infinite taylor term": assign("core.low_gain.m3.taylor", {(0, 3, 0): math.inf}),
+    "taylor cubic unlike gm3": assign("core.high_gain.m1.taylor", {(3, 0, 0): 0.3}),
+    "taylor not a dict": assign("core.high_gain.m1.taylor", [((2, 1, 0), 0.04)]),
 }
 
 
