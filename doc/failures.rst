@@ -92,3 +92,8 @@ Model S21 off by the coupling of the ING bond
 ---------------------------------------------
 
 The first structure of the model ended the ladder at the chip side of the ING bond and left out the coupling between bonds of different groups. The 0.1 coupling between the ING bond and the first SRC bond alone moves S21 at 2.4 GHz by 0.34 dB, most of the model's 0.5 dB allowance. The ING bond now sits in the amplifier's nodal equations with every other bond of the chip and every coupling of cells/gurla_match.sp, and the ladder ends at the board side of that bond. The remaining simplification, the INA, INM and C2RETURN pads returned to the board ground instead of the chip's, costs 0.014 dB at 2.4 GHz against ngspice on the same linear circuit.
+
+Model intercept from M1's gate voltage alone
+--------------------------------------------
+
+The first model took M1's current as a function of its gate-source voltage alone and gave IIP3 of +8.91 dBm in high gain and +7.13 dBm in low gain at tt, where the two-tone transient on the extracted core gives +3.65 and +5.12 dBm at -25 dBm a tone. M1 sits near the zero of its gm3 (-13 mA/V^3 at tt, changing sign over the corners), so the terms left out decide the figure: X swings four times as far in high gain, the source swings with the degeneration, and OUT pulls M2 toward its vdsat. The model now takes every order-2 and order-3 term of the current of M1, M2 and M3 in vgs, vds and vbs, fitted on a grid at each corner, and is within 0.3 dB in high gain and 0.5 dB in low gain of those runs. M3 must be counted in low gain, because its product cancels most of M2's.
