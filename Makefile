@@ -3,11 +3,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/gurla.toml
-BENCHES := sp noise power tran bias mc
+BENCHES := sp noise power tran bias mc model
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test check layout layout-png signoff pending side-runs crossings prelayout clean
+.PHONY: all typical test check layout layout-png signoff pending side-runs crossings prelayout datasheet touchstone linearity clean
 
 all: typical
 
@@ -55,6 +55,33 @@ prelayout: $(VENV)/ready layout
 # crossing corners kept outside ci, results in doc/crossings.rst
 crossings: $(VENV)/ready
 	$(VENV)/bin/python scripts/crossings.py > doc/crossings.rst
+
+# the four corners of sign-off, and the commit that labels generated records
+CORNERS := tt,slow_cold,slow_hot,fast_cold
+COMMIT = $(shell git describe --always --dirty)
+
+# s-parameters of both modes on the extracted core, one touchstone file per corner and mode in build/touchstone
+touchstone: $(VENV)/ready layout
+	signoff sim $(CONFIG) sp --corner $(CORNERS) -j 3 --out build/signoff/datasheet-sp
+	$(VENV)/bin/python scripts/touchstone.py build/signoff/datasheet-sp build/touchstone --run "signoff sim of the sp bench, commit $(COMMIT)"
+
+# the row table comes from the values of a signoff run, which ROWS_RUN must name with its commit
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifeq ($(strip $(ROWS_RUN)),)
+$(error make datasheet ROWS_RUN="..." must name the signoff runs and commit behind build/signoff/gurla*/spec/values.csv)
+endif
+endif
+
+# plots in doc/datasheet and the row table in doc/datasheet_rows.rst
+datasheet: touchstone
+	signoff sim $(CONFIG) noise --corner $(CORNERS) -j 3 --out build/signoff/datasheet-noise
+	$(VENV)/bin/python scripts/datasheet.py plots --sp build/signoff/datasheet-sp --noise build/signoff/datasheet-noise --run "signoff sim of the sp and noise benches, commit $(COMMIT)"
+	$(VENV)/bin/python scripts/datasheet.py rows --run "$(ROWS_RUN)"
+
+# two-tone transients kept outside ci, about an hour, results in doc/linearity.rst and doc/datasheet/linearity.json
+linearity: $(VENV)/ready layout
+	$(VENV)/bin/python scripts/linearity.py simulate
+	$(VENV)/bin/python scripts/linearity.py record --run "make linearity, commit $(COMMIT)"
 
 clean:
 	rm -rf build spec

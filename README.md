@@ -2,7 +2,7 @@
 
 Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode about 11.5 dB down for strong blockers.
 
-The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's bias does not change, so the match holds in both modes.
+The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's gate bias does not change, so the match holds in both modes. Its current rises by about 4.5 % in low gain (9.70 to 10.14 mA at tt in the model bench's operating point), because X rises from 0.53 to 0.64 V when the cascode current is shared.
 
 ```
  board                 chip           board              chip
@@ -36,6 +36,8 @@ The chip's ground reaches the board through bonds, so no shunt element of the RF
 | layout/rules.py | rule script | LU.b, the wide-line spacing rules and the SRC pad count, measured on the drawn GDS |
 | cells/gurla_match.sp, cells/coils.sp | board | L1, L2, Lg, Ls, every bond with its coupling, and the load coil Ld |
 | cells/gurla.sp | top | board, bonds, core and load coil attached |
+| gurla/model.py | model | the LNA from its parts: the ladder as scikit-rf networks, the amplifier's nodal equations with M1, M2 and M3 as small-signal devices with their noise, noise correlation matrices, and IIP3 by nonlinear currents from the taylor coefficients of M1, M2 and M3 |
+| gurla/fit.py | model bench | fits the model from block simulations of the extracted core at each corner and compares its S21 with the whole LNA's |
 
 ## Ports
 
@@ -54,6 +56,12 @@ gurla_core adds the pad nets INA, INM (two pads), C2RETURN, ING, SRC (two pads),
 ![gurla_core](doc/layout.png)
 
 The core is 600 um by 540 um (0.324 mm2) with twelve 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, SRC, SRC, VSS, VSS and VSS on the south side, and two VDD pads on the east side. M1 is drawn as two halves of 48 fingers either side of Mref, with dummies at the row ends and the replica below Mref, so the mirror is common-centroid. M2 and M3 lie in rows above it with X as a shared bus. Every pad is the kit's bondpad PCell (square, TopMetal2 only), and every capacitor above 5625 um2 is split into units. `make layout-png` draws the picture.
+
+## Model
+
+`gurla/model.py` builds the LNA from its parts: the ladder as scikit-rf networks, the amplifier as the nodal equations of its small-signal circuit with every bond and coupling of the board model, M1, M2 and M3 as four-terminal devices with their noise, and the load with the port and the mixer switch's gate. It gives S21, S11 and the noise figure across the band in both modes, the step and its error from 20 log 4, and IIP3 in both modes from the order-2 and order-3 terms of every device's current in its vgs, vds and vbs. The model bench (`python3 -m gurla.fit`, bench `model`) fits every part at each corner from two short ngspice runs of the extracted core and compares the model's S21 at 2.4 GHz with the whole LNA's on the same netlist. Against the two-tone transient at tt (doc/linearity.rst) the model's IIP3 is 0.27 dB high in high gain and 0.46 dB high in low gain.
+
+The design has no logic block. The mode driver is two transistor-level inverters, so there is no synthesis and no OpenROAD flow.
 
 ## Results
 
@@ -97,7 +105,7 @@ The drawn core, gurla_core.toml (DRC zero errors, LVS match, 3.24e5 um2):
 
 | Configuration | Kind | Includes | Holds |
 |---|---|---|---|
-| signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the project's rows for the return to high gain and the bias step, and the planted fault step_cap |
+| signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the model bench and its rows, the project's rows for the return to high gain and the bias step, and the planted faults step_cap (M3's gate capacitor left out) and cex_side (Cex drawn with C1's side) |
 | signoff/gurla_core.toml | analog | signoff/gurla_core.limits.toml | DRC, LVS and extraction of the drawn core, the row s21_hg_core, the rule script's rows (lu_b, wide_space, src_pads) and the planted fault missing_ties |
 
 Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
@@ -119,6 +127,9 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 | `make crossings` | doc/crossings.rst: the benches at the crossings that the ranges allow (ss cold, ff hot at low supply, MOS against passives) |
 | `make prelayout` | doc/prelayout.rst: the sp bench on the extracted core with the kit's pre-layout gate allowance restored |
 | `make layout-png` | doc/layout.png |
+| `make linearity` | doc/linearity.rst and doc/datasheet/linearity.json: two-tone transients at tt in both modes at two levels, beside the model's IIP3 (about 35 minutes a run, four runs) |
+| `make datasheet ROWS_RUN="..."` | doc/datasheet/*.png from the sp and noise benches at the four corners, and doc/datasheet_rows.rst from the values of the `signoff run` named by ROWS_RUN |
+| `make touchstone` | build/touchstone/gurla_CORNER_MODE.s2p, both modes at the four corners (not committed) |
 
 CI (`.ci/run`) installs what it needs and runs `make check`.
 
@@ -126,6 +137,8 @@ The tools used are ngspice 45, KLayout 0.30 (the `klayout` Python package) with 
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every row, its worst figure and view, and the plots
+- `doc/linearity.rst`: the two-tone record against the model
 - `doc/design_review.rst`: cases found by review, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met, with cause and fix
 - `doc/side_runs.rst`: sensitivity to assembly inductance, pad capacitance and the ground return
