@@ -40,7 +40,8 @@ signoff: $(VENV)/ready layout
 
 pending:
 	@echo "open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | sed '/^$$/d'
+	@test -f signoff/pending
+	@awk '!/^#/ && NF { print; open = 1 } END { if (!open) print "none" }' signoff/pending
 
 check: test signoff pending
 

@@ -97,3 +97,8 @@ Model intercept from M1's gate voltage alone
 --------------------------------------------
 
 The first model took M1's current as a function of its gate-source voltage alone and gave IIP3 of +8.91 dBm in high gain and +7.13 dBm in low gain at tt, where the two-tone transient on the extracted core gives +3.65 and +5.12 dBm at -25 dBm a tone. M1 sits near the zero of its gm3 (-13 mA/V^3 at tt, changing sign over the corners), so the terms left out decide the figure: X swings four times as far in high gain, the source swings with the degeneration, and OUT pulls M2 toward its vdsat. The model now takes every order-2 and order-3 term of the current of M1, M2 and M3 in vgs, vds and vbs, fitted on a grid at each corner, and is within 0.3 dB in high gain and 0.5 dB in low gain of those runs. M3 must be counted in low gain, because its product cancels most of M2's.
+
+Open-item listing failed when nothing was open
+----------------------------------------------
+
+`make pending` printed the open items with grep, which exits 1 when it selects no line, so with every item closed the listing failed and took `make check` with it after both configurations had passed. The listing now prints "none" for an empty list, and still fails when signoff/pending is missing.
