@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -165,7 +166,8 @@ def rows_rst(configurations, run: str, root: Path = ROOT) -> str:
 
 def figure(title: str, run: str, panels: int = 1):
     fig, axes = plt.subplots(1, panels, figsize=SIZE, dpi=DPI, squeeze=False)
-    fig.suptitle(f"{title}\n{run}", fontsize=8)
+    # long run labels wrap, so the title stays inside the figure
+    fig.suptitle("\n".join(textwrap.wrap(f"{title}, {run}", 80)), fontsize=8)
     for axis in axes[0]:
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)

@@ -65,7 +65,7 @@ The design has no logic block. The mode driver is two transistor-level inverters
 
 ## Results
 
-The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of this circuit with an empty HOME, which passed in 804 s. Every figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. The model row has no bench yet and stands in signoff/pending. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
+The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of commit 22447d2 with an empty HOME, which passed in 715 s with SIGNOFF PASS on both configurations and nothing open. Every transistor figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -80,12 +80,12 @@ The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff ru
 | Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98839 |  | fast_cold | 0.98325 | 0.98839 | met | extracted |
 | Share of 100 mismatch samples meeting the S21 and noise-figure rows at 1.08 V, slow, -40 C | at least 0.95 | 1 |  | slow_cold, mean of 100 samples | 1 | 1 | met | extracted |
 | Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.756 | mW | tt | 11.756 | 11.756 | met | extracted |
-| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured | model, not built |
+| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 | 0.074893 | dB | slow_cold | 0.042462 | 0.074893 | met | model |
 | Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 14.433 | dB | tt | 14.433 | 14.433 | met | extracted |
 | Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 13.852 | dB | slow_hot | 13.852 | 14.74 | met | extracted |
 | S11, high-gain mode, greatest over the band, extracted | at most -10 | -8.8904 | dB | slow_cold | -12.234 | -8.8904 | missed (stretch) | extracted |
 | S11, low-gain mode, greatest over the band, extracted | at most -10 | -7.6673 | dB | slow_cold | -10.738 | -7.6673 | missed (stretch) | extracted |
-| Input IIP3, low-gain mode, from the model | at least 0 |  | dBm |  |  |  | not measured (stretch) | model, not built |
+| Input IIP3, low-gain mode, from the model | at least 0 | 3.0491 | dBm | slow_cold | 3.0491 | 6.422 | met (stretch) | model |
 | Transient gain of a 2.4 GHz tone after the return from low to high gain, every corner | at least 10 | 13.833 | dB | slow_hot | 13.833 | 14.713 | met | extracted |
 | Overshoot of M1's current after a 10% step of IREF (100 to 110 uA, 1 ns edge), share of the step | at most 10 | 0 | % | slow_cold | 0 | 0 | met | extracted |
 | Time from the IREF step until M1's current stays within 1% of its step | at most 1000 | 540.66 | ns | slow_cold | 374.17 | 540.66 | met | extracted |
@@ -98,6 +98,17 @@ The drawn core, gurla_core.toml (DRC zero errors, LVS match, 3.24e5 um2):
 | N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b), project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | Spaces beside wide lines on Metal1 to Metal5 and TopMetal2 under the wide-line rules, project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | SRC pads drawn, one for each degeneration down-bond | at least 2 | 2 |  | tt | 2 | 2 | met | drawn GDS |
+
+The model bench of the same run, against the transistors on the same netlist (S21 and step at 2.4 GHz, S11 greatest in band, in dB; IIP3 in dBm):
+
+| Corner | S21 HG, transistors | S21 HG, model | Difference | Step, transistors | Step, model | S11 LG, transistors | S11 LG, model | NF HG, model | IIP3 HG, model | IIP3 LG, model |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.45 | 14.51 | 0.057 | 11.45 | 11.60 | -10.55 | -11.09 | 1.89 | 3.92 | 5.67 |
+| slow_cold | 14.66 | 14.73 | 0.075 | 11.33 | 11.44 | -7.67 | -7.96 | 1.99 | 1.12 | 3.05 |
+| slow_hot | 13.88 | 13.94 | 0.069 | 11.33 | 11.44 | -7.84 | -8.13 | 2.86 | 1.18 | 3.50 |
+| fast_cold | 14.76 | 14.80 | 0.042 | 11.58 | 11.77 | -10.74 | -11.03 | 1.79 | 5.49 | 6.42 |
+
+The model's step is 0.1 to 0.2 dB larger than the transistors', and its low-gain S11 0.3 to 0.5 dB better. The planted faults step_cap and cex_side both fail their rows in the same run.
 
 ## Sign-off
 
