@@ -102,3 +102,8 @@ Open-item listing failed when nothing was open
 ----------------------------------------------
 
 `make pending` printed the open items with grep, which exits 1 when it selects no line, so with every item closed the listing failed and took `make check` with it after both configurations had passed. The listing now prints "none" for an empty list, and still fails when signoff/pending is missing.
+
+Fault builds racing in the kit's PCell loader
+---------------------------------------------
+
+A clean-clone CI run stopped with SIGNOFF FAIL because the build of the planted fault step_cap failed, which is no catch. The kit's PCell library preprocesses some of its modules into fixed file names in the temp folder while it loads and deletes them afterwards, so the two fault builds, which signoff runs at the same time, deleted each other's files (FileNotFoundError on via_stack_code_pre.py). Six parallel drawings failed once. The layout script now loads the library in a temp folder of its own, and the rule test does the same, so parallel drawings no longer share a file. Four parallel drawings then gave the same GDS, byte for byte, as one.

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -576,7 +578,15 @@ def pads_and_ladder(d):
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: gurla_core.py OUTPUT.gds")
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit's pcell library writes and deletes fixed file names in the temp folder while it
+    # loads, so two drawings at once break each other; each run loads it in a folder of its own
+    tempfile.tempdir = tempfile.mkdtemp(prefix="gurla_pcells_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
     drawing = Drawing()
     nets = transistor_block(drawing)

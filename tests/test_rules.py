@@ -2,6 +2,7 @@ import importlib.util
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -114,6 +115,7 @@ def test_lu_b_with_kit_cells(tmp_path, monkeypatch):
     library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     monkeypatch.syspath_prepend(str(library / "pycell4klayout-api" / "source" / "python"))
     monkeypatch.syspath_prepend(str(library))
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     import sg13g2_pycell_lib  # noqa: F401
 
     layout = db.Layout()
