@@ -65,7 +65,7 @@ The design has no logic block. The mode driver is two transistor-level inverters
 
 ## Results
 
-The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of commit 22447d2 with an empty HOME, which passed in 715 s with SIGNOFF PASS on both configurations and nothing open. Every transistor figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
+The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of commit e585894 with an empty HOME, which passed in 924 s with SIGNOFF PASS on both configurations and nothing open. Every transistor figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
