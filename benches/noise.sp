@@ -1,14 +1,14 @@
 gurla noise figure, high-gain mode
 .include ../cells/gurla.sp
 
-.param vdd=1.2 lsrc=0.49n lreturn=0.5n padx=0
+.param vdd=1.2 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 vmode modesrc 0 0
 rmode modesrc mode 1k
 
-xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} padx={padx}
+xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} lsupply={lsupply} padx={padx}
 
 * 50 ohm source and load made noiseless: nf is referred to 290 K in the post script
 vsrc src 0 dc 0 ac 1

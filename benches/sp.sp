@@ -1,7 +1,7 @@
 gurla s-parameters in both modes
 .include ../cells/gurla.sp
 
-.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n padx=0
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ iref vdd iref 100u
 vmode modesrc 0 {lowgain*vdd}
 rmode modesrc mode 1k
 
-xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} padx={padx}
+xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} lsupply={lsupply} padx={padx}
 
 * ports: 50 ohm, port 2 biases the mixer switch gate at 0.9 V
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -7,12 +7,21 @@ xstep x mode vdd vss gurla_step
 xbias iref gate vcas vdd vss gurla_bias
 xload out rfout vdd vss gurla_load
 
-* supply decoupling, 20 pF in three units, each damped by 4 ohm
-* the damping holds low-gain K above 1 where the decoupling rings with the supply and ground bonds near 1.4 GHz
-xdec1 vdd dec1 cap_cmim w=66u l=66u
-xdec2 vdd dec2 cap_cmim w=66u l=66u
-xdec3 vdd dec3 cap_cmim w=66u l=66u
-xrdec1 dec1 vss vss rppd w=50u l=0.5u
-xrdec2 dec2 vss vss rppd w=50u l=0.5u
-xrdec3 dec3 vss vss rppd w=50u l=0.5u
+* local supply decoupling, 20 pF in three units, undamped
+* it carries m3's dump current and the load coil's supply end at 2.4 GHz, so it has no series resistor
+xdec1 vdd vss cap_cmim w=66u l=66u
+xdec2 vdd vss cap_cmim w=66u l=66u
+xdec3 vdd vss cap_cmim w=66u l=66u
+
+* damper for the ring of the decoupling with the supply and ground bonds near 1.4 GHz
+* 26 pF in four units, 32 ohm from vdd to each (8 ohm in all): above the decoupling's 4.6 ohm at the ring,
+* and well above its 3.3 ohm at 2.4 GHz, so the local rf ground stays the undamped one
+xrdamp1 vdd damp1 vss rppd w=6.25u l=0.5u
+xrdamp2 vdd damp2 vss rppd w=6.25u l=0.5u
+xrdamp3 vdd damp3 vss rppd w=6.25u l=0.5u
+xrdamp4 vdd damp4 vss rppd w=6.25u l=0.5u
+xdamp1 damp1 vss cap_cmim w=66u l=66u
+xdamp2 damp2 vss cap_cmim w=66u l=66u
+xdamp3 damp3 vss cap_cmim w=66u l=66u
+xdamp4 damp4 vss cap_cmim w=66u l=66u
 .ends gurla_core

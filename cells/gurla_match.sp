@@ -26,7 +26,9 @@ rbsrc2 bsrc2 vss 0.1
 lbc2 c2return bc2 0.8n
 rbc2 bc2 vss 0.1
 
-* chip ground, two down-bonds on each of three pads, 0.5 nH each to the paddle
+* chip ground, two down-bonds on each of five pads, 0.5 nH each to the paddle
+* m3's dump current returns through these bonds, and their drop reaches the output through the load,
+* so three pads on the south side left the step 0.4 dB short; two more sit on the north side
 lbgnd1 vsschip bgnd1 {lreturn}
 rbgnd1 bgnd1 vss 0.1
 lbgnd2 vsschip bgnd2 {lreturn}
@@ -39,6 +41,14 @@ lbgnd5 vsschip bgnd5 {lreturn}
 rbgnd5 bgnd5 vss 0.1
 lbgnd6 vsschip bgnd6 {lreturn}
 rbgnd6 bgnd6 vss 0.1
+lbgnd7 vsschip bgnd7 {lreturn}
+rbgnd7 bgnd7 vss 0.1
+lbgnd8 vsschip bgnd8 {lreturn}
+rbgnd8 bgnd8 vss 0.1
+lbgnd9 vsschip bgnd9 {lreturn}
+rbgnd9 bgnd9 vss 0.1
+lbgnd10 vsschip bgnd10 {lreturn}
+rbgnd10 bgnd10 vss 0.1
 
 * chip supply, two bonds on each of two pads to the board's decoupled supply, 1 nH each to the trace
 lbvdd1 vddchip bvdd1 {lsupply}
@@ -51,7 +61,8 @@ lbvdd4 vddchip bvdd4 {lsupply}
 rbvdd4 bvdd4 vdd 0.12
 
 * neighbouring bonds: ing beside the first src pad on the next side, the src pair,
-* the second src pad beside the first ground pad, the ground row, the last ground pad beside the first supply pad
+* the second src pad beside the first ground pad, the ground row, the last ground pad beside the first supply pad,
+* and the pair of ground pads on the north side, which has no other bonds
 * k 0.5 for two bonds on one pad, 0.3 for bonds of neighbouring pads fanned apart, 0.1 across a corner
 ksrc12 lbsrc1 lbsrc2 {ksrc}
 kingsrc lbing lbsrc1 0.1
@@ -62,6 +73,9 @@ kgnd34 lbgnd3 lbgnd4 0.5
 kgnd45 lbgnd4 lbgnd5 {kgnd}
 kgnd56 lbgnd5 lbgnd6 0.5
 kgndvdd lbgnd6 lbvdd1 0.1
+kgnd78 lbgnd7 lbgnd8 0.5
+kgnd89 lbgnd8 lbgnd9 {kgnd}
+kgnd910 lbgnd9 lbgnd10 0.5
 kvdd12 lbvdd1 lbvdd2 0.5
 kvdd23 lbvdd2 lbvdd3 0.3
 kvdd34 lbvdd3 lbvdd4 0.5

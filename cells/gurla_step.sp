@@ -10,14 +10,17 @@ xm3d vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps
 xm3e vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 xm3f vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 
-* rf ground on the steering gate, 10 pF against about 0.9 pF of cgs3
+* rf ground on the steering gate, 20 pF against about 1.4 pF of cgs3
+* with 10 pF the gate followed x by about a tenth and the step lost 0.15 dB
 * held to vdd like the cascode gate, so that supply and ground bounce do not move the current split
-* two units of 58 um, because one 82 um square is over the kit's largest mim (MIM.g)
+* four units of 58 um, because one square of that area is over the kit's largest mim (MIM.g)
 xcg1 gstep vdd cap_cmim w=58u l=58u
 xcg2 gstep vdd cap_cmim w=58u l=58u
+xcg3 gstep vdd cap_cmim w=58u l=58u
+xcg4 gstep vdd cap_cmim w=58u l=58u
 
 * mode driver, last stage from vdd so vcas is not loaded at a mode change
-* the 16 um pmos charges the 10 pF with a time constant near 5 ns, estimated
+* the 16 um pmos charges the 20 pF with a time constant near 10 ns, estimated
 * first stage small, it drives only the second
 xn1 modeb mode vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xp1 modeb mode vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

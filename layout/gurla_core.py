@@ -38,6 +38,9 @@ GRID = 0.005
 
 PAD = 80.0
 
+# each supply damper unit's rppd, 32 ohm, so the four give 8 ohm
+DAMPER_W = 6.25
+
 # side of cex, set by the trim on the extracted core; xcex in cells/gurla_cascode.sp must carry the same w and l
 CEX_SIDE = 7.3
 
@@ -430,28 +433,51 @@ def east_capacitors(d, nets):
     d.box("topmetal1", 430.0, iy, 440.0, 98.5)
     d.label("topmetal1", "iref", ix + 1.0, iy + 1.0)
 
-    # supply decoupling, damped to vss under each unit
+    # supply decoupling, bottom plates straight onto the vss metal5 below
     for x in (300.0, 372.0, 444.0):
         mim(d, x, 172.0, 66.0)
-        rx = x + 8.0
-        rppd(d, rx, 164.0, 50.0, 0.5)
-        d.box("metal1", rx, 160.5, rx + 50.0, 163.87)
-        d.stack(rx, 160.5, rx + 50.0, 163.3, "metal1", "metal5")
-        d.box("metal5", rx, 156.0, rx + 50.0, 161.0)
-        d.box("metal1", rx, 164.63, rx + 50.0, 168.0)
-        d.stack(rx, 165.2, rx + 50.0, 168.0, "metal1", "metal5")
-        d.box("metal5", rx, 165.2, rx + 50.0, 172.0)
+        d.box("metal5", x + 8.0, 156.0, x + 58.0, 172.5)
         d.box("topmetal1", x + 10.0, 237.0, x + 20.0, 252.0)
         d.stack(x + 10.0, 244.5, x + 20.0, 252.0, "topmetal1", "topmetal2")
 
 
+def supply_damper(d):
+    # four units north of the steering capacitors, bottom plates on vss, 32 ohm from each top plate to vdd
+    units = (300.0, 372.0, 444.0, 516.0)
+    bottom, side = 350.0, 66.0
+    for x in units:
+        mim(d, x, bottom, side)
+        rx = x + 8.0
+        rppd(d, rx, bottom - 8.0, DAMPER_W, 0.5)
+        d.box("metal1", rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.13)
+        d.stack(rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.7, "metal1", "topmetal2")
+        d.box("metal1", rx, bottom - 7.37, rx + DAMPER_W, bottom - 4.0)
+        d.stack(rx, bottom - 6.8, rx + DAMPER_W, bottom - 4.0, "metal1", "topmetal1")
+        d.box("topmetal1", rx, bottom - 6.8, rx + DAMPER_W, bottom + 2.0)
+
+    # vss: the units' bottom plates joined, a trunk down to the last decoupling unit, leads up to the north pads
+    for left, right in zip(units, units[1:]):
+        d.box("metal5", left + side - 1.0, bottom + 20.0, right + 1.0, bottom + 46.0)
+    d.box("metal5", 470.0, 237.0, 490.0, bottom + 1.0)
+    for x in (460.0, 540.0):
+        d.box("metal5", x, bottom + side - 1.0, x + 20.0, 459.0)
+        d.stack(x, 449.0, x + 20.0, 459.0, "metal5", "topmetal2")
+        d.box("topmetal2", x, 449.0, x + 20.0, 461.0)
+
+    # vdd along the resistors, from the supply band beside the steering capacitors
+    d.box("topmetal2", 300.0, bottom - 20.0, 582.0, bottom - 8.7)
+    d.box("topmetal2", 428.0, 249.0, 440.0, bottom - 19.0)
+
+
 def step_capacitors(d, nets):
     # steering gate rf ground above the supply band, bottom plates tapped down to it
-    for x in (300.0, 364.0):
+    for x in (170.0, 232.0, 300.0, 364.0):
         mim(d, x, 262.0, 58.0)
         d.box("metal5", x + 30.0, 245.0, x + 54.0, 262.0)
         d.stack(x + 30.0, 245.0, x + 54.0, 253.0, "metal5", "topmetal2")
-    d.box("topmetal1", 357.5, 284.0, 364.5, 294.0)
+    for x in (227.5, 357.5):
+        d.box("topmetal1", x, 284.0, x + 7.0, 294.0)
+    d.box("topmetal1", 289.5, 280.0, 293.5, 290.0)
 
     # gstep north between the output coupling and the supply decoupling, under the vdd riser
     gx, gy = nets["gstep"]
@@ -527,6 +553,8 @@ def pads_and_ladder(d):
         bondpad(d, net, cx, PAD / 2)
     for cy in (140.0, 230.0):
         bondpad(d, "vdd", 560.0, cy)
+    for cx in (470.0, 560.0):
+        bondpad(d, "vss", cx, 540.0 - PAD / 2)
 
     # ing into the dc block's top plate
     d.box("topmetal2", 80.0, 120.0, 94.0, 135.0)
@@ -593,6 +621,7 @@ def main():
     mode_driver(drawing, nets)
     east_capacitors(drawing, nets)
     step_capacitors(drawing, nets)
+    supply_damper(drawing)
     load_and_bias_capacitors(drawing, nets)
     pads_and_ladder(drawing)
 
