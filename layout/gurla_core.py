@@ -471,10 +471,11 @@ def supply_damper(d):
 
 def step_capacitors(d, nets):
     # steering gate rf ground above the supply band, bottom plates tapped down to it
-    for x in (170.0, 232.0, 300.0, 364.0):
+    # the taps of the two western units keep clear of rdq's stack at x 200
+    for x, tap in ((170.0, 36.0), (232.0, 36.0), (300.0, 30.0), (364.0, 30.0)):
         mim(d, x, 262.0, 58.0)
-        d.box("metal5", x + 30.0, 245.0, x + 54.0, 262.0)
-        d.stack(x + 30.0, 245.0, x + 54.0, 253.0, "metal5", "topmetal2")
+        d.box("metal5", x + tap, 245.0, x + tap + 20.0, 262.0)
+        d.stack(x + tap, 245.0, x + tap + 20.0, 253.0, "metal5", "topmetal2")
     for x in (227.5, 357.5):
         d.box("topmetal1", x, 284.0, x + 7.0, 294.0)
     d.box("topmetal1", 289.5, 280.0, 293.5, 290.0)
