@@ -18,14 +18,26 @@ LS_CASES = [
     ("input pads at 1.5 times (46.5 fF)", "padx=15.5f"),
 ]
 
-# ground return: six down-bonds on three vss pads, model value 0.5 nH each
+# ground return: ten down-bonds on five vss pads, model value 0.5 nH each
 RETURNS = ["0", "0.25n", "0.5n", "0.75n", "0.85n", "1n"]
 RETURN_CORNERS = ["tt", "slow_cold"]
 NETLISTS = set()
 
+# every ground and supply bond at twice its model value, all four corners
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+DOUBLE_BONDS = ["lreturn=1n", "lsupply=2n"]
+
+# supply impedance between the chip's vdd and vss nets, from the side-run configuration
+SIDE_CONFIG = "scripts/side_runs.toml"
+SUPPLY_RUN = ROOT / "build/signoff/side-supply"
+SUPPLY_POINTS_GHZ = [0.1, 0.5, 1.0, 1.4, 2.1, 2.4, 2.7, 5.0, 10.0]
+
 
 def run(bench, corner, change, config=CONFIG):
-    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--at", change] if change else [])
+    changes = [change] if isinstance(change, str) else list(change or [])
+    command = ["signoff", "sim", config, bench, "--corner", corner]
+    for item in changes:
+        command += ["--at", item]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     # first line lists every printed figure, then one verdict line for each row
@@ -84,6 +96,39 @@ def first_miss(sweep, rows):
     return None
 
 
+def supply_impedance(corners):
+    command = ["signoff", "sim", SIDE_CONFIG, "supply", "--corner", ",".join(corners), "-j", "4", "--out", str(SUPPLY_RUN)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    curves = {}
+    for corner in corners:
+        for mode in ("hg", "lg"):
+            path = SUPPLY_RUN / "spec/supply" / corner / f"supply_{mode}.txt"
+            try:
+                rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+                frequency = [float(row[0]) for row in rows]
+                magnitude = [float(row[1]) for row in rows]
+            except (OSError, ValueError, IndexError) as error:
+                sys.exit(f"{path}: {error}")
+            if len(frequency) < 2:
+                sys.exit(f"{path}: no sweep")
+            curves[corner, mode] = (frequency, magnitude)
+    return curves
+
+
+def at_frequency(curve, ghz):
+    frequency, magnitude = curve
+    target = ghz * 1e9
+    if not frequency[0] <= target <= frequency[-1]:
+        sys.exit(f"{ghz} GHz is outside the supply sweep")
+    for index in range(1, len(frequency)):
+        if frequency[index] >= target:
+            low, high = frequency[index - 1], frequency[index]
+            share = (target - low) / (high - low)
+            return magnitude[index - 1] + share * (magnitude[index] - magnitude[index - 1])
+
+
 def nanohenry(text):
     return float(text.rstrip("n") or 0) if text != "0" else 0.0
 
@@ -93,6 +138,9 @@ def main():
     nominal = []
     for label, change in LS_CASES:
         nominal.append((label, case("tt", change, ["sp", "noise"])))
+
+    doubled = [(corner, case(corner, DOUBLE_BONDS, ["sp"])) for corner in CORNERS]
+    curves = supply_impedance(CORNERS)
 
     sweeps = {}
     for corner in RETURN_CORNERS:
@@ -123,7 +171,7 @@ def main():
     print("Ground return")
     print("-------------")
     print()
-    print("The chip's vss reaches the board through six down-bonds on three pads, lreturn each, coupled to their")
+    print("The chip's vss reaches the board through ten down-bonds on five pads, lreturn each, coupled to their")
     print("neighbours as in cells/gurla_match.sp. The sweep runs from zero to twice the model value of 0.5 nH.")
     print("At slow_cold, the corner where K is least, only the sp bench is run, so NF is not given there.")
     print()
@@ -138,6 +186,35 @@ def main():
         print(f"At {corner}:")
         print()
         table(header, rows)
+
+    print("Ground and supply bonds doubled")
+    print("-------------------------------")
+    print()
+    print("Every ground bond at 1 nH and every supply bond at 2 nH, twice their model values, at the four corners.")
+    print("Only the sp bench is run.")
+    print()
+    columns = [column for column in COLUMNS if column != "nf_hg"]
+    rows = []
+    for corner, (values, missed, figures) in doubled:
+        row = [corner] + cells(values, missed, columns, stretch)
+        row.insert(-1, f"{figures['k_hg_min_freq_ghz']:.2f}")
+        rows.append(row)
+    table(["Corner"] + columns + ["K HG least at (GHz)", "Rows missed"], rows)
+
+    print("Supply impedance")
+    print("----------------")
+    print()
+    print("Magnitude of the impedance between the chip's vdd and vss nets, in ohm, with the whole LNA biased and")
+    print("terminated, from the supply bench (benches/supply.sp, through scripts/side_runs.toml) at 200 points a")
+    print("decade. It is the local decoupling in parallel with the damper, the bonds and the core.")
+    print()
+    header = ["Corner", "Mode"] + [f"{ghz:g} GHz" for ghz in SUPPLY_POINTS_GHZ] + ["Peak", "Peak at (GHz)"]
+    rows = []
+    for (corner, mode), curve in curves.items():
+        peak = max(range(len(curve[1])), key=lambda index: curve[1][index])
+        rows.append([corner, mode.upper()] + [f"{at_frequency(curve, ghz):.2f}" for ghz in SUPPLY_POINTS_GHZ]
+                    + [f"{curve[1][peak]:.2f}", f"{curve[0][peak] / 1e9:.2f}"])
+    table(header, rows)
 
     groups = [("stability rows", "miss", "hold", ["k_hg", "delta_hg", "k_lg", "delta_lg"]),
               ("S11 rows", "miss", "hold", ["s11_hg", "s11_lg"]), ("gain step", "misses", "holds", ["gain_step"])]
