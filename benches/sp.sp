@@ -25,10 +25,17 @@ let x_op_v = v(xdut.xcore.x)
 let vcas_op_v = v(xdut.xcore.vcas)
 let m1_op_ratio = (l.xdut.xboard.lbsrc1#branch + l.xdut.xboard.lbsrc2#branch)/100u
 print x_op_v vcas_op_v m1_op_ratio
+set op_hg = $curplot
 sp lin 991 0.1e9 10e9
 write sp_hg.raw S_1_1 S_2_1 S_1_2 S_2_2
 alterparam lowgain=1
 reset
+
+* m1's current in low gain, against the high-gain ratio kept from the first operating point
+op
+let m1_op_ratio_lg = (l.xdut.xboard.lbsrc1#branch + l.xdut.xboard.lbsrc2#branch)/100u
+let m1_ratio_change_pct = 100*(m1_op_ratio_lg/{$op_hg}.m1_op_ratio - 1)
+print m1_op_ratio_lg m1_ratio_change_pct
 sp lin 991 0.1e9 10e9
 write sp_lg.raw S_1_1 S_2_1 S_1_2 S_2_2
 .endc

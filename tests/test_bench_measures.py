@@ -139,10 +139,15 @@ def test_operating_point_of_a_load(tmp_path):
     assert values["vcas_op_v"] == pytest.approx(0.6, abs=1e-5)
     assert values["m1_op_ratio"] == pytest.approx(1.2 / 120.05 / 100e-6, rel=1e-4)
 
+    # low gain adds 10 ohm to the load
+    assert values["m1_op_ratio_lg"] == pytest.approx(1.2 / 130.05 / 100e-6, rel=1e-4)
+    assert values["m1_ratio_change_pct"] == pytest.approx(100 * (120.05 / 130.05 - 1), abs=1e-3)
+
 
 def test_operating_point_without_bonds_fails(tmp_path):
     code, log = run_case("op_load.sp", "sp.sp", tmp_path, lambda text: text.replace("lbsrc2 src", "lother src"))
     assert "m1_op_ratio" not in printed(log)
+    assert "m1_ratio_change_pct" not in printed(log)
     assert re.search(r"(?i)error|no such vector", log)
 
 

@@ -16,7 +16,8 @@ rbsrc2 bsrc2 vss 0.1
 
 .subckt core rfin rfout vdd src vss
 rdrain vdd x 100
-rsource x src 20
+* 10 ohm more in low gain, so m1's ratio falls by 10/130.05
+rsource x src {20+10*lowgain}
 rtop vdd vcas 1k
 rbottom vcas vss 1k
 rthrough rfin rfout 50
