@@ -1,6 +1,6 @@
 * current-steering gain step
 
-.subckt gurla_step x mode vdd vss
+.subckt gurla_step x mode gstep vdd vss
 * three times m2, same finger; takes 3/4 of the signal current when on
 * drawn as six cells of 96 fingers in three rows
 xm3a vdd gstep x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u

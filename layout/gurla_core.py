@@ -31,10 +31,13 @@ CUTS = {
 }
 CUT_BETWEEN = dict(zip(METALS[:-1], CUTS))
 
-# unit finger of M1, M2, M3 and the bias devices
+# unit finger of M1, M2, M3 and Mref
 FINGER_W = 2.08
 FINGER_PITCH = 0.51
 GRID = 0.005
+
+# finger of the replicas under Mref; xmrep and xmrep3 in cells/gurla_bias.sp must carry the same w
+REPLICA_W = 1.56
 
 PAD = 80.0
 
@@ -281,23 +284,34 @@ def transistor_block(d):
     r1.gate_via(mx - 1.5, to_metal3=False)
     d.box("metal2", mx - 1.63, by - 6.0, mx - 1.37, by - 0.85)
 
-    # replica of M2 under the reference
-    replica = Row(d, mx + 0.51, by - 8.5)
+    # replicas of M2 and M3 under the reference, sources on nref and drains on iref
+    replica = Row(d, mx + 0.51, by - 8.5, width=REPLICA_W)
     rc = replica.device(replica.x, 2)
-    for c in rc:
+    steering = replica.device(replica.x + FINGER_PITCH * 2 + 1.3, 6)
+    for c in rc + steering:
         replica.via_column(c)
-    d.box("metal2", rc[1] - 0.13, by - 8.5, rc[1] + 0.13, by - 5.4)
-    d.box("metal2", rc[2] - 0.13, by - 10.3, rc[2] + 0.13, by - 8.5 + FINGER_W)
-    d.box("metal2", rc[0] - 0.13, by - 10.3, rc[2] + 0.13, by - 9.7)
+    drains = [rc[1]] + steering[1::2]
+    for c in drains:
+        d.box("metal2", c - 0.13, by - 8.5, c + 0.13, by - 5.4)
+    for c in [rc[2]] + steering[0::2]:
+        d.box("metal2", c - 0.13, by - 10.3, c + 0.13, by - 8.5 + REPLICA_W)
+    d.box("metal2", rc[0] - 0.13, by - 10.3, steering[-1] + 0.13, by - 9.7)
     replica.gate_bar(replica.x, 2)
     d.box("metal3", mx - 0.5, by - 9.35, mx + 2.0, by - 8.75)
     d.box("via3", mx - 0.45, by - 9.145, mx - 0.26, by - 8.955)
     d.box("metal4", mx - 0.5, by - 11.2, mx - 0.1, by - 8.75)
     d.box("metal4", bx - 6.5, by - 11.2, mx - 0.1, by - 10.6)
 
-    # iref bar: reference gate, replica drain, rb
-    d.box("metal3", mx - 2.3, by - 6.0, mx + 1.30, by - 5.4)
-    for c in (mx - 1.5, rc[1]):
+    # steering replica's gate east on Metal4 to the gstep strap
+    replica.gate_bar(steering[0] - 0.15, 6)
+    d.box("metal3", steering[1] - 0.3, by - 9.35, steering[-1] + 1.2, by - 8.75)
+    d.box("via3", steering[-1] + 0.705, by - 9.145, steering[-1] + 0.895, by - 8.955)
+    d.box("metal4", steering[-1] + 0.5, by - 9.35, bx + 120.5, by - 8.75)
+    d.box("metal4", bx + 119.5, by - 9.35, bx + 120.5, by + 6.0)
+
+    # iref bar: reference gate, replica drains, rb
+    d.box("metal3", mx - 2.3, by - 6.0, drains[-1] + 0.3, by - 5.4)
+    for c in [mx - 1.5] + drains:
         d.box("via2", c - 0.095, by - 5.795, c + 0.095, by - 5.605)
 
     # rb from iref to the input gate, laid east to west under the row
