@@ -107,3 +107,23 @@ Fault builds racing in the kit's PCell loader
 ---------------------------------------------
 
 A clean-clone CI run stopped with SIGNOFF FAIL because the build of the planted fault step_cap failed, which is no catch. The kit's PCell library preprocesses some of its modules into fixed file names in the temp folder while it loads and deletes them afterwards, so the two fault builds, which signoff runs at the same time, deleted each other's files (FileNotFoundError on via_stack_code_pre.py). Six parallel drawings failed once. The layout script now loads the library in a temp folder of its own, and the rule test does the same, so parallel drawings no longer share a file. Four parallel drawings then gave the same GDS, byte for byte, as one.
+
+Step short of 12 dB through the ground bonds
+--------------------------------------------
+
+The step was 11.33 to 11.58 dB over the corners. Shorting the three 4 ohm dampers of the supply decoupling raised it to 11.94 to 12.43 dB, but low-gain K fell to 1.93 at fast_cold, and that gain came from the undamped ring of the decoupling with the bonds near 1.4 GHz, not from a better ground. With the dampers shorted and a separate series R-C across the supply (2 to 4 ohm, 40 to 60 pF) the step fell to 10.90 to 11.16 dB, and an ideal 1 uF from the chip's VDD to its VSS gave 10.73 to 10.84 dB. The chip's VSS held ideally to the board ground, with the damped decoupling, gave 12.10 to 12.37 dB. These were runs of the CI's extracted sp deck at the four corners with one element changed in a copy. M3's dump current returns to M1's source through the chip's ground bonds, and their drop moves the supply end of the load against the board-referenced output in low gain only. Two more ground pads on the north side (ten down-bonds), undamped local decoupling and a separate damper of 8 ohm and 26 pF gave 11.98 to 12.04 dB on the redrawn core (`signoff sim` of the sp bench, four corners), with K at least 4.47 in high gain and 6.86 in low gain. A third of the shortfall was M3's gate. With 10 pF against about 1.4 pF of Cgs3 the gate followed X by about a tenth, and 20 pF added 0.15 dB. With ground pads left at three, a weak damper (12 to 20 ohm) also centred the step at 11.83 to 12.25 dB, but it fell to 11.0 dB with the bonds doubled, against 11.6 dB with five pads.
+
+Vias stacked twice at the load resistor
+---------------------------------------
+
+The first drawing of the two new steering capacitor units tapped their bottom plates down to the supply band across the stack of Rdq's supply end, and the two via arrays overlapped off grid (TV1.a, TV1.b, TV2.a and TV2.b, 102 places). The taps of the western units now start 36 um into the unit, clear of that stack.
+
+Damper drawn the other way round
+--------------------------------
+
+The damper units were drawn with their bottom plates on VSS and the resistor from the top plate to VDD, while the cell listed the capacitor from VDD and the resistor to VSS. LVS reported four unmatched nets. The series branch is the same either way, so the cell now lists the resistor from VDD and the capacitor to VSS, as drawn.
+
+Replica of M3 on unit fingers
+-----------------------------
+
+The first switched replica of M3 used unit fingers like M1 (M2's replica 4.16 um, M3's 12.48 um). M1's current then changed between the modes by 0.37, 0.07, 0.19 and 1.52 % at tt, slow_cold, slow_hot and fast_cold (extracted sp bench). At fast_cold the gate-source voltages of M1 and M2 add up to about VDD, so the replicas had 0.08 V across them in high gain and 0.03 V in low gain, and nref rose 0.053 V where X rose 0.101 V. Wider replicas (four and five times M2's replica) and denser replicas on unit fingers moved the error between fast_cold and slow_cold without closing it. Fingers of 1.56 um, which run the replicas at 4/3 of M2's current density, give -0.28, -0.82, -0.78 and +0.91 %. Exact tracking at fast_cold would need Mref's drain above its gate, which this mirror can't give without another amplifier.
