@@ -14,7 +14,8 @@ xdummy2 vss vss vss vss sg13_lv_nmos w=4.16u l=0.13u ng=2 as=1.414p ad=0.7904p p
 xm2a out vcas x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 xm2b out vcas x vss sg13_lv_nmos w=199.68u l=0.13u ng=96 as=38.56p ad=37.94p ps=240.9u pd=236.2u
 
-* 80 fF trims cgs, the miller part of cgd and the pad into the last section, set on the extracted core
+* 80 fF trims cgs, the miller part of cgd and the pad into the last section; less would widen the section but
+* leaves the gate allowance a larger share of its capacitance, and more costs s21, so it is held at 7.3 um
 xcex gate src cap_cmim w=7.3u l=7.3u
 
 * 4 pF dc block, large against the device side; bottom plate on the gate so it adds to cex

@@ -1,15 +1,19 @@
 * board side of the input ladder, and every bond of the chip
 
 .subckt gurla_match rfin ina inm ing src c2return vddchip vsschip vdd vss lsrc=0.49n lreturn=0.5n lsupply=1n ksrc=0.3 kgnd=0.3
-* series section with the ina bond, 9.7 nH prototype; l1, l2, lg, lsrc and cex are trimmed together on the extracted core
-* so that s11 holds with and without the kit's pre-layout gate allowance
-xl1 rfin ina gurla_coil_board l=9.52n q=30
+* l1, c1, l2, c2 and lg are trimmed together on the extracted core at every corner, for equal s11 margins to -10 dB
+* as signoff simulates it (pre_layout=0) and to -7 dB with the kit's pre-layout gate allowance restored
 
-* shunt assembly from an inm pad to ground, bond included, paired with c2 and its return bond
-xl2 inm vss gurla_coil_board l=1.49n q=30
+* series section with the ina bond, resonant with c1 at 2.6 GHz and with less slope than the 9.7 nH prototype,
+* because the first two sections see no gate allowance and can sit high and wide
+xl1 rfin ina gurla_coil_board l=6.51n q=30
 
-* gate coil on the board, then the ing bond on its own so that it can couple to src
-xlg inm ingboard gurla_coil_board l=8.39n q=30
+* shunt assembly from an inm pad to ground, bond included; with c2 and its return bond it resonates at 2.77 GHz
+xl2 inm vss gurla_coil_board l=1.72n q=30
+
+* gate coil on the board, then the ing bond on its own so that it can couple to src; with the bond and lsrc it
+* centres the last section between the extracted gate and the pre-layout allowance
+xlg inm ingboard gurla_coil_board l=6.73n q=30
 lbing ingboard bing 0.8n
 rbing bing ing 0.1
 

@@ -55,9 +55,9 @@ class Mode:
 @dataclass
 class Board:
     # board coils, q quoted at 2.4 GHz, each with its bonds as in cells/gurla_match.sp
-    l1: float = 9.52e-9
-    l2: float = 1.49e-9
-    lg: float = 8.39e-9
+    l1: float = 6.51e-9
+    l2: float = 1.72e-9
+    lg: float = 6.73e-9
     q: float = 30.0
     q_frequency: float = 2.4e9
 

@@ -537,10 +537,14 @@ def pads_and_ladder(d):
     d.box("topmetal2", 92.0, 205.0, 102.0, 440.0)
     d.box("topmetal2", 80.0, 215.0, 92.0, 245.0)
     d.box("topmetal2", 80.0, 395.0, 92.0, 425.0)
-    mim(d, 112.0, 300.0, 34.6)
+    # c2 hangs from its top edge, where the inm lead lands on its top plate, and c1 stands on its
+    # bottom-plate lead, so either side can be trimmed without moving the routing
+    c1_side = 19.5
+    c2_side = 29.5
+    mim(d, 112.0, 334.6 - c2_side, c2_side)
     d.stack(92.0, 337.0, 102.0, 347.0, "topmetal1", "topmetal2")
     d.box("topmetal1", 100.0, 333.0, 130.0, 347.0)
-    mim(d, 110.0, 462.0, 17.3)
+    mim(d, 110.0, 462.0, c1_side)
     d.box("topmetal2", 92.0, 430.0, 122.0, 440.0)
     d.box("metal5", 112.0, 431.0, 122.0, 462.0)
     d.stack(112.0, 431.0, 122.0, 439.0, "metal5", "topmetal2")
