@@ -32,7 +32,7 @@ def parameters():
               ("ing", "vss"): 40e-15, ("ina", "inm"): 2e-15, ("c2return", "inm"): 12e-15,
               ("gate", "src"): 38e-15, ("vdd", "x"): 167e-15, ("gstep", "x"): 166e-15,
               ("vdd", "vss"): 347e-15, ("out", "x"): 55e-15}
-    core = model.Core(c1=450e-15, c2=1.8e-12, cdc=4.06e-12, cex=80e-15, ct=600e-15,
+    core = model.Core(c1=570e-15, c2=1.3e-12, cdc=4.06e-12, cex=80e-15, ct=600e-15,
                       cout=10.1e-12, ccas=5.05e-12, cg=10.1e-12, cref=5.05e-12, cdec=6.53e-12,
                       rdec=4.0, rdq=550.0, rb=20e3, rcas=10e3, wiring=wiring, c_mixer=40e-15,
                       high_gain=model.Mode(m1, m2, m3_off, 300.0),
@@ -216,7 +216,7 @@ def run_linear_deck(simulate, folder, board_pads):
 
 def test_deck_values_are_all_read():
     values = deck_values()
-    assert values["c1"] == pytest.approx(449e-15)
+    assert values["c1"] == pytest.approx(574e-15)
     assert values["rb"] == pytest.approx(20e3)
     assert values["m1_gm"] == pytest.approx(72e-3)
     assert values["m1_gm3"] == pytest.approx(-13)
@@ -476,7 +476,7 @@ def closed_form_intercept(parameters, mode):
 def test_vgs_terms_of_m1_alone_give_the_closed_form(mode):
     values = parameters()
     expected = closed_form_intercept(values, mode)
-    assert {"hg": 2.3327, "lg": 1.4075}[mode] == pytest.approx(expected, abs=1e-4)
+    assert {"hg": 1.8284, "lg": 1.2456}[mode] == pytest.approx(expected, abs=1e-4)
     assert model.iip3_dbm(values, mode) == pytest.approx(expected, abs=1e-9)
 
     # the same terms held in the taylor field

@@ -3,7 +3,7 @@
 .include ../../cells/gurla_match.sp
 
 * core values, read by the test
-.param c1=449f c2=1.796p cdc=4.056p cex=80f ct=600f cout=10.09p ccas=5.05p cg=10.09p
+.param c1=574f c2=1.31p cdc=4.056p cex=80f ct=600f cout=10.09p ccas=5.05p cg=10.09p
 .param cref=5.05p cdec=6.53p rdec=4 rdq=550 rb=20k rcas=10k c_mixer=40f gstep_resistance=300
 .param w_ina_vss=38f w_inm_vss=101f w_c2return_vss=52f w_ing_vss=40f w_ina_inm=1.9f
 .param w_c2return_inm=11.6f w_gate_ing=5.9f w_gate_src=38.5f w_src_x=27f w_out_x=54.6f
