@@ -15,12 +15,12 @@ xdec2 vdd vss cap_cmim w=66u l=66u
 xdec3 vdd vss cap_cmim w=66u l=66u
 
 * damper for the ring of the decoupling with the supply and ground bonds near 1.4 GHz
-* 26 pF in four units, 32 ohm from vdd to each (8 ohm in all): above the decoupling's 4.6 ohm at the ring,
-* and well above its 3.3 ohm at 2.4 GHz, so the local rf ground stays the undamped one
-xrdamp1 vdd damp1 vss rppd w=6.25u l=0.5u
-xrdamp2 vdd damp2 vss rppd w=6.25u l=0.5u
-xrdamp3 vdd damp3 vss rppd w=6.25u l=0.5u
-xrdamp4 vdd damp4 vss rppd w=6.25u l=0.5u
+* 26 pF in four units, 25 ohm from vdd to each (6.25 ohm in all), near the ring's characteristic impedance
+* of about 5 ohm; the step rises with this resistor (0.13 dB from 8 to 10 ohm), and 6.25 ohm centres it at 12 dB
+xrdamp1 vdd damp1 vss rppd w=8u l=0.5u
+xrdamp2 vdd damp2 vss rppd w=8u l=0.5u
+xrdamp3 vdd damp3 vss rppd w=8u l=0.5u
+xrdamp4 vdd damp4 vss rppd w=8u l=0.5u
 xdamp1 damp1 vss cap_cmim w=66u l=66u
 xdamp2 damp2 vss cap_cmim w=66u l=66u
 xdamp3 damp3 vss cap_cmim w=66u l=66u

@@ -41,8 +41,8 @@ REPLICA_W = 1.56
 
 PAD = 80.0
 
-# each supply damper unit's rppd, 32 ohm, so the four give 8 ohm
-DAMPER_W = 6.25
+# each supply damper unit's rppd, 25 ohm, so the four give 6.25 ohm
+DAMPER_W = 8.0
 
 # side of cex, set by the trim on the extracted core; xcex in cells/gurla_cascode.sp must carry the same w and l
 CEX_SIDE = 7.3
