@@ -127,3 +127,8 @@ Replica of M3 on unit fingers
 -----------------------------
 
 The first switched replica of M3 used unit fingers like M1 (M2's replica 4.16 um, M3's 12.48 um). M1's current then changed between the modes by 0.37, 0.07, 0.19 and 1.52 % at tt, slow_cold, slow_hot and fast_cold (extracted sp bench). At fast_cold the gate-source voltages of M1 and M2 add up to about VDD, so the replicas had 0.08 V across them in high gain and 0.03 V in low gain, and nref rose 0.053 V where X rose 0.101 V. Wider replicas (four and five times M2's replica) and denser replicas on unit fingers moved the error between fast_cold and slow_cold without closing it. Fingers of 1.56 um, which run the replicas at 4/3 of M2's current density, give -0.28, -0.82, -0.78 and +0.91 %. Exact tracking at fast_cold would need Mref's drain above its gate, which this mirror can't give without another amplifier.
+
+Operating point that never returned
+-----------------------------------
+
+The sp bench at slow_hot stopped returning from the low-gain operating point: ngspice's default sparse solver sat in dynamic gmin stepping for more than ten minutes on the extracted core, after a singular-matrix warning at a damper node. It came and went with small changes that move no figure, such as the replicas' finger at 1.56 or 1.6 um, and with the gate allowance (pre_layout=1). The same deck with `.options klu` gave the operating point in 9 s and the same figures as the sparse solver at the other corners (sp bench, four corners, equal to the last digit printed). Every configuration now runs ngspice with klu, set in the spice options of signoff/gurla.toml, signoff/gurla_core.toml and the two side-run configurations.
