@@ -3,9 +3,8 @@
 .subckt gurla_core ina inm ing src c2return out rfout mode iref vdd vss
 xladder ina inm c2return vss gurla_ladder
 xcascode ing gate src x out vcas vss gurla_cascode
-* the steering gate keeps the flat name xstep_gstep, which the model fit reads
-xstep x mode xstep_gstep vdd vss gurla_step
-xbias iref gate vcas xstep_gstep vdd vss gurla_bias
+xstep x mode gstep vdd vss gurla_step
+xbias iref gate vcas gstep vdd vss gurla_bias
 xload out rfout vdd vss gurla_load
 
 * local supply decoupling, 20 pF in three units, undamped

@@ -21,28 +21,40 @@ TOP = ROOT / "cells" / "gurla.sp"
 KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 CELL = "gurla_core"
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+MOS_MODELS = {NMOS, PMOS}
 KIT_MODELS = MOS_MODELS | {"cap_cmim", "rppd"}
 
-# nets of the model after the renaming, and wiring to any other net counts to vss
+# nets of the model, and wiring to any other net counts to vss
 MODEL_NETS = frozenset({"ina", "inm", "c2return", "ing", "gate", "src", "x", "out", "rfout", "vcas",
                         "gstep", "iref", "vdd", "vss"})
-RENAMED = {"xstep_gstep": "gstep"}
 
 MODES = ("hg", "lg")
 
 # drain, gate and source of each finger group, whose fingers may be drawn either way round
-GROUPS = {"m1": ("x", "gate", "src"), "m2": ("out", "vcas", "x"), "m3": ("vdd", "xstep_gstep", "x")}
-DRIVER_PORTS = ("xstep_gstep", "mode", "vdd", "vss")
-DRIVER_INPUTS = ("mode", "xstep_modeb")
+GROUPS = {"m1": ("x", "gate", "src"), "m2": ("out", "vcas", "x"), "m3": ("vdd", "gstep", "x")}
+
+# mode driver, input and output of each inverter, each device from its own rail
+DRIVER_PORTS = ("gstep", "mode", "vdd", "vss")
+DRIVER_STAGES = (("mode", "xstep_modeb"), ("xstep_modeb", "gstep"))
+RAILS = {NMOS: "vss", PMOS: "vdd"}
+
+# the reference and the replicas of m2 and m3 set dc levels only, so the model leaves them out.
+# their gates add about 15 fF to nets held by 5 pF (iref, vcas) and 20 pF (gstep)
+BIAS_DEVICES = {"mref": ("xbias_nref", "iref", "vss"), "mrep": ("iref", "vcas", "xbias_nref"),
+                "mrep3": ("iref", "gstep", "xbias_nref")}
 
 CAPACITORS = {
     "c1": ("ina", "inm"), "c2": ("inm", "c2return"), "cdc": ("ing", "gate"), "cex": ("gate", "src"),
-    "ct": ("out", "vdd"), "cout": ("out", "rfout"), "ccas": ("vcas", "vdd"), "cg": ("xstep_gstep", "vdd"),
-    "cref": ("iref", "vss"),
+    "ct": ("out", "vdd"), "cout": ("out", "rfout"), "ccas": ("vcas", "vdd"), "cg": ("gstep", "vdd"),
+    "cref": ("iref", "vss"), "cdec": ("vdd", "vss"),
 }
 RESISTORS = {"rdq": ("out", "vdd"), "rb": ("gate", "iref"), "rcas": ("vdd", "vcas")}
+
+# supply network as in cells/gurla_core.sp: undamped decoupling units, and damper units of an rppd
+# from vdd to a net of their own and a cap_cmim from there to vss
 DECOUPLING_UNITS = 3
+DAMPER_UNITS = 4
 
 # analyses of the block deck
 AC_POINTS = 7
@@ -202,7 +214,6 @@ def kit_instance(tokens, line, where) -> Instance:
 
 
 def model_net(net: str) -> str:
-    net = RENAMED.get(net, net)
     return net if net in MODEL_NETS else "vss"
 
 
@@ -218,11 +229,14 @@ def wiring(netlist: Netlist) -> dict:
 
 # blocks of the netlist
 
+def is_channel(item: Instance, model, drain, gate, source, bulk) -> bool:
+    return (item.model == model and item.nodes[1] == gate and item.nodes[3] == bulk
+            and sorted((item.nodes[0], item.nodes[2])) == sorted((drain, source)))
+
+
 def fingers(netlist: Netlist, group: str) -> list:
     drain, gate, source = GROUPS[group]
-    found = [item for item in netlist.instances
-             if item.model in MOS_MODELS and item.nodes[1] == gate and item.nodes[3] == "vss"
-             and {item.nodes[0], item.nodes[2]} == {drain, source}]
+    found = [item for item in netlist.instances if is_channel(item, NMOS, drain, gate, source, "vss")]
     if not found:
         raise FitError(f"{netlist.path}: no finger of {group.upper()} (gate on {gate}, channel"
                        f" between {drain} and {source})")
@@ -231,10 +245,24 @@ def fingers(netlist: Netlist, group: str) -> list:
 
 def driver(netlist: Netlist) -> list:
     found = [item for item in netlist.instances
-             if item.model in MOS_MODELS and item.nodes[1] in DRIVER_INPUTS]
-    if not any("xstep_gstep" in (item.nodes[0], item.nodes[2]) for item in found):
-        raise FitError(f"{netlist.path}: no mode driver device on xstep_gstep")
+             if any(is_channel(item, model, output, stage_input, rail, rail)
+                    for stage_input, output in DRIVER_STAGES for model, rail in RAILS.items())]
+    for stage_input, output in DRIVER_STAGES:
+        for model, rail in RAILS.items():
+            if not any(is_channel(item, model, output, stage_input, rail, rail) for item in found):
+                raise FitError(f"{netlist.path}: no {model} of the mode driver from {stage_input}"
+                               f" to {output}")
     return found
+
+
+def bias_devices(netlist: Netlist) -> list:
+    return [item for item in netlist.instances
+            if any(is_channel(item, NMOS, *nets, "vss") for nets in BIAS_DEVICES.values())]
+
+
+def dummies(netlist: Netlist) -> list:
+    return [item for item in netlist.instances
+            if item.model in MOS_MODELS and set(item.nodes) == {"vss"}]
 
 
 def passives(netlist: Netlist) -> dict:
@@ -243,33 +271,76 @@ def passives(netlist: Netlist) -> dict:
         found[name] = between(netlist, "cap_cmim", nets, name)
     for name, nets in RESISTORS.items():
         found[name] = between(netlist, "rppd", nets, name)
+    found["rdamp"], found["cdamp"] = dampers(netlist)
 
-    # supply decoupling: a unit from vdd to an inner net, damped from there to vss
-    found["cdec"], found["rdec"] = [], []
-    for resistor in netlist.instances:
-        if resistor.model != "rppd" or "vss" not in resistor.nodes[:2]:
-            continue
-        inner = resistor.nodes[0] if resistor.nodes[1] == "vss" else resistor.nodes[1]
-        if inner in netlist.ports:
-            continue
-        units = [item for item in netlist.instances
-                 if item.model == "cap_cmim" and set(item.nodes) == {"vdd", inner}]
-        if len(units) != 1:
-            raise FitError(f"{netlist.path}: damping resistor {resistor.name} on {inner} has"
-                           f" {len(units)} decoupling capacitors")
-        found["cdec"].append(units[0])
-        found["rdec"].append(resistor)
-    if not found["cdec"]:
-        raise FitError(f"{netlist.path}: no damped supply decoupling")
+    # the model stamps the units together, so a unit short or over is a netlist it was not made for
+    for name, units, expected in (("undamped supply decoupling", found["cdec"], DECOUPLING_UNITS),
+                                  ("damper", found["rdamp"], DAMPER_UNITS)):
+        if len(units) != expected:
+            raise FitError(f"{netlist.path}: {len(units)} {name} units, {expected} expected")
     return found
+
+
+def dampers(netlist: Netlist) -> tuple:
+    # each unit's own net holds its rppd from vdd and its cap_cmim to vss, and no other part
+    inner_nets = []
+    for item in netlist.instances:
+        if item.model == "rppd" and item.nodes[2] == "vss" and "vdd" in item.nodes[:2]:
+            inner = item.nodes[1] if item.nodes[0] == "vdd" else item.nodes[0]
+            if inner not in MODEL_NETS and inner not in netlist.ports and inner not in inner_nets:
+                inner_nets.append(inner)
+    resistors, capacitors = [], []
+    for inner in inner_nets:
+        parts = [item for item in netlist.instances if inner in item.nodes]
+        resistor = [item for item in parts if item.model == "rppd" and item.nodes[2] == "vss"
+                    and set(item.nodes[:2]) == {"vdd", inner}]
+        capacitor = [item for item in parts
+                     if item.model == "cap_cmim" and set(item.nodes) == {inner, "vss"}]
+        if len(resistor) != 1 or len(capacitor) != 1 or len(parts) != 2:
+            raise FitError(f"{netlist.path}: damper net {inner} holds"
+                           f" {', '.join(item.name for item in parts)}, where one rppd from vdd and"
+                           " one cap_cmim to vss are expected")
+        resistors += resistor
+        capacitors += capacitor
+
+    # the model stamps the units in parallel as one branch, which is exact for equal units only
+    for kind, units in (("resistors", resistors), ("capacitors", capacitors)):
+        if len({item.size() for item in units}) > 1:
+            raise FitError(f"{netlist.path}: damper {kind} {', '.join(item.name for item in units)}"
+                           " differ in size")
+    return resistors, capacitors
 
 
 def between(netlist, model, nets, name) -> list:
     found = [item for item in netlist.instances
-             if item.model == model and set(item.nodes[:2]) == set(nets)]
+             if item.model == model and set(item.nodes[:2]) == set(nets)
+             and (model != "rppd" or item.nodes[2] == "vss")]
     if not found:
         raise FitError(f"{netlist.path}: no {model} between {nets[0]} and {nets[1]} ({name})")
     return found
+
+
+def classify(netlist: Netlist) -> dict:
+    # every part of the netlist must be one the model knows, whether it stamps it or leaves it out
+    roles = {group: fingers(netlist, group) for group in GROUPS}
+    roles["driver"] = driver(netlist)
+    roles["bias"] = bias_devices(netlist)
+    roles["dummies"] = dummies(netlist)
+    roles |= passives(netlist)
+
+    claimed = {}
+    for role, items in roles.items():
+        for item in items:
+            if item.name in claimed:
+                raise FitError(f"{netlist.path}: {item.name} is taken both as {claimed[item.name]}"
+                               f" and as {role}")
+            claimed[item.name] = role
+    unknown = [item for item in netlist.instances if item.name not in claimed]
+    if unknown:
+        listed = "; ".join(f"{item.name} {item.model} on {' '.join(item.nodes)}" for item in unknown[:3])
+        more = f" (and {len(unknown) - 3} more)" if len(unknown) > 3 else ""
+        raise FitError(f"{netlist.path}: no part of the model: {listed}{more}")
+    return roles
 
 
 # decks
@@ -288,7 +359,7 @@ def bias(op: dict) -> dict:
     return {
         "gate": op["gate"] - reference, "x": op["x"] - reference, "src": op["src"] - reference,
         "out": op["out"] - reference, "vcas": op["vcas"] - reference, "vdd": op["vdd"] - reference,
-        "xstep_gstep": op["gstep"] - reference, "iref": op["iref"] - reference,
+        "gstep": op["gstep"] - reference, "iref": op["iref"] - reference,
         "mode": op["mode"] - reference, "vss": 0.0,
     }
 
@@ -300,10 +371,9 @@ class Probes:
 
 
 def blocks_deck(netlist: Netlist, header: Path, operating_points: dict):
-    subcircuits = [subcircuit(f"fit_{group}", [*GROUPS[group], "vss"], fingers(netlist, group))
-                   for group in GROUPS]
-    subcircuits.append(subcircuit("fit_driver", DRIVER_PORTS, driver(netlist)))
-    parts = passives(netlist)
+    parts = classify(netlist)
+    subcircuits = [subcircuit(f"fit_{group}", [*GROUPS[group], "vss"], parts[group]) for group in GROUPS]
+    subcircuits.append(subcircuit("fit_driver", DRIVER_PORTS, parts["driver"]))
 
     circuits = ["vtaylors taylors 0 dc 0\nvtaylorg taylorg taylors dc 0\nvtaylord taylord taylors dc 0"]
     for mode in MODES:
@@ -315,17 +385,18 @@ def blocks_deck(netlist: Netlist, header: Path, operating_points: dict):
 
     # every distinct capacitor size once, every resistor at its own bias
     voltages = bias(operating_points["hg"])
-    sizes = sorted({item.size() for name in CAPACITORS for item in parts[name]}
-                   | {item.size() for item in parts["cdec"]})
+    sizes = sorted({item.size() for name in (*CAPACITORS, "cdamp") for item in parts[name]})
     for index, size in enumerate(sizes):
         text = " ".join(f"{key}={value}" for key, value in size)
         circuits.append(f"xcap{index} cap{index} 0 cap_cmim {text}\nvcap{index} cap{index} 0 dc 0 ac 1")
 
-    # the dampers' inner nets sit at vss in dc, and rdq carries the coil's drop beside the drive
+    # the dampers' own nets sit at vdd in dc, and rdq carries the coil's drop beside the drive
+    for item in parts["rdamp"]:
+        voltages |= {net: voltages["vdd"] for net in item.nodes[:2]}
     resistors = []
-    for name in (*RESISTORS, "rdec"):
+    for name in (*RESISTORS, "rdamp"):
         for item in parts[name]:
-            first, second = (voltages.get(net, 0.0) for net in item.nodes[:2])
+            first, second = (voltages[net] for net in item.nodes[:2])
             first, second = first + RESISTOR_DRIVE / 2, second - RESISTOR_DRIVE / 2
             index = len(resistors)
             resistors.append((name, first - second))
@@ -368,7 +439,7 @@ def device_circuit(prefix, group, drain, gate, source) -> str:
 
 
 def driver_circuit(mode, voltages) -> str:
-    level = voltages["xstep_gstep"]
+    level = voltages["gstep"]
     step = DRIVER_STEP if level < voltages["vdd"] / 2 else -DRIVER_STEP
     prefix = f"drv{mode}"
     return "\n".join([
@@ -700,7 +771,7 @@ def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
     devices = {prefix: fit_device(frequency, y) for prefix, y in admittance.items()}
 
     # m1's induced gate noise and correlation are measured, since the kit runs PSP with SWIGN=1.
-    # m2 and m3 keep none, because their gates sit on 5 pF and 10 pF to vdd, which short it out
+    # m2 and m3 keep none, because their gates sit on 5 pF and 20 pF to vdd, which short it out
     for prefix, device in devices.items():
         device.drain_noise = noise_power(folder / f"noise_{prefix}_drain.raw", DRAIN_NOISE_FREQUENCY)
         if not prefix.startswith("m1"):
@@ -749,7 +820,7 @@ def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
 
     sizes = {size: capacitance(first, f"vcap{index}", CAPACITOR_FREQUENCY)
              for index, size in enumerate(probes.capacitor_sizes)}
-    capacitors = {name: [sizes[item.size()] for item in parts[name]] for name in (*CAPACITORS, "cdec")}
+    capacitors = {name: [sizes[item.size()] for item in parts[name]] for name in (*CAPACITORS, "cdamp")}
     resistors = {}
     for index, (name, across) in enumerate(probes.resistors):
         flowing = -current(f"vres{index}a")
@@ -774,11 +845,10 @@ def parameters(measured: Measured, folded: dict, temperature: float) -> Paramete
     }
     single = {name: sum(capacitors[name]) for name in CAPACITORS}
 
-    # the model stamps three equal decoupling units, so one unit is the equivalent third
+    # equal damper units in parallel are one branch of their parallel resistance and summed capacitance
     core = Core(
         **single,
-        cdec=sum(capacitors["cdec"]) / DECOUPLING_UNITS,
-        rdec=DECOUPLING_UNITS / sum(1 / value for value in resistors["rdec"]),
+        rdamp=1 / sum(1 / value for value in resistors["rdamp"]), cdamp=sum(capacitors["cdamp"]),
         rdq=sum(resistors["rdq"]), rb=sum(resistors["rb"]), rcas=sum(resistors["rcas"]),
         wiring=folded, c_mixer=measured.c_mixer,
         high_gain=modes["hg"], low_gain=modes["lg"],
@@ -875,9 +945,9 @@ def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> 
         figures[f"m1{mode}_gm3_ma_v3"] = device.gm3 * 1e3
         figures[f"gstep_resistance_{mode}_ohm"] = measured.gstep_resistance[mode]
     core = fitted.core
-    for name in (*CAPACITORS, "cdec"):
+    for name in (*CAPACITORS, "cdamp"):
         figures[f"{name}_ff"] = getattr(core, name) * 1e15
-    for name in (*RESISTORS, "rdec"):
+    for name in (*RESISTORS, "rdamp"):
         figures[f"{name}_ohm"] = getattr(core, name)
     figures["c_mixer_ff"] = core.c_mixer * 1e15
     figures["wiring_ff"] = sum(core.wiring.values()) * 1e15
@@ -898,7 +968,7 @@ def environment(name: str) -> str:
 def collect(folder: Path, netlist: Netlist, probes: Probes, temperature: float) -> dict:
     for name in ("lna", "blocks"):
         check_log(folder / f"{name}.log")
-    measured = read_blocks(folder, passives(netlist), probes)
+    measured = read_blocks(folder, classify(netlist), probes)
     fitted = parameters(measured, wiring(netlist), temperature)
     return report(fitted, measured, read_transistors(folder))
 
@@ -917,9 +987,7 @@ def run_corner() -> dict:
 
     # the netlist is read first, so a netlist the fit can't use stops the bench before ngspice
     netlist = read_netlist(netlist_path)
-    passives(netlist)
-    for group in GROUPS:
-        fingers(netlist, group)
+    classify(netlist)
 
     write_spiceinit(folder)
     simulate(folder, "lna", lna_deck(header, netlist_path))

@@ -61,8 +61,8 @@ class Board:
     q: float = 30.0
     q_frequency: float = 2.4e9
 
-    # bonds; k_corner couples ing to the first src bond and the last ground bond to the first
-    # supply bond, across a corner of the die
+    # bonds; k_corner couples ing to the first src bond and the last bond of the south ground row to
+    # the first supply bond, across a corner of the die
     l_ing_bond: float = 0.8e-9
     l_c2_bond: float = 0.8e-9
     l_src: float = 0.49e-9
@@ -85,8 +85,8 @@ class Board:
 
 @dataclass
 class Core:
-    # kit capacitors and resistors at the corner; cout and cg are both units together,
-    # cdec and rdec are one of the three decoupling units
+    # kit capacitors and resistors at the corner, the units of each group together. cdec is the
+    # undamped supply decoupling, and rdamp in series with cdamp the damper's units in parallel
     c1: float
     c2: float
     cdc: float
@@ -97,7 +97,8 @@ class Core:
     cg: float
     cref: float
     cdec: float
-    rdec: float
+    rdamp: float
+    cdamp: float
     rdq: float
     rb: float
     rcas: float
@@ -137,6 +138,11 @@ MODES = {"hg": "high_gain", "lg": "low_gain"}
 STEP_IDEAL_DB = 20 * math.log10(4)
 TONE_SPACING = 10e6
 
+# ground pads in each row that carries them, two bonds a pad: the south row between the src and
+# supply pads, and the north row on its own
+GROUND_ROWS = (3, 2)
+SUPPLY_PADS = 2
+
 
 # parameter checks
 
@@ -145,8 +151,8 @@ POSITIVE = {
     Mode: ("gstep_resistance",),
     Board: ("l1", "l2", "lg", "q", "q_frequency", "l_ing_bond", "l_c2_bond", "l_src", "l_return",
             "l_supply", "ld", "q_ld", "z0"),
-    Core: ("c1", "c2", "cdc", "cex", "ct", "cout", "ccas", "cg", "cref", "cdec", "rdec", "rdq",
-           "rb", "rcas"),
+    Core: ("c1", "c2", "cdc", "cex", "ct", "cout", "ccas", "cg", "cref", "cdec", "rdamp", "cdamp",
+           "rdq", "rb", "rcas"),
     Parameters: ("temperature",),
 }
 NON_NEGATIVE = {
@@ -368,28 +374,61 @@ def transistor(y, device, drain, gate, source, bulk, omega):
     stamp(y, drain, bulk, capacitor(device.cdb, omega))
 
 
+@dataclass
+class Bonds:
+    # names as in cells/gurla_match.sp, the node each bond leaves and the one it reaches (None for
+    # the board ground), the inductance matrix and each bond's loss
+    names: list
+    ends: list
+    inductance: np.ndarray
+    resistance: np.ndarray
+
+
+def pad_row(names, board):
+    # couplings along a row of pads with two bonds each
+    return [(first, second, board.k_same_pad if number % 2 == 0 else board.k_neighbour)
+            for number, (first, second) in enumerate(zip(names, names[1:]))]
+
+
 def bond_set(board):
-    # every bond of the core in its order around the die: ing, the src pair, six ground bonds
-    # and four supply bonds, two a pad; each couples to its neighbours in that row only, and the
-    # supply bonds end on the board ground because the board supply is decoupled
+    # every bond of the core: ing, the src pair, the ground rows and the supply row. bonds couple to
+    # their neighbours along the die's edge only: ing across a corner to the first src bond, the
+    # second src bond to the south ground row, whose last bond reaches across a corner to the first
+    # supply bond. the north ground row has no other bonds beside it. the supply bonds end on the
+    # board ground because the board supply is decoupled
     src = 2 * board.l_src / (1 + board.k_src)
-    ends = ([("ingboard", "ing")] + [("src", None)] * 2 + [("vss", None)] * 6
-            + [("vdd", None)] * 4)
-    inductance = np.array([board.l_ing_bond] + [src] * 2 + [board.l_return] * 6
-                          + [board.l_supply] * 4)
-    resistance = np.array([board.r_bond] * 9 + [board.r_supply_bond] * 4)
-    neighbours = [board.k_corner, board.k_src, board.k_neighbour,
-                  board.k_same_pad, board.k_neighbour, board.k_same_pad, board.k_neighbour,
-                  board.k_same_pad, board.k_corner,
-                  board.k_same_pad, board.k_neighbour, board.k_same_pad]
-    coupling = np.eye(len(ends))
-    for number, k in enumerate(neighbours):
-        coupling[number, number + 1] = coupling[number + 1, number] = k
-    return ends, coupling * np.sqrt(np.outer(inductance, inductance)), resistance
+    bonds = [("lbing", ("ingboard", "ing"), board.l_ing_bond, board.r_bond),
+             ("lbsrc1", ("src", None), src, board.r_bond),
+             ("lbsrc2", ("src", None), src, board.r_bond)]
+    couplings = [("lbing", "lbsrc1", board.k_corner), ("lbsrc1", "lbsrc2", board.k_src)]
+
+    count = 0
+    rows = []
+    for pads in GROUND_ROWS:
+        row = [f"lbgnd{count + number + 1}" for number in range(2 * pads)]
+        count += 2 * pads
+        bonds += [(name, ("vss", None), board.l_return, board.r_bond) for name in row]
+        couplings += pad_row(row, board)
+        rows.append(row)
+    supply = [f"lbvdd{number + 1}" for number in range(2 * SUPPLY_PADS)]
+    bonds += [(name, ("vdd", None), board.l_supply, board.r_supply_bond) for name in supply]
+    couplings += pad_row(supply, board)
+    couplings += [("lbsrc2", rows[0][0], board.k_neighbour), (rows[0][-1], supply[0], board.k_corner)]
+
+    names = [name for name, _, _, _ in bonds]
+    inductance = np.array([value for _, _, value, _ in bonds])
+    coupling = np.eye(len(bonds))
+    for first, second, k in couplings:
+        i, j = names.index(first), names.index(second)
+        coupling[i, j] = coupling[j, i] = k
+    return Bonds(names, [ends for _, ends, _, _ in bonds],
+                 coupling * np.sqrt(np.outer(inductance, inductance)),
+                 np.array([value for _, _, _, value in bonds]))
 
 
 def stamp_bonds(y, board, omega):
-    ends, inductance, resistance = bond_set(board)
+    bonds = bond_set(board)
+    ends, inductance, resistance = bonds.ends, bonds.inductance, bonds.resistance
     incidence = np.zeros((len(NODES), len(ends)))
     for number, (first, second) in enumerate(ends):
         incidence[INDEX[first], number] = 1
@@ -437,9 +476,8 @@ def amplifier_nodes(parameters, mode, omega):
     stamp(passive, "out", "rfout", capacitor(core.cout, omega))
     stamp(passive, "rfout", None, capacitor(core.c_mixer, omega))
 
-    # supply decoupling
-    for _ in range(3):
-        stamp(passive, "vdd", "vss", 1 / (core.rdec + 1 / capacitor(core.cdec, omega)))
+    # supply decoupling and its damper
+    stamp(passive, "vdd", "vss", supply_admittance(core, omega))
 
     # wiring
     for (first, second), capacitance in wiring_pairs(core).items():
@@ -447,6 +485,10 @@ def amplifier_nodes(parameters, mode, omega):
             stamp(passive, first, second, capacitor(capacitance, omega))
 
     return passive, active
+
+
+def supply_admittance(core, omega):
+    return capacitor(core.cdec, omega) + 1 / (core.rdamp + 1 / capacitor(core.cdamp, omega))
 
 
 def port_reduction(y):

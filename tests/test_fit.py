@@ -40,22 +40,23 @@ def test_groups_and_parts_found_by_their_nets():
     netlist = fit.read_netlist(CASE)
     assert netlist.ports == ("ina", "inm", "ing", "src", "c2return", "out", "rfout", "mode", "iref",
                              "vdd", "vss")
-    assert [item.name for item in fit.fingers(netlist, "m1")] == ["X0", "X1"]
-    assert [item.name for item in fit.fingers(netlist, "m2")] == ["X2", "X3"]
-    assert [item.name for item in fit.fingers(netlist, "m3")] == ["X4", "X5", "X6"]
-    assert [item.name for item in fit.driver(netlist)] == ["X10", "X11", "X12", "X13"]
 
     # the continuation line belongs to its instance
     assert fit.fingers(netlist, "m1")[0].parameters["pre_layout"] == "0"
 
-    parts = fit.passives(netlist)
-    names = {name: [item.name for item in items] for name, items in parts.items()}
+    # every part has one role, the replica of m3 beside the fingers of m3 and the damper units
+    # beside the undamped decoupling, whatever their nets' names and drawn order
+    roles = fit.classify(netlist)
+    names = {role: [item.name for item in items] for role, items in roles.items()}
     assert names == {
+        "m1": ["X0", "X1"], "m2": ["X2", "X3"], "m3": ["X4", "X5", "X6"],
+        "driver": ["X10", "X11", "X12", "X13"], "bias": ["X7", "X8", "X41", "X42"], "dummies": ["X9"],
         "c1": ["X14"], "c2": ["X15"], "cdc": ["X16"], "cex": ["X17"], "ct": ["X18"],
-        "cout": ["X19", "X20"], "ccas": ["X21"], "cg": ["X22", "X23"], "cref": ["X24"],
-        "rdq": ["X31"], "rb": ["X32"], "rcas": ["X33"],
-        "cdec": ["X25", "X27", "X29"], "rdec": ["X26", "X28", "X30"],
+        "cout": ["X19", "X20"], "ccas": ["X21"], "cg": ["X22", "X23", "X39", "X40"], "cref": ["X24"],
+        "cdec": ["X25", "X26", "X27"], "rdq": ["X36"], "rb": ["X37"], "rcas": ["X38"],
+        "rdamp": ["X28", "X30", "X32", "X34"], "cdamp": ["X29", "X31", "X33", "X35"],
     }
+    assert sum(len(items) for items in roles.values()) == len(netlist.instances)
 
 
 def test_wiring_is_folded_onto_the_model_nets():
@@ -66,6 +67,7 @@ def test_wiring_is_folded_onto_the_model_nets():
         ("vdd", "vss"): 7.9e-15,
         ("gate", "vss"): 50.5e-15,
         ("out", "rfout"): 14e-15,
+        ("gstep", "vss"): 1.3e-15,
     }
     assert set(folded) == set(expected)
     for pair, value in expected.items():
@@ -82,6 +84,14 @@ def test_spice_numbers():
             fit.spice_number(text)
 
 
+def case_line(name):
+    return next(line for line in CASE.read_text().splitlines() if line.startswith(f"{name} "))
+
+
+DAMPER_RESISTOR, DAMPER_CAPACITOR = case_line("X30"), case_line("X31")
+OLD_STEP_GATE = {name: case_line(name).replace("gstep", "xstep_gstep") for name in ("X4", "X5", "X6")}
+
+
 @pytest.mark.parametrize("change, message", [
     ({"add": ["L1 gate src 1n"]}, "unparsed line"),
     ({"add": ["R1 gate src 10k"]}, "unparsed line"),
@@ -90,16 +100,55 @@ def test_spice_numbers():
     ({"replace_lines": {"X18": "X18 out vdd cap_cmim l=20u w"}}, "unparsed line"),
     ({"drop": ["X0", "X1"]}, "no finger of M1"),
     ({"drop": ["X4", "X5", "X6"]}, "no finger of M3"),
+    ({"replace_lines": OLD_STEP_GATE}, "no finger of M3"),
     ({"drop": ["X17"]}, "gate and src"),
     ({"drop": [".ends"]}, "not closed"),
-], ids=["coil", "resistor", "number", "model", "parameter", "no_m1", "no_m3", "no_cex", "no_ends"])
+    ({"drop": ["X13"]}, "no sg13_lv_pmos of the mode driver from xstep_modeb to gstep"),
+    ({"drop": ["X22", "X23", "X39", "X40"]}, "gstep and vdd"),
+    ({"drop": ["X26"]}, "2 undamped supply decoupling units, 3 expected"),
+    ({"add": ["X43 vdd vss cap_cmim l=66u w=66u"]}, "4 undamped supply decoupling units"),
+    ({"drop": ["X30", "X31"]}, "3 damper units, 4 expected"),
+    ({"drop": ["X30"]}, "3 damper units, 4 expected"),
+    ({"drop": ["X31"]}, "damper net net_380_342_5 holds X30, where"),
+    ({"drop": ["X30"],
+      "add": ["X43 vdd damp9 vss rppd l=0.5u w=6.25u", "X44 damp9 vss cap_cmim l=66u w=66u"]},
+     "no part of the model: X31 cap_cmim on net_380_342_5 vss$"),
+    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("vdd", "vss", 1)}}, "3 damper units"),
+    ({"replace_lines": {"X31": DAMPER_CAPACITOR.replace("vss", "vdd")}}, "damper net net_380_342_5"),
+    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("w=6.25u", "w=3.125u")}},
+     "damper resistors X28, X30, X32, X34 differ in size"),
+    ({"replace_lines": {"X31": DAMPER_CAPACITOR.replace("66u", "58u")}}, "damper capacitors .* differ"),
+    ({"add": ["X43 net_380_342_5 vss cap_cmim l=66u w=66u"]},
+     "damper net net_380_342_5 holds X30, X31, X43"),
+    ({"add": ["X43 dec_a vss vss rppd l=0.5u w=50u", "X44 vdd dec_a cap_cmim l=66u w=66u"]},
+     "no part of the model: X43 rppd on dec_a vss vss; X44 cap_cmim on vdd dec_a"),
+    ({"add": ["X43 iref gstep vss vss sg13_lv_nmos w=1.56u l=0.13u"]}, "no part of the model: X43"),
+    ({"add": ["X43 vdd vss vss rppd l=0.5u w=6.25u"]}, "no part of the model: X43 rppd on vdd vss vss"),
+    ({"replace_lines": {"X36": "X36 vdd out vdd rppd l=4u w=2u"}}, "between out and vdd"),
+], ids=["coil", "resistor", "number", "model", "parameter", "no_m1", "no_m3", "old_step_gate",
+        "no_cex", "no_ends", "no_driver_pmos", "no_cg", "decoupling_short", "decoupling_over",
+        "damper_unit_missing", "damper_resistor_missing", "damper_capacitor_missing",
+        "orphan_capacitor",
+        "damper_resistor_to_vss", "damper_capacitor_to_vdd", "damper_resistor_size",
+        "damper_capacitor_size", "damper_net_shared", "damped_decoupling", "unknown_mos",
+        "unknown_resistor", "resistor_body"])
 def test_netlist_the_fit_cannot_use(tmp_path, change, message):
     path = edited(tmp_path, **change)
     with pytest.raises(fit.FitError, match=message):
-        netlist = fit.read_netlist(path)
-        fit.passives(netlist)
-        for group in fit.GROUPS:
-            fit.fingers(netlist, group)
+        fit.classify(fit.read_netlist(path))
+
+
+def test_unit_counts_follow_the_core_cell():
+    cell = (ROOT / "cells" / "gurla_core.sp").read_text().splitlines()
+    words = [line.split() for line in cell if line.strip() and not line.startswith("*")]
+    decoupling = [line for line in words
+                  if line[-3:-2] == ["cap_cmim"] and set(line[1:3]) == {"vdd", "vss"}]
+    resistors = [line for line in words
+                 if line[4:5] == ["rppd"] and line[1] == "vdd" and line[3] == "vss"]
+    dampers = [line for line in words if line[-3:-2] == ["cap_cmim"] and line[2] == "vss"
+               and line[1] in {resistor[2] for resistor in resistors}]
+    assert len(decoupling) == fit.DECOUPLING_UNITS == 3
+    assert len(resistors) == len(dampers) == fit.DAMPER_UNITS == 4
 
 
 def test_missing_netlist_or_cell(tmp_path):
@@ -126,15 +175,23 @@ def test_blocks_deck_copies_the_fingers(tmp_path):
     start = lines.index(".subckt fit_m1 x gate src vss")
     assert lines[start + 1] == fit.fingers(netlist, "m1")[0].line
     assert lines[start + 3] == ".ends fit_m1"
-    assert ".subckt fit_driver xstep_gstep mode vdd vss" in lines
+    assert ".subckt fit_driver gstep mode vdd vss" in lines
+    driver = lines.index(".subckt fit_driver gstep mode vdd vss")
+    assert lines[driver + 1:driver + 5] == [item.line for item in fit.driver(netlist)]
 
-    # seven distinct capacitor sizes, six resistors driven 10 mV past their bias
+    # seven distinct capacitor sizes, seven resistors driven 10 mV past their bias
     assert len(probes.capacitor_sizes) == 7
-    assert [name for name, _ in probes.resistors] == ["rdq", "rb", "rcas", "rdec", "rdec", "rdec"]
+    assert [name for name, _ in probes.resistors] == ["rdq", "rb", "rcas"] + ["rdamp"] * 4
     rdq = dict(probes.resistors)["rdq"]
     assert rdq == pytest.approx(1.1996 - 1.163 + 0.01, rel=1e-12)
     for name, across in probes.resistors[1:]:
         assert across == pytest.approx(0.01, rel=1e-9), name
+
+    # the dampers' own nets sit at vdd, from the chip's vss
+    levels = {line.split()[0]: float(line.split()[4]) for line in lines if line.startswith("vres")}
+    for index in range(3, 7):
+        assert levels[f"vres{index}a"] == pytest.approx(1.1994 + 0.005, abs=1e-12)
+        assert levels[f"vres{index}b"] == pytest.approx(1.1994 - 0.005, abs=1e-12)
 
     # biases taken from the chip's vss, drivers stepped towards the inside of the rails
     sources = {line.split()[0]: float(line.split()[4]) for line in lines
@@ -341,7 +398,7 @@ GRID_TERMS = {
     "m3lg": TERMS | {(2, 0, 0): 0.504, (3, 0, 0): 1.113, (1, 1, 0): 0.076},
 }
 GSTEP_RESISTANCE = {"hg": 82.7, "lg": 125.4}
-RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdec": 4.0}
+RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdamp": 31.96}
 C_MIXER = 63.5e-15
 
 
@@ -463,12 +520,13 @@ def test_blocks_read_back_to_known_values(tmp_path):
         assert measured.resistors[name] == pytest.approx([value] * len(parts[name]), rel=1e-9)
     assert measured.c_mixer == pytest.approx(C_MIXER, rel=1e-9)
 
-    # the model's parameters: both cg units together, one of the three decoupling units
+    # the model's parameters: the units of each group together, the four damper units as one branch
     parameters = fit.parameters(measured, fit.wiring(netlist), 300.15)
     model.check(parameters)
-    assert parameters.core.cg == pytest.approx(2 * 1.5e-15 * 58 ** 2, rel=1e-9)
-    assert parameters.core.cdec == pytest.approx(1.5e-15 * 66 ** 2, rel=1e-9)
-    assert parameters.core.rdec == pytest.approx(4.0, rel=1e-9)
+    assert parameters.core.cg == pytest.approx(4 * 1.5e-15 * 58 ** 2, rel=1e-9)
+    assert parameters.core.cdec == pytest.approx(3 * 1.5e-15 * 66 ** 2, rel=1e-9)
+    assert parameters.core.cdamp == pytest.approx(4 * 1.5e-15 * 66 ** 2, rel=1e-9)
+    assert parameters.core.rdamp == pytest.approx(31.96 / 4, rel=1e-9)
     assert parameters.core.low_gain.m3.gm == pytest.approx(106e-3, rel=0.01)
     assert parameters.core.high_gain.gstep_resistance == pytest.approx(82.7, rel=1e-9)
 

@@ -33,8 +33,9 @@ def parameters():
               ("gate", "src"): 38e-15, ("vdd", "x"): 167e-15, ("gstep", "x"): 166e-15,
               ("vdd", "vss"): 347e-15, ("out", "x"): 55e-15}
     core = model.Core(c1=450e-15, c2=1.8e-12, cdc=4.06e-12, cex=80e-15, ct=600e-15,
-                      cout=10.1e-12, ccas=5.05e-12, cg=10.1e-12, cref=5.05e-12, cdec=6.53e-12,
-                      rdec=4.0, rdq=550.0, rb=20e3, rcas=10e3, wiring=wiring, c_mixer=40e-15,
+                      cout=10.1e-12, ccas=5.05e-12, cg=20.2e-12, cref=5.05e-12, cdec=19.6e-12,
+                      rdamp=8.0, cdamp=26.1e-12, rdq=550.0, rb=20e3, rcas=10e3, wiring=wiring,
+                      c_mixer=40e-15,
                       high_gain=model.Mode(m1, m2, m3_off, 300.0),
                       low_gain=model.Mode(copy.deepcopy(m1), m2_split, m3_split, 600.0))
     return model.Parameters(core=core)
@@ -131,6 +132,27 @@ def test_src_pair_is_l_src_and_half_a_bond():
     assert impedance.real == pytest.approx(0.05, rel=1e-9)
 
 
+def test_supply_network_is_the_decoupling_beside_the_damper_branch():
+    # at 1.4 GHz the damper's 26.1 pF is 4.356 ohm, so its branch is 8 - 4.356j ohm, or
+    # 0.09642 + 0.05250j S, beside 0.17241j S of the 19.6 pF decoupling
+    core = parameters().core
+    omega = 2 * np.pi * np.array([1.4e9, 2.4e9])
+    admittance = model.supply_admittance(core, omega)
+    assert admittance[0] == pytest.approx(0.09642 + 0.22491j, rel=1e-4)
+    damper = 1 / (8.0 + 1 / (1j * omega[1] * 26.1e-12))
+    assert admittance[1] == pytest.approx(1j * omega[1] * 19.6e-12 + damper, rel=1e-12)
+
+    # the same branch between vdd and vss of the nodal matrix, where doubling rdamp takes out the
+    # difference of the two branches
+    doubled = parameters()
+    doubled.core.rdamp = 16.0
+    vdd, vss = model.INDEX["vdd"], model.INDEX["vss"]
+    change = (model.amplifier_nodes(parameters(), "hg", omega)[0][:, vdd, vss]
+              - model.amplifier_nodes(doubled, "hg", omega)[0][:, vdd, vss])
+    expected = 1 / (16.0 + 1 / (1j * omega * 26.1e-12)) - 1 / (8.0 + 1 / (1j * omega * 26.1e-12))
+    np.testing.assert_allclose(change, expected, rtol=1e-9)
+
+
 def test_transistor_stamp_is_the_four_terminal_model():
     omega = np.array([2 * np.pi * 2.4e9])
     part = device(gm=0.1, gmb=0.02, gds=0.01, cgs=1e-13, cgd=2e-14, cgb=3e-15, csb=4e-14,
@@ -200,7 +222,7 @@ def deck_parameters():
             first = next(net for net in nets if name[2:].startswith(net + "_"))
             wiring[(first, name[3 + len(first):])] = capacitance
     mode = model.Mode(part("m1"), part("m2"), part("m3"), values["gstep_resistance"])
-    names = "c1 c2 cdc cex ct cout ccas cg cref cdec rdec rdq rb rcas c_mixer".split()
+    names = "c1 c2 cdc cex ct cout ccas cg cref cdec rdamp cdamp rdq rb rcas c_mixer".split()
     core = model.Core(**{name: values[name] for name in names}, wiring=wiring,
                       high_gain=mode, low_gain=copy.deepcopy(mode))
     return model.Parameters(core=core, temperature=DECK_TEMPERATURE)
@@ -218,6 +240,8 @@ def test_deck_values_are_all_read():
     values = deck_values()
     assert values["c1"] == pytest.approx(449e-15)
     assert values["rb"] == pytest.approx(20e3)
+    assert values["rdamp"] == pytest.approx(7.99)
+    assert values["cdamp"] == pytest.approx(26.1e-12)
     assert values["m1_gm"] == pytest.approx(72e-3)
     assert values["m1_gm3"] == pytest.approx(-13)
     parameters = deck_parameters()
@@ -476,7 +500,7 @@ def closed_form_intercept(parameters, mode):
 def test_vgs_terms_of_m1_alone_give_the_closed_form(mode):
     values = parameters()
     expected = closed_form_intercept(values, mode)
-    assert {"hg": 2.3327, "lg": 1.4075}[mode] == pytest.approx(expected, abs=1e-4)
+    assert {"hg": 2.3199, "lg": 1.6253}[mode] == pytest.approx(expected, abs=1e-4)
     assert model.iip3_dbm(values, mode) == pytest.approx(expected, abs=1e-9)
 
     # the same terms held in the taylor field
@@ -652,6 +676,10 @@ GARBLED = {
     "unknown net": set_wiring(("gate", "xstep_gstep"), 1e-15),
     "pair in both orders": set_wiring(("x", "out"), 1e-15),
     "negative temperature": assign("temperature", -1.0),
+    "missing damper resistance": remove("rdamp"),
+    "zero damper resistance": assign("core.rdamp", 0.0),
+    "nan damper capacitance": assign("core.cdamp", math.nan),
+    "negative decoupling": assign("core.cdec", -19.6e-12),
     "coupling of one": assign("board.k_src", 1.0),
     "correlation above one": assign("core.high_gain.m1.correlation", 1.5j),
     "missing board": assign("board", None),
@@ -736,3 +764,76 @@ def test_board_defaults_follow_the_cell_files():
     assert read(match[("kvdd23", None)]) == board.k_neighbour
     assert read(match[("kgndvdd", None)]) == board.k_corner
     assert read(match[("kvdd12", None)]) == board.k_same_pad
+
+
+UNIT_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def spice_value(text, parameters):
+    # a number with its unit, or a brace expression of numbers and the cell's parameters
+    def number(match):
+        return repr(float(match[1]) * UNIT_SCALE.get(match[2], 1.0))
+
+    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)([fpnumkg]?)(?![\w.])", number,
+                        text.strip("{}"))
+    expression = re.sub(r"\b[a-z_]\w*\b", lambda match: repr(parameters[match[0]]), expression)
+    return eval(expression, {"__builtins__": {}})
+
+
+def match_cell():
+    # parameters, bonds (name: nodes and value), series resistors and couplings of the match cell
+    lines = [line.split() for line in (CASES.parent.parent / "cells" / "gurla_match.sp").read_text()
+             .splitlines() if line.strip() and not line.startswith("*")]
+    header = next(line for line in lines if line[0] == ".subckt")
+    parameters = {}
+    for word in header[2:]:
+        name, equals, value = word.partition("=")
+        if equals:
+            parameters[name] = spice_value(value, {})
+    inductors, resistors, couplings = {}, {}, []
+    for words in lines:
+        kind = words[0][0]
+        if kind == "l":
+            inductors[words[0]] = (words[1], words[2], spice_value(words[3], parameters))
+        elif kind == "r":
+            resistors[words[0]] = (words[1], words[2], spice_value(words[3], parameters))
+        elif kind == "k":
+            couplings.append((words[1], words[2], spice_value(words[3], parameters)))
+    return inductors, resistors, couplings
+
+
+def test_bonds_and_couplings_are_those_of_the_match_cell():
+    inductors, resistors, couplings = match_cell()
+    bonds = model.bond_set(model.Board())
+
+    # every bond but c2's, which the ladder holds, with the cell's ends, inductance and loss
+    assert sorted(bonds.names) == sorted(set(inductors) - {"lbc2"})
+    assert sum(name.startswith("lbgnd") for name in bonds.names) == 10
+    chip = {"vsschip": "vss", "vddchip": "vdd", "vss": None, "vdd": None}
+    for number, name in enumerate(bonds.names):
+        start, inner, inductance = inductors[name]
+        series = [value for value in resistors.values() if inner in value[:2]]
+        assert len(series) == 1, name
+        far = series[0][1] if series[0][0] == inner else series[0][0]
+        assert bonds.ends[number] == (chip.get(start, start), chip.get(far, far)), name
+        assert bonds.inductance[number, number] == pytest.approx(inductance, rel=1e-12), name
+        assert bonds.resistance[number] == pytest.approx(series[0][2], rel=1e-12), name
+
+    # every k card of the cell, and no other coupling
+    diagonal = np.diag(bonds.inductance)
+    expected = np.diag(diagonal)
+    for first, second, k in couplings:
+        i, j = bonds.names.index(first), bonds.names.index(second)
+        expected[i, j] = expected[j, i] = k * math.sqrt(diagonal[i] * diagonal[j])
+    assert len(couplings) == 15
+    np.testing.assert_allclose(bonds.inductance, expected, rtol=1e-12, atol=0)
+
+
+def test_cell_expressions_are_read():
+    parameters = {"lsrc": 0.49e-9, "ksrc": 0.3}
+    assert spice_value("{2*lsrc/(1+ksrc)}", parameters) == pytest.approx(0.98e-9 / 1.3, rel=1e-12)
+    assert spice_value("0.8n", {}) == pytest.approx(0.8e-9, rel=1e-12)
+    assert spice_value("1e-9", {}) == pytest.approx(1e-9, rel=1e-12)
+    assert spice_value("{ksrc}", parameters) == 0.3
+    with pytest.raises(KeyError):
+        spice_value("{kgnd}", parameters)

@@ -29,7 +29,7 @@ let op_x = v(xdut.xcore.x)
 let op_vcas = v(xdut.xcore.vcas)
 let op_out = v(xdut.out)
 let op_src = v(xdut.src)
-let op_gstep = v(xdut.xcore.xstep_gstep)
+let op_gstep = v(xdut.xcore.gstep)
 let op_iref = v(iref)
 let op_mode = v(mode)
 write op_hg.raw op_vss op_vdd op_gate op_x op_vcas op_out op_src op_gstep op_iref op_mode
@@ -47,7 +47,7 @@ let op_x = v(xdut.xcore.x)
 let op_vcas = v(xdut.xcore.vcas)
 let op_out = v(xdut.out)
 let op_src = v(xdut.src)
-let op_gstep = v(xdut.xcore.xstep_gstep)
+let op_gstep = v(xdut.xcore.gstep)
 let op_iref = v(iref)
 let op_mode = v(mode)
 write op_lg.raw op_vss op_vdd op_gate op_x op_vcas op_out op_src op_gstep op_iref op_mode

@@ -3,8 +3,9 @@
 .include ../../cells/gurla_match.sp
 
 * core values, read by the test
-.param c1=449f c2=1.796p cdc=4.056p cex=80f ct=600f cout=10.09p ccas=5.05p cg=10.09p
-.param cref=5.05p cdec=6.53p rdec=4 rdq=550 rb=20k rcas=10k c_mixer=40f gstep_resistance=300
+.param c1=449f c2=1.796p cdc=4.056p cex=80f ct=600f cout=10.09p ccas=5.05p cg=20.18p
+.param cref=5.05p cdec=19.6p rdamp=7.99 cdamp=26.1p rdq=550 rb=20k rcas=10k c_mixer=40f
+.param gstep_resistance=300
 .param w_ina_vss=38f w_inm_vss=101f w_c2return_vss=52f w_ing_vss=40f w_ina_inm=1.9f
 .param w_c2return_inm=11.6f w_gate_ing=5.9f w_gate_src=38.5f w_src_x=27f w_out_x=54.6f
 .param w_vdd_x=167f w_gstep_x=166f w_vdd_vss=347f w_src_vss=91f w_out_rfout=14.3f
@@ -63,13 +64,18 @@ rdq out vdd {rdq}
 ct out vdd {ct}
 cout out rfout {cout}
 
-* supply decoupling
-cdec1 vdd dec1 {cdec}
-rdec1 dec1 vss {rdec}
-cdec2 vdd dec2 {cdec}
-rdec2 dec2 vss {rdec}
-cdec3 vdd dec3 {cdec}
-rdec3 dec3 vss {rdec}
+* supply decoupling in three units, and the damper in four units, each with 4 rdamp and cdamp/4
+cdec1 vdd vss {cdec/3}
+cdec2 vdd vss {cdec/3}
+cdec3 vdd vss {cdec/3}
+rdamp1 vdd damp1 {4*rdamp}
+cdamp1 damp1 vss {cdamp/4}
+rdamp2 vdd damp2 {4*rdamp}
+cdamp2 damp2 vss {cdamp/4}
+rdamp3 vdd damp3 {4*rdamp}
+cdamp3 damp3 vss {cdamp/4}
+rdamp4 vdd damp4 {4*rdamp}
+cdamp4 damp4 vss {cdamp/4}
 
 * wiring and pads, the ladder's pads on the chip ground or, with board_pads=1, on the board ground
 cw1 ina vss {w_ina_vss*(1-board_pads)}
