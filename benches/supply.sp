@@ -1,6 +1,11 @@
 gurla supply impedance seen by the core, both modes
 .include ../cells/gurla.sp
 
+* klu: after alterparam and reset, the sparse solver does not return from the low-gain operating
+* point of the extracted core at slow_hot (dynamic gmin stepping on a singular matrix), and klu solves
+* it in seconds; set here and not config-wide, because ngspice runs no noise analysis with klu
+.options klu
+
 .param vdd=1.2 lowgain=0 lreturn=0.5n lsupply=1n
 
 vdd vdd 0 {vdd}

@@ -131,4 +131,6 @@ The first switched replica of M3 used unit fingers like M1 (M2's replica 4.16 um
 Operating point that never returned
 -----------------------------------
 
-The sp bench at slow_hot stopped returning from the low-gain operating point: ngspice's default sparse solver sat in dynamic gmin stepping for more than ten minutes on the extracted core, after a singular-matrix warning at a damper node. It came and went with small changes that move no figure, such as the replicas' finger at 1.56 or 1.6 um, and with the gate allowance (pre_layout=1). The same deck with `.options klu` gave the operating point in 9 s and the same figures as the sparse solver at the other corners (sp bench, four corners, equal to the last digit printed). Every configuration now runs ngspice with klu, set in the spice options of signoff/gurla.toml, signoff/gurla_core.toml and the two side-run configurations.
+The sp bench at slow_hot stopped returning from the low-gain operating point: ngspice's default sparse solver sat in dynamic gmin stepping for more than ten minutes on the extracted core, after a singular-matrix warning at a damper node. It came and went with small changes that move no figure, such as the replicas' finger at 1.56 or 1.6 um, and with the gate allowance (pre_layout=1), and it needs the sequence of the deck: the same deck with lowgain=1 from the start gave its operating point in 5 s. With `.options klu` the operating point came in 9 s, with the same figures as the sparse solver at the other corners (sp bench, four corners, equal to the last digit printed).
+
+The first fix set klu in the spice options of every configuration, and it broke the noise and mismatch benches: ngspice runs no noise analysis with klu ("Noise simulation is not (yet) supported with 'option KLU'"). The fix now sets `.options klu` only in the decks that take the low-gain operating point after `alterparam` and `reset` and run no noise analysis (benches/sp.sp, benches/supply.sp, and the model bench's benches/model/lna.sp); the noise and mismatch benches stay on the sparse solver and take only the high-gain operating point.
