@@ -22,7 +22,9 @@ rload rfout bias2 50
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-.tran 5p 140n 0 5p
+* gear's frequency warp grows with the square of the step and lowers the tuned gain, against a 5 ps
+* step by 0.03 dB at 7 ps and by 0.10 dB at 10 ps, so 7 ps is kept
+.tran 7p 140n 0 7p
 
 .control
 save v(rfout) v(xdut.xcore.vcas)
