@@ -15,7 +15,8 @@ rload rfout bias2 50
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-.tran 0.1n 2u 0 0.5n
+* 2 ns is a fiftieth of the loop's 100 ns time constant, so the last 1% crossing moves by well under 1 ns
+.tran 0.1n 2u 0 2n
 
 .control
 save l.xdut.xboard.lbsrc1#branch l.xdut.xboard.lbsrc2#branch

@@ -16,8 +16,11 @@ rload rfout bias2 50
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-.tran 0.2n 1u 0 1n uic
+* the truncation error sets the steps of the ramp, and past it the settling supply needs none under 5 ns
+.tran 0.2n 1u 0 5n uic
 .control
+* the figures' vectors alone, not every node of the extracted core
+save v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.vcas) l.xdut.xboard.lbsrc1#branch l.xdut.xboard.lbsrc2#branch
 run
 
 * settled figures, last 200 ns
