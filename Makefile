@@ -17,11 +17,23 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # main job: every bench once at the typical corner
+# the benches run side by side, each in its own run folder, and build/typical.txt joins their logs in the
+# order of BENCHES, so the record reads the same whatever finished first
+# with -k every bench runs to its end, so one failure still leaves the others' figures
+TYPICAL_LOGS := $(BENCHES:%=build/typical/%.txt)
+
 typical: $(VENV)/ready layout
-	mkdir -p build
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done | tee build/typical.txt
+	rm -rf build/typical
+	mkdir -p build/typical
+	status=0; $(MAKE) --no-print-directory -k -j $(words $(BENCHES)) $(TYPICAL_LOGS) || status=$$?; \
+	for log in $(TYPICAL_LOGS); do if [ -f $$log ]; then cat $$log; else echo "no log $$log"; status=1; fi; done > build/typical.txt; \
+	exit $$status
+	cat build/typical.txt
 	$(VENV)/bin/python scripts/typical_table.py $(BENCHES) > build/typical.md
 	cat build/typical.md
+
+build/typical/%.txt:
+	signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,20 +1,39 @@
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def main(benches):
+def rows_of(bench, root):
+    table = root / f"build/signoff/gurla.sim.{bench}/spec/table.md"
+    if not table.exists():
+        sys.exit(f"no table from the {bench} bench: {table}")
+    lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        sys.exit(f"the {bench} table has no rows: {table}")
+
+    # a row without a figure or short of its limit is never a pass, stretch rows aside
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+        if len(cells) != 8:
+            sys.exit(f"the {bench} table has a garbled row: {line}")
+        about, worst, status = cells[0], cells[2], cells[7]
+        if not worst:
+            sys.exit(f"the {bench} bench gave no figure for the row {about}: {status}")
+        if status != "met" and not status.endswith("(stretch)"):
+            sys.exit(f"the {bench} bench's row {about} is {status}")
+    return lines[:2], lines[2:]
+
+
+def main(benches, root=ROOT):
+    if not benches:
+        sys.exit("no bench named")
     header, rows = None, []
     for bench in benches:
-        table = ROOT / f"build/signoff/gurla.sim.{bench}/spec/table.md"
-        if not table.exists():
-            sys.exit(f"no table from the {bench} bench: {table}")
-        lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
-        if len(lines) < 3:
-            sys.exit(f"the {bench} table has no rows: {table}")
-        header = header or lines[:2]
-        rows += lines[2:]
+        head, found = rows_of(bench, root)
+        header = header or head
+        rows += found
     print("Every bench once at tt, from `make` (signoff sim, extracted netlist of gurla_core).")
     print()
     print("\n".join(header + rows))

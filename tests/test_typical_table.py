@@ -1,0 +1,61 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("typical_table", ROOT / "scripts" / "typical_table.py")
+typical_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(typical_table)
+
+HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+
+
+def write_table(root, bench, rows):
+    folder = root / f"build/signoff/gurla.sim.{bench}/spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text("\n".join(HEADER + rows) + "\n")
+
+
+def row(about, worst="14.4", status="met"):
+    return f"| {about} | at least 10 | {worst} | dB | tt | {worst} | {worst} | {status} |"
+
+
+@pytest.mark.parametrize("order", [["tran", "power"], ["power", "tran"]])
+def test_rows_follow_the_order_of_the_benches(tmp_path, capsys, order):
+    write_table(tmp_path, "tran", [row("Transient gain")])
+    write_table(tmp_path, "power", [row("Supply power", "11.8")])
+    typical_table.main(order, tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    found = [line.split(" | ")[0].lstrip("| ") for line in lines if line.startswith("| ") and "---" not in line][1:]
+    assert found == [{"tran": "Transient gain", "power": "Supply power"}[bench] for bench in order]
+
+
+def test_stretch_row_may_miss_and_an_escaped_bar_stays_in_its_cell(tmp_path, capsys):
+    write_table(tmp_path, "sp", [row(r"S11 \| both modes", "-9.6", "missed (stretch)")])
+    typical_table.main(["sp"], tmp_path)
+    assert r"S11 \| both modes" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([row("Transient gain", "", "not measured")], "no figure"),
+    ([row("Transient gain", "9.2", "missed")], "is missed"),
+    (["| Transient gain | at least 10 | 14.4 | dB |"], "garbled"),
+    ([], "no rows"),
+])
+def test_bad_table_fails(tmp_path, rows, message):
+    write_table(tmp_path, "tran", rows)
+    with pytest.raises(SystemExit, match=message):
+        typical_table.main(["tran"], tmp_path)
+
+
+def test_missing_table_fails(tmp_path):
+    write_table(tmp_path, "tran", [row("Transient gain")])
+    with pytest.raises(SystemExit, match="no table from the power bench"):
+        typical_table.main(["tran", "power"], tmp_path)
+
+
+def test_no_bench_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no bench"):
+        typical_table.main([], tmp_path)
