@@ -22,6 +22,10 @@ $(VENV)/ready: requirements.txt
 # with -k every bench runs to its end, so one failure still leaves the others' figures
 TYPICAL_LOGS := $(BENCHES:%=build/typical/%.txt)
 
+# the hundred mismatch runs take every core that signoff finds, so they go at low priority and fill idle
+# cores without starving the single transient run, which sets the job's length
+PRIORITY_mc := nice -n 10
+
 typical: $(VENV)/ready layout
 	rm -rf build/typical
 	mkdir -p build/typical
@@ -33,7 +37,7 @@ typical: $(VENV)/ready layout
 	cat build/typical.md
 
 build/typical/%.txt:
-	signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
+	$(PRIORITY_$*) signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
