@@ -22,9 +22,11 @@ rload rfout bias2 50
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-* gear's frequency warp grows with the square of the step and lowers the tuned gain, against a 5 ps
-* step by 0.03 dB at 7 ps and by 0.10 dB at 10 ps, so 7 ps is kept
-.tran 7p 140n 0 7p
+* trapezoidal integration keeps a tuned tone's amplitude, where gear damps it: at 14 ps (30 points a
+* period of 2.4 GHz) trap's gains stay within 0.005 dB of gear at 5 ps, and the run takes half the time
+* of gear at 7 ps; this line follows the configuration's options in run.sp, so it sets the method here
+.options method=trap
+.tran 14p 140n 0 14p
 
 .control
 save v(rfout) v(xdut.xcore.vcas)
