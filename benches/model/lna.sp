@@ -3,6 +3,10 @@ gurla model bench, whole lna at its operating point in both modes
 .include ${netlist}
 .include ${top}
 
+* sparse 1.3 does not return from the operating point at slow_hot in 30 minutes, and klu solves it in
+* seconds; at tt both give the same s-parameters within 2e-8
+.options klu
+
 .param lowgain=0
 
 vdd vdd 0 {vdd}
