@@ -15,12 +15,6 @@ vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0.9 ac 0 portnum 2 z0 50
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-* rshunt: at slow_hot the sparse solver finds a damper node of the supply network singular and does
-* not return from dynamic gmin stepping; a 1 Tohm shunt on every node lets it converge in seconds and
-* adds a noise current of 0.13 fA/rtHz a node, far below any device's (klu, which converges here too,
-* runs no noise analysis)
-.options rshunt=1e12
-
 .control
 set filetype=binary
 sp lin 61 2.1e9 2.7e9

@@ -17,12 +17,6 @@ rload rfout bias2 50 noisy=0
 vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-* rshunt: at slow_hot the sparse solver finds a damper node of the supply network singular and does
-* not return from dynamic gmin stepping; a 1 Tohm shunt on every node lets it converge in seconds and
-* adds a noise current of 0.13 fA/rtHz a node, far below any device's (klu, which converges here too,
-* runs no noise analysis)
-.options rshunt=1e12
-
 .control
 set filetype=binary
 noise v(rfout) vsrc lin 61 2.1e9 2.7e9

@@ -135,6 +135,6 @@ The sp bench at slow_hot stopped returning from the low-gain operating point: ng
 
 The first fix set klu in the spice options of every configuration, and it broke the noise and mismatch benches: ngspice runs no noise analysis with klu ("Noise simulation is not (yet) supported with 'option KLU'"). The fix now sets `.options klu` only in the decks that take the low-gain operating point after `alterparam` and `reset` and run no noise analysis (benches/sp.sp, benches/supply.sp, and the model bench's benches/model/lna.sp); the noise and mismatch benches stay on the sparse solver and take only the high-gain operating point.
 
-The noise bench at slow_hot then stopped in the same way in its high-gain operating point, with the singular-matrix warning at the same damper node (the node between a damper's rppd and its cap_cmim, which has no DC path but through the rppd's internal nodes while gmin steps). Of four variants of that deck run side by side for up to 15 minutes (rshunt=1e12; gminsteps=0; itl1=500; gminsteps=0 with srcsteps=20), only the shunt returned: 2.4 s. The noise and mismatch benches now set `.options rshunt=1e12`: a 1 Tohm resistor from every node to ground, whose noise current of 0.13 fA/rtHz is far below any device's. The noise figure at tt is unchanged to the last digit printed (1.7522 dB), and the four corners give 1.75, 1.29, 1.92 and 1.64 dB (tt, slow_cold, slow_hot, fast_cold; noise bench on the extracted core).
+The noise bench at slow_hot then stopped in the same way in its high-gain operating point, with the singular-matrix warning at the same damper node (the node between a damper's rppd and its cap_cmim, which has no DC path but through the rppd's internal nodes while gmin steps). Of four variants of that deck run side by side for up to 15 minutes (rshunt=1e12; gminsteps=0; itl1=500; gminsteps=0 with srcsteps=20), only the shunt returned: 2.4 s. The tran bench at slow_hot, on trapezoidal integration at 14 ps, then stopped at the same node in its first operating point. Every configuration's spice options now carry `rshunt=1e12`: a 1 Tohm resistor from every node to ground, 1e-12 S a node, whose noise current of 0.13 fA/rtHz is far below any device's; klu stays in the decks that take the low-gain operating point. With the shunt the sp bench at tt gives the same figures to the last digit printed, and the tran bench at slow_hot returns (gain 14.45 dB in high gain, 2.82 dB in low gain). The noise figure at tt is unchanged to the last digit printed (1.7522 dB), and the four corners give 1.75, 1.29, 1.92 and 1.64 dB (tt, slow_cold, slow_hot, fast_cold; noise bench on the extracted core).
 
 The model bench's whole-LNA deck lost its `.options klu` line when the fit of the new supply network was merged, and its slow_hot run sat again in the sparse solver's gmin stepping for seven minutes. The line is back; the model bench gives model_s21 of 0.029, 0.036, 0.035 and 0.026 dB (tt, slow_cold, slow_hot, fast_cold).
