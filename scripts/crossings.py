@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from side_runs import table
+from side_runs import source_commit, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "scripts/crossings.toml"
@@ -34,7 +34,8 @@ def configuration(path):
 def run(bench, corner):
     # the headroom bench probes devices by their schematic names, which the flat extracted netlist does not keep
     view = ["--schematic"] if bench == "headroom" else []
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + view
+    # a folder of its own, so that the side runs, make prelayout and make crossings can run side by side
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", "build/signoff/crossings"] + view
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = done.stdout.splitlines()
     head = lines[0] if lines else ""
@@ -72,6 +73,8 @@ def main():
     print("extracted netlist of gurla_core: sp, noise, power and bias (a 10% step of IREF). The headroom bench")
     print("(the operating point of M1 and M2) probes devices by name and runs on the schematic netlist. The four")
     print("sign-off corners are run as well, for comparison.")
+    print()
+    print(f"Run on {source_commit()}.")
     print()
 
     print("Corners")

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from side_runs import ROOT, run, table
+from side_runs import ROOT, run, source_commit, table
 
 EXTRACTED = ROOT / "build/extracted/gurla_core.spice"
 NETLIST = ROOT / "build/prelayout/gurla_core.sp"
@@ -20,6 +20,7 @@ def restore_allowance(text):
 
 
 def main():
+    commit = source_commit()
     done = subprocess.run(["signoff", "extract", "signoff/gurla_core.toml", "gurla_core"], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0 or not EXTRACTED.exists():
@@ -31,7 +32,7 @@ def main():
     rows = []
     for corner in CORNERS:
         for label, config in CONFIGS.items():
-            values, missed, figures = run("sp", corner, None, config)
+            values, missed, figures = run("sp", corner, None, config, ROOT / "build/signoff/prelayout")
             rows.append([corner, label] + [f"{values[column]:.2f}" for column in COLUMNS] + [", ".join(missed) or "none"])
 
     print("Gate allowance")
@@ -43,6 +44,8 @@ def main():
     print("scripts/prelayout.toml). The two bracket the gate capacitance that silicon can have. S21 is the least and")
     print("S11 the greatest over 2.1 to 2.7 GHz in dB, the step is taken at 2.4 GHz and K is the least over 0.1 to")
     print("10 GHz. Missed rows are as signoff judges them, stretch rows included.")
+    print()
+    print(f"Run on {commit}.")
     print()
     table(["Corner", "Gate allowance"] + COLUMNS + ["Rows missed"], rows)
 

@@ -33,9 +33,22 @@ SUPPLY_RUN = ROOT / "build/signoff/side-supply"
 SUPPLY_POINTS_GHZ = [0.1, 0.5, 1.0, 1.4, 2.1, 2.4, 2.7, 5.0, 10.0]
 
 
-def run(bench, corner, change, config=CONFIG):
+def source_commit():
+    # names the commit that the runs are made from, and says so where the sources differ from it
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        sys.exit(f"git rev-parse failed in {ROOT}: {head.stderr}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], cwd=ROOT, capture_output=True, text=True)
+    if changed.returncode != 0:
+        sys.exit(f"git status failed in {ROOT}: {changed.stderr}")
+    dirty = " with uncommitted changes outside doc/" if changed.stdout.strip() else ""
+    return f"commit {head.stdout.strip()}{dirty}"
+
+
+def run(bench, corner, change, config=CONFIG, out=ROOT / "build/signoff/side-runs"):
     changes = [change] if isinstance(change, str) else list(change or [])
-    command = ["signoff", "sim", config, bench, "--corner", corner]
+    # a folder of its own, so that the side runs, make prelayout and make crossings can run side by side
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     for item in changes:
         command += ["--at", item]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -156,6 +169,8 @@ def main():
     print("S11 and NF the greatest over 2.1 to 2.7 GHz, in dB, the step is taken at 2.4 GHz, and K is the least over")
     print("0.1 to 10 GHz. A row is missed as signoff judges it at that corner, delta rows included, and stretch")
     print("rows are marked as such.")
+    print()
+    print(f"Run on {source_commit()}.")
     print()
 
     print("Degeneration and pads")
