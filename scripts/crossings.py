@@ -50,6 +50,8 @@ def run(bench, corner):
 
 
 def main():
+    # taken before the runs, so that an edit made while they run is not named as theirs
+    commit = source_commit()
     corners, spec = configuration(CONFIG)
     stretch = {name for name, row in spec.items() if row.get("stretch")}
     by_name = {corner["name"]: corner for corner in corners}
@@ -74,7 +76,7 @@ def main():
     print("(the operating point of M1 and M2) probes devices by name and runs on the schematic netlist. The four")
     print("sign-off corners are run as well, for comparison.")
     print()
-    print(f"Run on {source_commit()}.")
+    print(f"Run on {commit}.")
     print()
 
     print("Corners")

@@ -20,6 +20,7 @@ def restore_allowance(text):
 
 
 def main():
+    # taken before the runs, so that an edit made while they run is not named as theirs
     commit = source_commit()
     done = subprocess.run(["signoff", "extract", "signoff/gurla_core.toml", "gurla_core"], cwd=ROOT,
                           capture_output=True, text=True)

@@ -38,10 +38,11 @@ def source_commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0 or not head.stdout.strip():
         sys.exit(f"git rev-parse failed in {ROOT}: {head.stderr}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], cwd=ROOT, capture_output=True, text=True)
+    sources = ["cells", "layout", "benches", "gurla", "scripts", "signoff", "Makefile", "requirements.txt"]
+    changed = subprocess.run(["git", "status", "--porcelain", "--"] + sources, cwd=ROOT, capture_output=True, text=True)
     if changed.returncode != 0:
         sys.exit(f"git status failed in {ROOT}: {changed.stderr}")
-    dirty = " with uncommitted changes outside doc/" if changed.stdout.strip() else ""
+    dirty = " with uncommitted changes to its sources" if changed.stdout.strip() else ""
     return f"commit {head.stdout.strip()}{dirty}"
 
 
@@ -147,6 +148,8 @@ def nanohenry(text):
 
 
 def main():
+    # taken before the runs, so that an edit made while they run is not named as theirs
+    commit = source_commit()
     stretch = stretch_rows()
     nominal = []
     for label, change in LS_CASES:
@@ -170,7 +173,7 @@ def main():
     print("0.1 to 10 GHz. A row is missed as signoff judges it at that corner, delta rows included, and stretch")
     print("rows are marked as such.")
     print()
-    print(f"Run on {source_commit()}.")
+    print(f"Run on {commit}.")
     print()
 
     print("Degeneration and pads")
