@@ -6,9 +6,10 @@ multiband cellular receiver. It runs from 1.2 V and drives the 50 ohm input of a
 degenerated cascode stage gives the gain, and its gate network is completed into a third-order Chebyshev
 band-pass, so the input stays matched across the band. In low-gain mode a steering device takes three
 quarters of the signal current from the cascode node to the supply, which lowers the gain by about 12 dB and
-leaves the input device's gate bias, and with it the match, unchanged. M1's current rises by about 4.5 % in
-low gain, because the shared cascode current lifts X from 0.53 to 0.64 V (tt, model bench operating point). The drawn core is gurla_core. The coils, the
-degeneration and every bond are board and assembly parts.
+leaves the input device's gate bias, and with it the match, unchanged. The shared cascode current lifts X by
+about 0.1 V in low gain; a replica of M3, switched with it, lets the bias reference follow, so M1's current
+changes by less than 1 % between the modes. The drawn core is gurla_core. The coils, the degeneration and every
+bond are board and assembly parts.
 
 Block diagram
 -------------
@@ -16,24 +17,26 @@ Block diagram
 ::
 
     board and assembly                chip (gurla_core)
-    RFIN -- L1 9.52n --[INA]-- C1 0.45p --+--[INM x2]-- Lg 8.39n -- ING bond --[ING]-- Cdc 4p --+-- gate of M1
+    RFIN -- L1 6.51n --[INA]-- C1 0.57p --+--[INM x2]-- Lg 6.73n -- ING bond --[ING]-- Cdc 4p --+-- gate of M1
                                           |      |                                            |
-                                       C2 1.8p   L2 1.49n to ground                         Cex 80f
+                                       C2 1.31p  L2 1.72n to ground                         Cex 80f
                                           |                                                   |
                                      [C2RETURN] -- own down-bond                [SRC x2] -- two down-bonds (Ls) to ground
 
     M1 (96 x 2.08u) drain X -- M2 (2 x M1, gate VCAS) -- OUT -- Ld 2.5n Q10 to VDD, Rdq || Ct 0.6p across Ld
                                                            \-- Cout 10p -- RFOUT (50 ohm at 0.9 V || mixer switch gate)
-    X -- M3 (3 x M2) -- VDD, gate GSTEP held to VDD by 10p, driven from MODE by two inverters
-    IREF -- Mref (one finger of M1) under a replica of M2, 5p to VSS -- Rb 20k -- gate of M1
+    X -- M3 (3 x M2) -- VDD, gate GSTEP held to VDD by 20p, driven from MODE by two inverters
+    IREF -- Mref (one finger of M1) under replicas of M2 and of M3 (gate GSTEP), 5p to VSS -- Rb 20k -- gate of M1
     VDD -- 10k rppd -- VCAS, 5p from VCAS to VDD
-    VDD -- 20p in three units, each damped by 4 ohm -- VSS
-    VSS [3 pads] and VDD [2 pads], two bonds a pad
+    VDD -- 20p in three units, undamped -- VSS;  VDD -- 6.25 ohm -- 26p -- VSS, damper in four units
+    VSS [5 pads] and VDD [2 pads], two bonds a pad
 
 The coils are off-chip parts of Q 30 at 2.4 GHz except Ld, which is drawn on the top metals with Q 10 and
 attached to OUT by the top level. L2 is the shunt assembly from an INM pad to ground, and C2 returns through its
 own pad and bond, which form part of the shunt section. Both steering and cascode gates are decoupled to VDD, so
-supply and ground bounce move them together and leave the current split alone.
+supply and ground bounce move them together and leave the current split alone. The local decoupling has no
+series resistor, so that M3's dump current and the load coil's supply end see an RF ground at 2.4 GHz; its ring
+with the bonds near 1.4 GHz is damped by a separate resistor and capacitor branch.
 
 The design has no logic block. The mode driver is two transistor-level inverters in the gain-step block, so
 there is no synthesis or OpenROAD flow.
@@ -234,7 +237,7 @@ Layout
 
    gurla_core as drawn by layout/gurla_core.py, pictured by ``make layout-png``.
 
-The core is 600 um by 540 um with twelve 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, two SRC
-and three VSS pads on the south side, and two VDD pads on the east side. M1 is drawn as two halves of 48
+The core is 600 um by 540 um with fourteen 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, two SRC
+and three VSS pads on the south side, two VDD pads on the east side and two VSS pads on the north side. M1 is drawn as two halves of 48
 fingers either side of Mref, with dummies at the row ends and the replica below Mref, so the mirror is
 common-centroid. M2 and M3 lie in rows above it with X as a shared bus.

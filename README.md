@@ -1,8 +1,8 @@
 # Gurla
 
-Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode about 11.5 dB down for strong blockers.
+Gurla is a gain-stepped low-noise amplifier for 2.1 to 2.7 GHz in IHP SG13G2, for a multiband cellular receiver. It runs from 1.2 V and gives at least 10 dB of gain and at most 5 dB noise figure across the band, with a low-gain mode 12 dB down for strong blockers.
 
-The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's gate bias does not change, so the match holds in both modes. Its current rises by about 4.5 % in low gain (9.70 to 10.14 mA at tt in the model bench's operating point), because X rises from 0.53 to 0.64 V when the cascode current is shared.
+The amplifier is one inductively degenerated cascode common-source stage. Its gate network is completed into a third-order Chebyshev band-pass (0.1 dB ripple over 2.0 to 2.85 GHz), in which Cgs + Cex and the real part gm Ls / (Cgs + Cex) set by the source degeneration form the last section, so the input stays matched across the band. In low-gain mode a steering device M3, three times the cascode's width, takes three quarters of the signal current from the cascode node to the supply. M1's gate bias does not change, so the match holds in both modes. X rises by about 0.1 V when M2 and M3 share the current; a switched replica of M3 beside the replica of M2 in the bias lets Mref's drain follow it, so M1's current changes by less than 1 % between the modes.
 
 ```
  board                 chip           board              chip
@@ -13,14 +13,14 @@ The amplifier is one inductively degenerated cascode common-source stage. Its ga
                      [C2RETURN] -- own down-bond    SRC [2 pads] -- Ls (two down-bonds) to ground
 
  M1 drain (X) -- M2 (gate at VCAS) -- OUT -- Ld || Rdq || Ct to VDD, Cout -- RFOUT
- X -- M3 -- VDD, on when MODE is high (gate held to VDD by 10 pF, two-inverter driver)
- IREF -- Mref under a replica of M2 -- Rb (20 kOhm) -- gate of M1;  VDD -- rppd, and 5 pF to VDD -- VCAS
- VDD -- 20 pF in three units, each with 4 ohm -- VSS;  VSS [3 pads] and VDD [2 pads], two bonds a pad
+ X -- M3 -- VDD, on when MODE is high (gate held to VDD by 20 pF, two-inverter driver)
+ IREF -- Mref under replicas of M2 and (switched) M3 -- Rb (20 kOhm) -- gate of M1;  VDD -- rppd, and 5 pF to VDD -- VCAS
+ VDD -- 20 pF undamped -- VSS;  VDD -- 6.25 ohm -- 26 pF -- VSS (damper);  VSS [5 pads] and VDD [2 pads], two bonds a pad
 ```
 
 The coils, the shunt assembly L2, the degeneration Ls (two parallel down-bonds, one from each SRC pad) and every bond of the chip are board and assembly parts, modelled in `cells/coils.sp` and `cells/gurla_match.sp` with the mutual inductance of neighbouring bonds. Every capacitor and resistor of the amplifier is the kit's cap_cmim or rppd inside `gurla_core`.
 
-The chip's ground reaches the board through bonds, so no shunt element of the RF path returns through it. C2 has its own pad and down-bond, and the bond is part of the shunt section (C2 1.8 pF with L2 1.5 nH give the prototype's susceptance and slope at 2.4 GHz). Both cascode gates, M2's and M3's, are decoupled to VDD, so supply and ground bounce move them together and leave the current split alone. The supply decoupling is damped, because undamped it rings with the bonds near 1.4 GHz.
+The chip's ground reaches the board through bonds, so no shunt element of the RF path returns through it. C2 has its own pad and down-bond, and the bond is part of the shunt section (C2 1.8 pF with L2 1.5 nH give the prototype's susceptance and slope at 2.4 GHz). Both cascode gates, M2's and M3's, are decoupled to VDD, so supply and ground bounce move them together and leave the current split alone. M3's dump current and the load coil's supply end return through the local decoupling (20 pF in three units), which has no series resistor, so VDD is an RF ground at 2.4 GHz and the step sits at 12 dB. Its ring with the supply and ground bonds near 1.4 GHz is damped by a separate branch, 26 pF through 6.25 ohm in four units, near the ring's characteristic impedance.
 
 ## Blocks
 
@@ -28,10 +28,10 @@ The chip's ground reaches the board through bonds, so no shunt element of the RF
 |---|---|---|
 | cells/gurla_ladder.sp | input ladder, on-chip part | C1 (series), C2 (shunt, to its own return pad) |
 | cells/gurla_cascode.sp | cascode core | M1 (96 fingers of 2.08 um, two halves), M2 (twice M1), row dummies, Cex (7.3 um), Cdc |
-| cells/gurla_step.sp | gain step | M3 (three times M2), 10 pF from its gate to VDD in two units, two-inverter mode driver from VDD |
-| cells/gurla_bias.sp | bias | Mref (one finger of M1) under a replica of M2, Rb = 20 kOhm, VCAS filter |
+| cells/gurla_step.sp | gain step | M3 (three times M2), 20 pF from its gate to VDD in four units, two-inverter mode driver from VDD |
+| cells/gurla_bias.sp | bias | Mref (one finger of M1) under a replica of M2 and a replica of M3 switched by the steering gate, Rb = 20 kOhm, VCAS filter |
 | cells/gurla_load.sp | tuned load | Rdq, Ct, Cout (10 pF in two units) |
-| cells/gurla_core.sp | core | the five blocks above and the damped supply decoupling; the drawn leaf |
+| cells/gurla_core.sp | core | the five blocks above, the undamped supply decoupling and its R-C damper; the drawn leaf |
 | layout/gurla_core.py | core layout | klayout.db script that draws gurla_core from the kit's PCells into build/gds/gurla_core.gds |
 | layout/rules.py | rule script | LU.b, the wide-line spacing rules and the SRC pad count, measured on the drawn GDS |
 | cells/gurla_match.sp, cells/coils.sp | board | L1, L2, Lg, Ls, every bond with its coupling, and the load coil Ld |
@@ -55,11 +55,11 @@ gurla_core adds the pad nets INA, INM (two pads), C2RETURN, ING, SRC (two pads),
 
 ![gurla_core](doc/layout.png)
 
-The core is 600 um by 540 um (0.324 mm2) with twelve 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, SRC, SRC, VSS, VSS and VSS on the south side, and two VDD pads on the east side. M1 is drawn as two halves of 48 fingers either side of Mref, with dummies at the row ends and the replica below Mref, so the mirror is common-centroid. M2 and M3 lie in rows above it with X as a shared bus. Every pad is the kit's bondpad PCell (square, TopMetal2 only), and every capacitor above 5625 um2 is split into units. `make layout-png` draws the picture.
+The core is 600 um by 540 um (0.324 mm2) with fourteen 80 um pads: INA, INM, C2RETURN, INM and ING on the west side, SRC, SRC, VSS, VSS and VSS on the south side, two VDD pads on the east side and two VSS pads on the north side, so that the ground returns through ten bonds. M1 is drawn as two halves of 48 fingers either side of Mref, with dummies at the row ends and the replica below Mref, so the mirror is common-centroid. M2 and M3 lie in rows above it with X as a shared bus. Every pad is the kit's bondpad PCell (square, TopMetal2 only), and every capacitor above 5625 um2 is split into units. `make layout-png` draws the picture.
 
 ## Model
 
-`gurla/model.py` builds the LNA from its parts: the ladder as scikit-rf networks, the amplifier as the nodal equations of its small-signal circuit with every bond and coupling of the board model, M1, M2 and M3 as four-terminal devices with their noise, and the load with the port and the mixer switch's gate. It gives S21, S11 and the noise figure across the band in both modes, the step and its error from 20 log 4, and IIP3 in both modes from the order-2 and order-3 terms of every device's current in its vgs, vds and vbs. The model bench (`python3 -m gurla.fit`, bench `model`) fits every part at each corner from two short ngspice runs of the extracted core and compares the model's S21 at 2.4 GHz with the whole LNA's on the same netlist. Against the two-tone transient at tt (doc/linearity.rst) the model's IIP3 is 0.27 dB high in high gain and 0.46 dB high in low gain.
+`gurla/model.py` builds the LNA from its parts: the ladder as scikit-rf networks, the amplifier as the nodal equations of its small-signal circuit with every bond and coupling of the board model, M1, M2 and M3 as four-terminal devices with their noise, and the load with the port and the mixer switch's gate. It gives S21, S11 and the noise figure across the band in both modes, the step and its error from 20 log 4, and IIP3 in both modes from the order-2 and order-3 terms of every device's current in its vgs, vds and vbs. The model bench (`python3 -m gurla.fit`, bench `model`) fits every part at each corner from two short ngspice runs of the extracted core and compares the model's S21 at 2.4 GHz with the whole LNA's on the same netlist. Against the two-tone transient at tt (doc/linearity.rst, run on commit ff7a12b, before the ladder was retrimmed and the supply network changed, and not rerun since) the model's IIP3 was 0.27 dB high in high gain and 0.46 dB high in low gain.
 
 The design has no logic block. The mode driver is two transistor-level inverters, so there is no synthesis and no OpenROAD flow.
 
@@ -134,7 +134,7 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 
 | Command | Record |
 |---|---|
-| `make side-runs` | doc/side_runs.rst: Ls at 0.7 and 1.5 times its effective value, the input pads at 15.5 fF more, and the ground bond swept from zero to twice its model value |
+| `make side-runs` | doc/side_runs.rst: Ls at 0.7 and 1.5 times its effective value, the input pads at 15.5 fF more, the ground bond swept from zero to twice its model value, every ground and supply bond at twice its model value at the four corners, and the supply impedance seen by the core from 0.1 to 10 GHz |
 | `make crossings` | doc/crossings.rst: the benches at the crossings that the ranges allow (ss cold, ff hot at low supply, MOS against passives) |
 | `make prelayout` | doc/prelayout.rst: the sp bench on the extracted core with the kit's pre-layout gate allowance restored |
 | `make layout-png` | doc/layout.png |
