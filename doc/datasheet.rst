@@ -69,7 +69,7 @@ Ports
      - supply
      - board ground, where the ground, SRC and C2RETURN bonds and L2 return
 
-gurla_core has twelve pads and two nets without a pad.
+gurla_core has fourteen pads and two nets without a pad.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ gurla_core has twelve pads and two nets without a pad.
      - 2
      - source of M1, one degeneration down-bond per pad
    * - VSS
-     - 3
-     - chip ground, two down-bonds per pad
+     - 5
+     - chip ground, two down-bonds per pad, ten in all
    * - VDD
      - 2
      - chip supply, two bonds per pad

@@ -21,7 +21,7 @@ First round
      - In low-gain mode the gate of M3 reaches its level only through the driver, so at 2.4 GHz it follows X through Cgs3 and M3 takes far less than three quarters of the current (step near 10 dB with 100 ohm of driver, 4 dB with 1 kOhm).
      - high
      - A 20 pF cap_cmim (four units) holds M3's gate to VDD, about fourteen times Cgs3 (10 pF, the first value, let the gate follow X by a tenth and cost 0.15 dB of step). The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
-     - sp bench, step_db at every corner (12.06 to 12.18 dB). tran bench, lowest v(VCAS) across both mode edges (1.1944 V at tt, 1.0759 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step.
+     - sp bench, step_db at every corner (12.06 to 12.18 dB). tran bench, lowest v(VCAS) across both mode edges (1.1944 V at tt, 1.0759 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step (8.94 to 9.76 dB over the corners).
    * - 2
      - At 85 C and -40 C ngspice makes resistor noise at the circuit temperature, so a noise figure read from the source resistor's own noise is false (5.5 dB reads 4.86 dB at slow_hot).
      - medium
@@ -36,12 +36,12 @@ First round
      - A diode-connected reference sits 0.3 V above X, and drain-induced barrier lowering leaves M1 9 to 13 % short of its ratio.
      - medium
      - Mref is placed under a replica of M2 and takes its gate from the replica's drain, so its drain sits at the level of X. A replica of M3 beside it, its gate on the steering gate, makes the drain follow X in low gain too.
-     - power bench prints the settled ratio I(M1)/IREF (96.97 at tt against 96 by design) and v(X). The sp bench prints both at its operating point at every corner (96.18 to 98.39).
+     - power bench prints the settled ratio I(M1)/IREF (98.41 at tt against 96 by design) and v(X). The sp bench prints both at its operating point at every corner (98.00 to 99.29 in high gain), the low-gain ratio and its change, held by the project row m1_current_modes (-0.82 to +0.91 %).
    * - 5
      - At slow_cold the cascode's Vgs leaves X near 0.28 V and M1 only 0.1 V above saturation.
      - medium
      - M2 is twice as wide as M1 and M3 six times, which lowers Vgs2.
-     - sp bench prints v(X) at every corner (0.349 V at slow_cold). mc_yield runs at slow_cold. make crossings prints M1's vds less vdsat at every crossing (doc/crossings.rst).
+     - sp bench prints v(X) at every corner (0.347 V at slow_cold). mc_yield runs at slow_cold. make crossings prints M1's vds less vdsat at every crossing (doc/crossings.rst).
    * - 6
      - A single bond to the SRC pad adds 0.5 to 1 nH to a degeneration of about 0.4 nH, which moves the real part to 110 to 171 ohm and loses S11 and S21.
      - high
@@ -99,7 +99,7 @@ Second round
      - Once the core is drawn, a fault that deletes M3's gate capacitor from the SPICE alone leaves it in the GDS, so LVS fails instead of gain_step.
      - high
      - The planted fault patches the cell and the layout script together, and its build redraws the GDS.
-     - [[fault]] step_cap in signoff/gurla.toml, which must fail spec:gain_step on the extracted core (without the capacitor the schematic gave 8.1 to 9.5 dB).
+     - [[fault]] step_cap in signoff/gurla.toml, which must fail spec:gain_step on the extracted core (without the capacitor the schematic gave 8.1 to 9.5 dB, the extracted core now 8.94 to 9.76 dB).
    * - 13
      - Every bench tied the chip's VSS to the board ground. With 0.1 nH between them the first circuit fell to K 0.82 and S11 -7.1 dB at tt.
      - high

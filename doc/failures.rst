@@ -86,7 +86,9 @@ The 0.9 V at RFOUT leaked into the quadrature integrals and made the shorter win
 Match lost with the gate allowance restored
 -------------------------------------------
 
-The first trim on the extracted core (Cex 8.2 um, L1 9.38 nH, L2 1.50 nH, Lg 8.59 nH, Ls 0.46 nH) left S11 at -9.64 dB in the worst corner as signoff simulates it, but with pre_layout=1 restored on every MOS (make prelayout) S11 in high gain rose to -6.51 dB at fast_cold, past the specification's -7 dB. The added gate capacitance lowers both the resonance and the real part gm Ls / Cgs. The trim was run again over both netlists at the four corners, holding S11 within -7.6 dB with the allowance restored, which set Cex to 7.3 um, L1 to 9.52 nH, L2 to 1.49 nH, Lg to 8.39 nH and Ls to 0.49 nH. Both ends of the uncertainty now meet the binding rows with about 0.6 dB in hand, and the stretch rows of -10 dB are missed in both.
+The first trim on the extracted core (Cex 8.2 um, L1 9.38 nH, L2 1.50 nH, Lg 8.59 nH, Ls 0.46 nH) left S11 at -9.64 dB in the worst corner as signoff simulates it, but with pre_layout=1 restored on every MOS (make prelayout) S11 in high gain rose to -6.51 dB at fast_cold, past the specification's -7 dB. The added gate capacitance lowers both the resonance and the real part gm Ls / Cgs. The trim was run again over both netlists at the four corners, holding S11 within -7.6 dB with the allowance restored, which set Cex to 7.3 um, L1 to 9.52 nH, L2 to 1.49 nH, Lg to 8.39 nH and Ls to 0.49 nH. Both ends of the uncertainty then met the binding rows with about 0.6 dB in hand, and the stretch rows of -10 dB were missed in both.
+
+That trim left every reflection zero between 1.95 and 2.4 GHz and S11 worst at 2.6 to 2.7 GHz at every corner (-8.89 dB in high gain and -7.67 dB in low gain at slow_cold): centring the whole ladder between the two gate views had pulled the first two sections, which see no gate allowance, down with the last. The next trim moved only the first two sections above the band centre (L1 6.51 nH with C1 0.57 pF at 2.6 GHz, L2 1.72 nH with C2 1.31 pF and its return bond at 2.77 GHz), set Lg to 6.73 nH for the last section between the two gate views and held Cex at 7.3 um. S11 is now at most -12.70 dB in high gain and -12.55 dB in low gain as signoff simulates it, and at most -9.64 dB with the gate allowance restored (make prelayout, doc/prelayout.rst, commit 65b1ba3), so both stretch rows are met on the extracted core.
 
 Model S21 off by the coupling of the ING bond
 ---------------------------------------------
@@ -138,3 +140,8 @@ The first fix set klu in the spice options of every configuration, and it broke 
 The noise bench at slow_hot then stopped in the same way in its high-gain operating point, with the singular-matrix warning at the same damper node (the node between a damper's rppd and its cap_cmim, which has no DC path but through the rppd's internal nodes while gmin steps). Of four variants of that deck run side by side for up to 15 minutes (rshunt=1e12; gminsteps=0; itl1=500; gminsteps=0 with srcsteps=20), only the shunt returned: 2.4 s. The tran bench at slow_hot, on trapezoidal integration at 14 ps, then stopped at the same node in its first operating point. Every configuration's spice options now carry `rshunt=1e12`: a 1 Tohm resistor from every node to ground, 1e-12 S a node, whose noise current of 0.13 fA/rtHz is far below any device's; klu stays in the decks that take the low-gain operating point. With the shunt the sp bench at tt gives the same figures to the last digit printed, and the tran bench at slow_hot returns (gain 14.45 dB in high gain, 2.82 dB in low gain). The noise figure at tt is unchanged to the last digit printed (1.7522 dB), and the four corners give 1.75, 1.29, 1.92 and 1.64 dB (tt, slow_cold, slow_hot, fast_cold; noise bench on the extracted core).
 
 The model bench's whole-LNA deck lost its `.options klu` line when the fit of the new supply network was merged, and its slow_hot run sat again in the sparse solver's gmin stepping for seven minutes. The line is back; the model bench gives model_s21 of 0.029, 0.036, 0.035 and 0.026 dB (tt, slow_cold, slow_hot, fast_cold).
+
+Main job of twelve minutes
+--------------------------
+
+Once the core was drawn, `make` on a fresh clone took 12 min 40 s: it ran the seven benches one after another, and the tran bench alone ran for minutes at tt, at a 5 ps step over 140 ns with every node saved. The benches now run side by side, each in its own run folder, with the hundred mismatch runs at low priority so that the single transient keeps its core; the tran bench saves only the two nodes it reads, and the power and bias benches take longer steps once settled. Gear integration lowers a tuned tone's gain as its step grows (0.03 dB at 7 ps and 0.10 dB at 10 ps against 5 ps), so the tran bench first kept gear at 7 ps; trapezoidal integration at 14 ps keeps the gains within 0.005 dB of gear at 5 ps in half the time of gear at 7 ps, and is what the bench uses. `make` on a fresh clone, venv included, now takes 174 s on 8 cores with the same figures at tt (run on commit 61566ba).

@@ -49,7 +49,7 @@ The chip's ground reaches the board through bonds, so no shunt element of the RF
 | IREF | input | 100 uA reference current into the chip |
 | VDD, VSS | supply | 1.08 to 1.32 V, on the board side of the supply and ground bonds |
 
-gurla_core adds the pad nets INA, INM (two pads), C2RETURN, ING, SRC (two pads), VSS (three pads) and VDD (two pads), and OUT, where the load coil attaches. RFOUT, MODE, IREF and OUT are labelled on metal in the top cell.
+gurla_core adds the pad nets INA, INM (two pads), C2RETURN, ING, SRC (two pads), VSS (five pads) and VDD (two pads), and OUT, where the load coil attaches. RFOUT, MODE, IREF and OUT are labelled on metal in the top cell.
 
 ## Layout
 
@@ -65,36 +65,38 @@ The design has no logic block. The mode driver is two transistor-level inverters
 
 ## Results
 
-The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of commit e585894 with an empty HOME, which passed in 924 s with SIGNOFF PASS on both configurations and nothing open. Every transistor figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are missed on the extracted core, because the trim holds the binding -7 dB with the same margin with and without the kit's pre-layout gate allowance (doc/prelayout.rst). Trimmed for the extracted gate capacitance alone (Cex 8.2 um, an earlier commit), they reached -9.64 dB in `signoff run`, and `make prelayout` then gave -6.51 dB with the allowance restored (doc/failures.rst).
+The tables are spec/table.md of `signoff run signoff/gurla.toml` and `signoff run signoff/gurla_core.toml` (signoff 1.6c) from `.ci/run` on a clean clone of commit 61566ba with an empty HOME, which passed in 322 s on 8 cores with SIGNOFF PASS on both configurations and nothing open. Every transistor figure comes from the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) with the board, bonds, pads and load coil attached. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are met on the extracted core. With the kit's pre-layout gate allowance restored on every MOS, S11 is at most -9.64 dB in high gain and -10.04 dB in low gain (doc/prelayout.rst), so the binding -7 dB holds at both ends of the gate-capacitance uncertainty and the high-gain stretch row is missed by up to 0.36 dB at that end. The step is 12.06 to 12.18 dB, and M1's current changes by -0.82 to +0.91 % between the modes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 12.539 | dB | slow_hot | 12.539 | 14.063 | met | extracted |
-| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -8.8904 | dB | slow_cold | -12.234 | -8.8904 | met | extracted |
-| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -7.6673 | dB | slow_cold | -10.738 | -7.6673 | met | extracted |
-| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 2.9594 | dB | slow_hot | 1.8064 | 2.9594 | met | extracted |
-| Gain step at 2.4 GHz, S21 high-gain less S21 low-gain, before any trim | at least 10, at most 14 | 11.328 | dB | slow_cold | 11.328 | 11.58 | met | extracted |
-| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 3.6808 |  | fast_cold | 3.6808 | 3.9086 | met | extracted |
-| Determinant magnitude of S, high-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98829 |  | fast_cold | 0.98311 | 0.98829 | met | extracted |
-| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.5284 |  | slow_cold | 5.5284 | 7.3286 | met | extracted |
-| Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98839 |  | fast_cold | 0.98325 | 0.98839 | met | extracted |
+| S21, high-gain mode, least over 2.1 to 2.7 GHz | at least 10 | 13.664 | dB | slow_hot | 13.664 | 14.656 | met | extracted |
+| S11, high-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -12.698 | dB | fast_cold | -14.653 | -12.698 | met | extracted |
+| S11, low-gain mode, greatest over 2.1 to 2.7 GHz | at most -7 | -12.547 | dB | fast_cold | -16.141 | -12.547 | met | extracted |
+| Noise figure from .noise, high-gain mode, greatest over 2.1 to 2.7 GHz | at most 5 | 1.9166 | dB | slow_hot | 1.286 | 1.9166 | met | extracted |
+| Gain step at 2.4 GHz, S21 high-gain less S21 low-gain, before any trim | at least 10, at most 14 | 12.182 | dB | tt | 12.058 | 12.182 | met | extracted |
+| Rollett K, high-gain mode, least over 0.1 to 10 GHz | at least 1 | 3.4016 |  | slow_cold | 3.4016 | 4.0243 | met | extracted |
+| Determinant magnitude of S, high-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98828 |  | fast_cold | 0.9831 | 0.98828 | met | extracted |
+| Rollett K, low-gain mode, least over 0.1 to 10 GHz | at least 1 | 5.3492 |  | slow_cold | 5.3492 | 7.7158 | met | extracted |
+| Determinant magnitude of S, low-gain mode, greatest over 0.1 to 10 GHz | at most 1 | 0.98838 |  | fast_cold | 0.98323 | 0.98838 | met | extracted |
 | Share of 100 mismatch samples meeting the S21 and noise-figure rows at 1.08 V, slow, -40 C | at least 0.95 | 1 |  | slow_cold, mean of 100 samples | 1 | 1 | met | extracted |
-| Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.756 | mW | tt | 11.756 | 11.756 | met | extracted |
-| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 | 0.074893 | dB | slow_cold | 0.042462 | 0.074893 | met | model |
-| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 14.433 | dB | tt | 14.433 | 14.433 | met | extracted |
-| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 13.852 | dB | slow_hot | 13.852 | 14.74 | met | extracted |
-| S11, high-gain mode, greatest over the band, extracted | at most -10 | -8.8904 | dB | slow_cold | -12.234 | -8.8904 | missed (stretch) | extracted |
-| S11, low-gain mode, greatest over the band, extracted | at most -10 | -7.6673 | dB | slow_cold | -10.738 | -7.6673 | missed (stretch) | extracted |
-| Input IIP3, low-gain mode, from the model | at least 0 | 3.0491 | dBm | slow_cold | 3.0491 | 6.422 | met (stretch) | model |
-| Transient gain of a 2.4 GHz tone after the return from low to high gain, every corner | at least 10 | 13.833 | dB | slow_hot | 13.833 | 14.713 | met | extracted |
+| Power from the supply and the reference current, high-gain mode, settled after power-up | at most 13 | 11.929 | mW | tt | 11.929 | 11.929 | met | extracted |
+| Model S21 at 2.4 GHz against the transistors at the same corner, absolute difference | at most 0.5 | 0.036381 | dB | slow_cold | 0.026459 | 0.036381 | met | model |
+| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, typical corner | at least 10 | 14.947 | dB | tt | 14.947 | 14.947 | met | extracted |
+| Transient gain of a 2.4 GHz tone through the whole LNA, high-gain mode, every corner | at least 10 | 14.445 | dB | slow_hot | 14.445 | 15.234 | met | extracted |
+| S11, high-gain mode, greatest over the band, extracted | at most -10 | -12.698 | dB | fast_cold | -14.653 | -12.698 | met (stretch) | extracted |
+| S11, low-gain mode, greatest over the band, extracted | at most -10 | -12.547 | dB | fast_cold | -16.141 | -12.547 | met (stretch) | extracted |
+| Input IIP3, low-gain mode, from the model | at least 0 | 3.2538 | dBm | slow_cold | 3.2538 | 6.0625 | met (stretch) | model |
+| Transient gain of a 2.4 GHz tone after the return from low to high gain, every corner | at least 10 | 14.386 | dB | slow_hot | 14.386 | 15.178 | met | extracted |
+| Gain step at 2.4 GHz held within 0.3 dB of 12 dB, every corner | at least 11.7, at most 12.3 | 12.182 | dB | tt | 12.058 | 12.182 | met | extracted |
+| Change of M1's current from high-gain to low-gain mode, share of its high-gain current | at least -1, at most 1 | 0.90519 | % | fast_cold | -0.82141 | 0.90519 | met | extracted |
 | Overshoot of M1's current after a 10% step of IREF (100 to 110 uA, 1 ns edge), share of the step | at most 10 | 0 | % | slow_cold | 0 | 0 | met | extracted |
-| Time from the IREF step until M1's current stays within 1% of its step | at most 1000 | 540.66 | ns | slow_cold | 374.17 | 540.66 | met | extracted |
+| Time from the IREF step until M1's current stays within 1% of its step | at most 1000 | 541.4 | ns | slow_cold | 374.33 | 541.4 | met | extracted |
 
 The drawn core, gurla_core.toml (DRC zero errors, LVS match, 3.24e5 um2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| S21, high-gain mode, least over 2.1 to 2.7 GHz, drawn core extracted with coils and pads attached | at least 10 | 12.539 | dB | slow_hot | 12.539 | 14.063 | met | extracted |
+| S21, high-gain mode, least over 2.1 to 2.7 GHz, drawn core extracted with coils and pads attached | at least 10 | 13.664 | dB | slow_hot | 13.664 | 14.656 | met | extracted |
 | N+ areas outside a well with any part farther than 20 um from a substrate tie (LU.b), project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | Spaces beside wide lines on Metal1 to Metal5 and TopMetal2 under the wide-line rules, project's rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | SRC pads drawn, one for each degeneration down-bond | at least 2 | 2 |  | tt | 2 | 2 | met | drawn GDS |
@@ -103,12 +105,12 @@ The model bench of the same run, against the transistors on the same netlist (S2
 
 | Corner | S21 HG, transistors | S21 HG, model | Difference | Step, transistors | Step, model | S11 LG, transistors | S11 LG, model | NF HG, model | IIP3 HG, model | IIP3 LG, model |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.45 | 14.51 | 0.057 | 11.45 | 11.60 | -10.55 | -11.09 | 1.89 | 3.92 | 5.67 |
-| slow_cold | 14.66 | 14.73 | 0.075 | 11.33 | 11.44 | -7.67 | -7.96 | 1.99 | 1.12 | 3.05 |
-| slow_hot | 13.88 | 13.94 | 0.069 | 11.33 | 11.44 | -7.84 | -8.13 | 2.86 | 1.18 | 3.50 |
-| fast_cold | 14.76 | 14.80 | 0.042 | 11.58 | 11.77 | -10.74 | -11.03 | 1.79 | 5.49 | 6.42 |
+| tt | 14.96 | 14.99 | 0.029 | 12.18 | 12.27 | -16.14 | -16.34 | 1.74 | 3.73 | 5.32 |
+| slow_cold | 15.20 | 15.24 | 0.036 | 12.09 | 12.18 | -14.23 | -14.26 | 1.27 | 1.04 | 3.25 |
+| slow_hot | 14.46 | 14.49 | 0.035 | 12.06 | 12.14 | -13.18 | -13.27 | 1.90 | 0.94 | 3.43 |
+| fast_cold | 15.24 | 15.27 | 0.026 | 12.16 | 12.26 | -12.55 | -12.18 | 1.63 | 5.62 | 6.06 |
 
-The model's step is 0.1 to 0.2 dB larger than the transistors', and its low-gain S11 0.3 to 0.5 dB better. The planted faults step_cap and cex_side both fail their rows in the same run.
+The model's step is 0.08 to 0.10 dB larger than the transistors', and its low-gain S11 within 0.4 dB of theirs. The planted faults step_cap (step 8.94 to 9.76 dB) and cex_side (S11 in high gain -4.54 to -4.20 dB) fail their rows in the same run, and missing_ties fails its rule row in gurla_core's.
 
 ## Sign-off
 
@@ -116,7 +118,7 @@ The model's step is 0.1 to 0.2 dB larger than the transistors', and its low-gain
 
 | Configuration | Kind | Includes | Holds |
 |---|---|---|---|
-| signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the model bench and its rows, the project's rows for the return to high gain and the bias step, and the planted faults step_cap (M3's gate capacitor left out) and cex_side (Cex drawn with C1's side) |
+| signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the model bench and its rows, the project's rows for the return to high gain, the bias step, the step within 0.3 dB of 12 dB (step_centred) and M1's current in both modes (m1_current_modes), and the planted faults step_cap (M3's gate capacitor left out) and cex_side (Cex drawn with C1's side) |
 | signoff/gurla_core.toml | analog | signoff/gurla_core.limits.toml | DRC, LVS and extraction of the drawn core, the row s21_hg_core, the rule script's rows (lu_b, wide_space, src_pads) and the planted fault missing_ties |
 
 Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
@@ -127,8 +129,8 @@ Two commands do all set-up (a Python venv with the packages in `requirements.txt
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: draws the core, then every bench once at the typical corner (`signoff sim`), output in `build/typical.txt` |
-| `make check` | the tests: pytest, then the drawn core, then `signoff run` on both configurations, then the open items |
+| `make` | the main job: draws the core, then every bench once at the typical corner (`signoff sim`), side by side, output in `build/typical.txt` and `build/typical.md`; 174 s on a fresh clone of commit 61566ba on 8 cores, venv included |
+| `make check` | the tests: pytest, then the drawn core, then `signoff run` on both configurations, then the open items; 322 s through `.ci/run` on a clean clone of commit 61566ba with an empty HOME |
 
 Runs kept outside CI write their records into doc/ and are committed with their generators:
 
@@ -143,6 +145,8 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 | `make touchstone` | build/touchstone/gurla_CORNER_MODE.s2p, both modes at the four corners (not committed) |
 
 CI (`.ci/run`) installs what it needs and runs `make check`.
+
+pytest passes 417 cases and keeps one listed miss, a strict xfail that does not fail CI: `test_intercept_matches_a_two_tone_transient` in tests/test_model.py compares the model's intercept with a two-tone transient of its own small deck, and the third-order products at 2.37 and 2.43 GHz differ there by 0.81 dB against the test's guard of 0.3 dB (their mean gives -22.13 dBm, within 0.1 dB of the model's -22.03 dBm).
 
 The tools used are ngspice 45, KLayout 0.30 (the `klayout` Python package) with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, whose DRC, LVS and extraction use KLayout, Magic and netgen.
 
