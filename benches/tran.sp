@@ -23,8 +23,9 @@ vbias2 bias2 0 0.9
 xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 * trapezoidal integration keeps a tuned tone's amplitude, where gear damps it: at 14 ps (30 points a
-* period of 2.4 GHz) trap's gains stay within 0.005 dB of gear at 5 ps, and the run takes half the time
-* of gear at 7 ps; this line follows the configuration's options in run.sp, so it sets the method here
+* period of 2.4 GHz) trap's gains stay within 0.01 dB of gear at 5 ps (0.003 dB in high gain, 0.009 dB in
+* low gain at tt), and the run takes 84 s against 150 s for gear at 7 ps and 214 s at 5 ps; this line
+* follows the configuration's options in run.sp, so it sets the method here
 .options method=trap
 .tran 14p 140n 0 14p
 

@@ -15,7 +15,8 @@ xdec3 vdd vss cap_cmim w=66u l=66u
 
 * damper for the ring of the decoupling with the supply and ground bonds near 1.4 GHz
 * 26 pF in four units, 25 ohm from vdd to each (6.25 ohm in all), near the ring's characteristic impedance
-* of about 5 ohm; the step rises with this resistor (0.13 dB from 8 to 10 ohm), and 6.25 ohm centres it at 12 dB
+* of about 5 ohm; the step rises with this resistor (sp bench at tt: 12.18, 12.31 and 12.44 dB at 6.25, 8
+* and 10 ohm), and 6.25 ohm centres it at 12 dB over the corners (12.06 to 12.18 dB)
 xrdamp1 vdd damp1 vss rppd w=8u l=0.5u
 xrdamp2 vdd damp2 vss rppd w=8u l=0.5u
 xrdamp3 vdd damp3 vss rppd w=8u l=0.5u

@@ -163,5 +163,5 @@ The third round read the landed netlists, layout and plots of the signed-off cor
    * - 26
      - Re-centring the whole ladder on pre_layout=0 repeats an attempt already recorded (-9.64 dB there, -6.51 dB with pre_layout=1), and the last section's Q, about 2.9, is set by Cgs + Cex, so the band has little room to widen.
      - medium
-     - Only the first two sections moved up: L1 6.51 nH with C1 0.57 pF resonate at 2.6 GHz, L2 1.72 nH with C2 1.31 pF and its return bond at 2.77 GHz. Lg (6.73 nH) sets the last section between the two gate views. Cex is held at 7.3 um (80 fF): less would widen the section, but it would leave the gate allowance a larger share of the section's capacitance and move the pre_layout=1 match further, and both stretch rows are met with 2.5 dB in hand without it.
+     - Only the first two sections moved up: L1 6.51 nH with C1 0.57 pF resonate at 2.6 GHz, L2 1.72 nH with C2 1.31 pF and its return bond at 2.77 GHz. Lg (6.73 nH) sets the last section between the two gate views. Cex is held at 7.3 um (80 fF). Spending it toward zero was not tried, because both stretch rows are met with 2.5 dB in hand without it; a smaller Cex would widen the section but leave the gate allowance a larger share of its capacitance.
      - sp bench at every corner and make prelayout at every corner, as in 21: the two gate views differ by at most 5.0 dB in high gain and 5.4 dB in low gain, both at tt, and the binding -7 dB holds in both with at least 2.6 dB in hand.

@@ -137,11 +137,11 @@ The sp bench at slow_hot stopped returning from the low-gain operating point: ng
 
 The first fix set klu in the spice options of every configuration, and it broke the noise and mismatch benches: ngspice runs no noise analysis with klu ("Noise simulation is not (yet) supported with 'option KLU'"). The fix now sets `.options klu` only in the decks that take the low-gain operating point after `alterparam` and `reset` and run no noise analysis (benches/sp.sp, benches/supply.sp, and the model bench's benches/model/lna.sp); the noise and mismatch benches stay on the sparse solver and take only the high-gain operating point.
 
-The noise bench at slow_hot then stopped in the same way in its high-gain operating point, with the singular-matrix warning at the same damper node (the node between a damper's rppd and its cap_cmim, which has no DC path but through the rppd's internal nodes while gmin steps). Of four variants of that deck run side by side for up to 15 minutes (rshunt=1e12; gminsteps=0; itl1=500; gminsteps=0 with srcsteps=20), only the shunt returned: 2.4 s. The tran bench at slow_hot, on trapezoidal integration at 14 ps, then stopped at the same node in its first operating point. Every configuration's spice options now carry `rshunt=1e12`: a 1 Tohm resistor from every node to ground, 1e-12 S a node, whose noise current of 0.13 fA/rtHz is far below any device's; klu stays in the decks that take the low-gain operating point. With the shunt the sp bench at tt gives the same figures to the last digit printed, and the tran bench at slow_hot returns (gain 14.45 dB in high gain, 2.82 dB in low gain). The noise figure at tt is unchanged to the last digit printed (1.7522 dB), and the four corners give 1.75, 1.29, 1.92 and 1.64 dB (tt, slow_cold, slow_hot, fast_cold; noise bench on the extracted core).
+The noise bench at slow_hot then stopped in the same way in its high-gain operating point, with the singular-matrix warning at the same damper node (the node between a damper's rppd and its cap_cmim, which has no DC path but through the rppd's internal nodes while gmin steps). Of four variants of that deck run side by side for up to 15 minutes (rshunt=1e12; gminsteps=0; itl1=500; gminsteps=0 with srcsteps=20), only the shunt returned: 2.4 s. The tran bench at slow_hot, on trapezoidal integration at 14 ps, then stopped at the same node in its first operating point. Every configuration's spice options now carry `rshunt=1e12`: a 1 Tohm resistor from every node to ground, 1e-12 S a node, whose noise current of 0.13 fA/rtHz is far below any device's; klu stays in the decks that take the low-gain operating point. With the shunt the sp bench at tt gives the same figures to the last digit printed, and the tran bench at slow_hot returns (signoff sim of both at commit 09dbf2b) (gain 14.45 dB in high gain, 2.82 dB in low gain). The noise figure at tt is unchanged to the last digit printed (1.7522 dB), and the four corners give 1.75, 1.29, 1.92 and 1.64 dB (tt, slow_cold, slow_hot, fast_cold; noise bench on the extracted core, clean-clone CI run of commit 61566ba).
 
-The model bench's whole-LNA deck lost its `.options klu` line when the fit of the new supply network was merged, and its slow_hot run sat again in the sparse solver's gmin stepping for seven minutes. The line is back; the model bench gives model_s21 of 0.029, 0.036, 0.035 and 0.026 dB (tt, slow_cold, slow_hot, fast_cold).
+The model bench's whole-LNA deck lost its `.options klu` line when the fit of the new supply network was merged, and its slow_hot run sat again in the sparse solver's gmin stepping for seven minutes. The line is back; the model bench gives model_s21 of 0.029, 0.036, 0.035 and 0.026 dB (tt, slow_cold, slow_hot, fast_cold; clean-clone CI run of commit 61566ba).
 
 Main job of twelve minutes
 --------------------------
 
-Once the core was drawn, `make` on a fresh clone took 12 min 40 s: it ran the seven benches one after another, and the tran bench alone ran for minutes at tt, at a 5 ps step over 140 ns with every node saved. The benches now run side by side, each in its own run folder, with the hundred mismatch runs at low priority so that the single transient keeps its core; the tran bench saves only the two nodes it reads, and the power and bias benches take longer steps once settled. Gear integration lowers a tuned tone's gain as its step grows (0.03 dB at 7 ps and 0.10 dB at 10 ps against 5 ps), so the tran bench first kept gear at 7 ps; trapezoidal integration at 14 ps keeps the gains within 0.005 dB of gear at 5 ps in half the time of gear at 7 ps, and is what the bench uses. `make` on a fresh clone, venv included, now takes 174 s on 8 cores with the same figures at tt (run on commit 61566ba).
+Once the core was drawn, `make` on a fresh clone took 12 min 40 s: it ran the seven benches one after another, and the tran bench alone ran for minutes at tt, at a 5 ps step over 140 ns with every node saved. The benches now run side by side, each in its own run folder, with the hundred mismatch runs at low priority so that the single transient keeps its core; the tran bench saves only the two nodes it reads, and the power and bias benches take longer steps once settled. Gear integration lowers a tuned tone's gain as its step grows (on the circuit of commit 0a1a7ee, 0.03 dB at 7 ps and 0.10 dB at 10 ps against 5 ps), so the tran bench first kept gear at 7 ps. Trapezoidal integration at 14 ps is what the bench now uses: at tt on the extracted core of commit 61566ba (the CI run's tran deck, method and step changed alone, three runs side by side) it gives 14.947, 3.126 and 14.881 dB (high gain, low gain, return to high gain) against gear's 14.943, 3.117 and 14.878 dB at 5 ps and 14.924, 3.105 and 14.859 dB at 7 ps, in 84 s against 214 s and 150 s. `make` on a fresh clone, venv included, now takes 174 s on 8 cores with the same figures at tt (run on commit 61566ba).

@@ -121,7 +121,7 @@ The model's step is 0.08 to 0.10 dB larger than the transistors', and its low-ga
 | signoff/gurla.toml | models | signoff/gurla.limits.toml | every row of the specification, on the extracted core with the board, bonds and load coil attached, the model bench and its rows, the project's rows for the return to high gain, the bias step, the step within 0.3 dB of 12 dB (step_centred) and M1's current in both modes (m1_current_modes), and the planted faults step_cap (M3's gate capacitor left out) and cex_side (Cex drawn with C1's side) |
 | signoff/gurla_core.toml | analog | signoff/gurla_core.limits.toml | DRC, LVS and extraction of the drawn core, the row s21_hg_core, the rule script's rows (lu_b, wide_space, src_pads) and the planted fault missing_ties |
 
-Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them.
+Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them. No row of either configuration is open. Two parts are not built: the drawn load coil (gurla_ld, whose locked limits signoff/gurla_ld.limits.toml no configuration includes yet, so every bench uses the modelled coil of cells/coils.sp) and the differential version that the specification names as later work.
 
 ## Use
 
@@ -146,7 +146,7 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 
 CI (`.ci/run`) installs what it needs and runs `make check`.
 
-pytest passes 417 cases and keeps one listed miss, a strict xfail that does not fail CI: `test_intercept_matches_a_two_tone_transient` in tests/test_model.py compares the model's intercept with a two-tone transient of its own small deck, and the third-order products at 2.37 and 2.43 GHz differ there by 0.81 dB against the test's guard of 0.3 dB (their mean gives -22.13 dBm, within 0.1 dB of the model's -22.03 dBm).
+In the CI run of 61566ba pytest passed 417 cases and kept one listed miss, a strict xfail that does not fail CI: `test_intercept_matches_a_two_tone_transient` in tests/test_model.py compares the model's intercept with a two-tone transient of its own small deck, and the third-order products at 2.37 and 2.43 GHz differ there by 0.81 dB against the test's guard of 0.3 dB (their mean gives -22.13 dBm, within 0.1 dB of the model's -22.03 dBm).
 
 The tools used are ngspice 45, KLayout 0.30 (the `klayout` Python package) with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, whose DRC, LVS and extraction use KLayout, Magic and netgen.
 
