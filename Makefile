@@ -51,12 +51,13 @@ test: $(VENV)/ready layout
 
 # drawn core and load coil, redrawn on every call so a patched script always takes effect
 # the coil's model is built from its gds, so a missing model script stops the target here
+# one blas thread, because the solved ladder's last digits follow the thread count
 layout: $(VENV)/ready
 	mkdir -p build/gds
 	$(VENV)/bin/python layout/gurla_core.py build/gds/gurla_core.gds
 	$(VENV)/bin/python layout/gurla_ld.py build/gds/gurla_ld.gds
 	@test -f gurla/coil.py || { echo "gurla/coil.py is missing: the load coil's model (build/coil) cannot be built" >&2; exit 1; }
-	$(VENV)/bin/python -m gurla.coil build --out build/coil build/gds/gurla_ld.gds
+	OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python -m gurla.coil build --out build/coil build/gds/gurla_ld.gds
 
 layout-png: layout
 	$(VENV)/bin/python layout/picture.py build/gds/gurla_core.gds doc/layout.png
@@ -101,8 +102,8 @@ $(error make datasheet ROWS_RUN="..." must name the signoff runs and commit behi
 endif
 endif
 
-# plots in doc/datasheet and the row table in doc/datasheet_rows.rst
-datasheet: touchstone
+# plots in doc/datasheet, the coil's among them, and the row table in doc/datasheet_rows.rst
+datasheet: touchstone coil-plot
 	signoff sim $(CONFIG) noise --corner $(CORNERS) -j 3 --out build/signoff/datasheet-noise
 	$(VENV)/bin/python scripts/datasheet.py plots --sp build/signoff/datasheet-sp --noise build/signoff/datasheet-noise --run "signoff sim of the sp and noise benches, commit $(COMMIT)"
 	$(VENV)/bin/python scripts/datasheet.py rows --run "$(ROWS_RUN)"

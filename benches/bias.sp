@@ -1,25 +1,20 @@
 gurla bias loop: M1's current after a 10% step of the reference current
 .include ../cells/gurla.sp
 
-.param vdd=1.2
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
 
-vdd vdd 0 {vdd}
-iref vdd iref pwl(0 100u 20n 100u 21n 110u)
-vmode modesrc 0 0
-rmode modesrc mode 1k
+.include fixture.sp
 
-xdut rfin rfout mode iref vdd 0 gurla
-
-rsrc rfin 0 50
-rload rfout bias2 50
-vbias2 bias2 0 0.9
-xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+vp1 rfin 0 dc 0 portnum 1 z0 50
 
 * 2 ns is a fiftieth of the loop's 100 ns time constant, so the last 1% crossing moves by well under 1 ns
 .tran 0.1n 2u 0 2n
 
 .control
 save l.xdut.xboard.lbsrc1#branch l.xdut.xboard.lbsrc2#branch
+
+* iref from 100 to 110 uA at 20 ns, 1 ns edge
+alter @iref[pwl] = [ 0 100u 20n 100u 21n 110u ]
 run
 
 * m1's current is the sum of its two source bonds

@@ -1,19 +1,11 @@
 gurla operating point of the input device, high-gain mode
 .include ../cells/gurla.sp
 
-.param vdd=1.2
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-vmode modesrc 0 0
-rmode modesrc mode 1k
+.include fixture.sp
 
-xdut rfin rfout mode iref vdd 0 gurla
-
-rsrc rfin 0 50
-rload rfout bias2 50
-vbias2 bias2 0 0.9
-xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+vp1 rfin 0 dc 0 ac 0 portnum 1 z0 50
 
 .control
 op

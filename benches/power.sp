@@ -1,26 +1,21 @@
 gurla supply power after power-up, high-gain mode
 .include ../cells/gurla.sp
 
-.param vdd=1.2
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
+.csparam vdd={vdd}
 
-* supply ramp, reference current drawn from the same supply
-vdd vdd 0 pwl(0 0 100n {vdd})
-iref vdd iref 100u
-vmode modesrc 0 0
-rmode modesrc mode 1k
+.include fixture.sp
 
-xdut rfin rfout mode iref vdd 0 gurla
-
-rsrc rfin 0 50
-rload rfout bias2 50
-vbias2 bias2 0 0.9
-xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+vp1 rfin 0 dc 0 portnum 1 z0 50
 
 * the truncation error sets the steps of the ramp, and past it the settling supply needs none under 5 ns
 .tran 0.2n 1u 0 5n uic
 .control
 * the figures' vectors alone, not every node of the extracted core
 save v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.vcas) l.xdut.xboard.lbsrc1#branch l.xdut.xboard.lbsrc2#branch
+
+* supply ramp, the reference current drawn from the same supply
+alter @vdd[pwl] = [ 0 0 100n $&vdd ]
 run
 
 * settled figures, last 200 ns

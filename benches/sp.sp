@@ -8,20 +8,10 @@ gurla s-parameters in both modes
 
 .param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0
 
-* supplies and reference
-vdd vdd 0 {vdd}
-iref vdd iref 100u
+.include fixture.sp
 
-* mode pin through a driver's source resistance
-vmode modesrc 0 {lowgain*vdd}
-rmode modesrc mode 1k
-
-xdut rfin rfout mode iref vdd 0 gurla lsrc={lsrc} lreturn={lreturn} lsupply={lsupply} padx={padx}
-
-* ports: 50 ohm, port 2 biases the mixer switch gate at 0.9 V
+* port 1: the antenna side, 50 ohm against the board's ground
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0.9 ac 0 portnum 2 z0 50
-xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 .control
 set filetype=binary

@@ -1,26 +1,17 @@
 gurla transient gain of a 2.4 GHz tone in high, low and high gain again
 .include ../cells/gurla.sp
 
-.param vdd=1.2 ftone=2.4g
+.param vdd=1.2 lowgain=0 lsrc=0.49n lreturn=0.5n lsupply=1n padx=0 ftone=2.4g
 * -40 dBm available from 50 ohm: emf amplitude 2*sqrt(2*50*1e-7)
 .param emf=6.3246m
+.csparam vdd={vdd}
 .csparam ftone={ftone}
 .csparam emf={emf}
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
+.include fixture.sp
 
-* mode driver: 1 ns edges through 1 kohm, low gain from 35 ns, high gain again from 95 ns
-vmode modesrc 0 pwl(0 0 35n 0 36n {vdd} 95n {vdd} 96n 0)
-rmode modesrc mode 1k
-
-xdut rfin rfout mode iref vdd 0 gurla
-
-vsig sig 0 sin(0 {emf} {ftone})
-rsrc sig rfin 50
-rload rfout bias2 50
-vbias2 bias2 0 0.9
-xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* the tone's emf sits behind the input port's own 50 ohm
+vp1 rfin 0 dc 0 sin(0 {emf} {ftone}) portnum 1 z0 50
 
 * trapezoidal integration keeps a tuned tone's amplitude, where gear damps it: at 14 ps (30 points a
 * period of 2.4 GHz) trap's gains stay within 0.01 dB of gear at 5 ps (0.003 dB in high gain, 0.009 dB in
@@ -30,29 +21,33 @@ xmix 0 rfout 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43
 .tran 14p 140n 0 14p
 
 .control
-save v(rfout) v(xdut.xcore.vcas)
+save v(rfout) v(vsschip) v(xdut.xcore.vcas)
+
+* mode driver: 1 ns edges, low gain from 35 ns, high gain again from 95 ns
+alter @vmode[pwl] = [ 0 0 35n 0 36n $&vdd 95n $&vdd 96n 0 ]
 run
 
-* tone amplitude by quadrature over 48 whole periods in each window
+* tone amplitude by quadrature over 48 whole periods in each window, across the output port
 * each window's mean is taken off first, so the output's dc does not leak into the integrals
+let vout = v(rfout) - v(vsschip)
 let wsin = sin(2*pi*ftone*time)
 let wcos = cos(2*pi*ftone*time)
 
-meas tran hg_dc avg v(rfout) from=10n to=30n
-let vs = (v(rfout) - hg_dc)*wsin
-let vc = (v(rfout) - hg_dc)*wcos
+meas tran hg_dc avg vout from=10n to=30n
+let vs = (vout - hg_dc)*wsin
+let vc = (vout - hg_dc)*wcos
 meas tran hg_s integ vs from=10n to=30n
 meas tran hg_c integ vc from=10n to=30n
 
-meas tran lg_dc avg v(rfout) from=70n to=90n
-let vs = (v(rfout) - lg_dc)*wsin
-let vc = (v(rfout) - lg_dc)*wcos
+meas tran lg_dc avg vout from=70n to=90n
+let vs = (vout - lg_dc)*wsin
+let vc = (vout - lg_dc)*wcos
 meas tran lg_s integ vs from=70n to=90n
 meas tran lg_c integ vc from=70n to=90n
 
-meas tran back_dc avg v(rfout) from=120n to=140n
-let vs = (v(rfout) - back_dc)*wsin
-let vc = (v(rfout) - back_dc)*wcos
+meas tran back_dc avg vout from=120n to=140n
+let vs = (vout - back_dc)*wsin
+let vc = (vout - back_dc)*wcos
 meas tran back_s integ vs from=120n to=140n
 meas tran back_c integ vc from=120n to=140n
 

@@ -155,3 +155,13 @@ Swept coil too large for the fill-blocking rule
 -----------------------------------------------
 
 The first size sweep chose two turns of 22 um at an inner diameter of 296.4 um (Q 13.2 at tt). The PCell draws GatPoly:nofill over the whole IND marker, and the kit's rule GFil.i allows that layer at most 400 um on a side, while this coil's marker is 448.6 um wide. The sweep now records each coil's marker and chooses only among those that fit, which gives two turns of 14 um at 278.4 um (marker 398.6 um, Q 11.8 at tt in doc/coil_sweep.rst, run at commit f70ac3f). The 22 um coil stands in the same table with its marker, Q 13.22 at tt.
+
+Gain step centred by two errors that cancelled
+----------------------------------------------
+
+The step of 12.06 to 12.18 dB held only because two errors of the benches cancelled. The output port and the mixer switch returned to the board's ground, while the mixer sits on this chip, and the supply's 20 pF left VDD at 3.4 to 3.8 ohm at 2.4 GHz. On the drawn load coil with the output returned to the chip's VSS the step was 12.53 to 12.89 dB (sp bench on the extracted core, four corners), above the 12.3 dB goal everywhere. The local decoupling was raised to 98 pF in fifteen units, which brings VDD to 0.7 ohm at 2.4 GHz, and its resonance with the bonds near 0.6 GHz is damped by 65 pF through 5 ohm. That gave 12.04 to 12.33 dB, and Ct was raised from 20 to 25 um of side for the drawn coil, which is 0.15 nH smaller in its series branch than the coil model was, to give 11.85 to 12.16 dB.
+
+An ac analysis refused with only port 2
+---------------------------------------
+
+Once the output port was part of the shared fixture, the supply bench stopped with "vp2: incorrect port ordering". ngspice refuses an ac, noise or sp analysis when a port numbered 2 exists without port 1, even where no S-parameters are asked for. Every bench of the whole LNA now terminates its input in port 1 (with no ac drive where the bench has no input signal).

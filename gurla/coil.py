@@ -1112,6 +1112,169 @@ def build(paths, out, mesh=FINE, shield=False, log=print):
     return entries, cells
 
 
+# the written model read back
+
+SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                  "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+WRITTEN_BY = "* written by gurla.coil from "
+TABLE_ROW = re.compile(r"\* (\S+): w ([\d.e+-]+) um, s ([\d.e+-]+) um, d ([\d.e+-]+) um, (\d+) turns")
+TABLE_HIT = re.compile(r"\.param hit(\d+) = \{abs\(w/([\d.e+-]+)-1\) < [\d.e+-]+ && abs\(s/([\d.e+-]+)-1\) < "
+                       r"[\d.e+-]+ && abs\(d/([\d.e+-]+)-1\) < [\d.e+-]+ && abs\(nr_r-(\d+)\) < 0\.5 \? 1 : 0\}")
+TABLE_VALUE = re.compile(r"\.param (\w+) = \{\((hit\d+\*[-+\d.e]+(?: \+ hit\d+\*[-+\d.e]+)*)\)/hit\}")
+# written values carry ten digits, and the poles are taken back from them
+READ_TOLERANCE = 1e-7
+
+
+@dataclass
+class WrittenCoil:
+    # one coil as build() writes it: its sizes, the series ladder at the typical corner with the
+    # capacitance across, and the oxide and substrate network of each end
+    coil: Coil
+    ladder: Ladder
+    oxide: float
+    substrate_resistance: float
+    substrate_capacitance: float
+    shield: bool
+
+    @property
+    def across(self):
+        return self.ladder.across
+
+    def series(self, frequencies, corner=TYPICAL):
+        return self.ladder.impedance(frequencies, corner)
+
+
+def spice_value(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise CoilError(f"{text!r} is not a number")
+    return float(match[1]) * SPICE_SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def _read_lines(path):
+    path = Path(path)
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CoilError(f"{path}: no such file (make layout writes build/coil)") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CoilError(f"{path}: cannot read ({error})") from None
+
+
+def _same_lines(path, found, expected, compare=None):
+    # found and expected line by line, whitespace aside; compare may accept a pair that differs
+    found = [" ".join(line.split()) for line in found]
+    for line, wanted in zip(found, expected):
+        if line != wanted and not (compare and compare(line, wanted)):
+            raise CoilError(f"{path}: {line!r} where gurla.coil writes {wanted!r}")
+    if len(found) != len(expected):
+        raise CoilError(f"{path}: {len(found)} lines where gurla.coil writes {len(expected)}")
+
+
+def read_inductor2(path):
+    # every coil of a written inductor2 model, as (coil, ladder) in the table's order
+    lines = _read_lines(path)
+    if not lines or not lines[0].startswith(WRITTEN_BY):
+        raise CoilError(f"{path}: not an inductor2 model written by gurla.coil")
+    sources = lines[0][len(WRITTEN_BY):].split()
+    names = [match[1] for match in map(TABLE_ROW.fullmatch, lines) if match]
+    hits = [match for match in map(TABLE_HIT.fullmatch, lines) if match]
+    if not hits or len(names) != len(hits) or [int(hit[1]) for hit in hits] != list(range(1, len(hits) + 1)):
+        raise CoilError(f"{path}: no table of coil sizes that gurla.coil writes")
+
+    values = {}
+    for line in lines:
+        match = TABLE_VALUE.fullmatch(line)
+        if not match:
+            continue
+        terms = [term.split("*") for term in match[2].split(" + ")]
+        if [term[0] for term in terms] != [f"hit{number}" for number in range(1, len(hits) + 1)]:
+            raise CoilError(f"{path}: {match[1]} is not given for each of the {len(hits)} coils")
+        values[match[1]] = [float(value) for _, value in terms]
+
+    entries = []
+    for number, (name, hit) in enumerate(zip(names, hits)):
+        def value(key):
+            if key not in values:
+                raise CoilError(f"{path}: no parameter {key}")
+            return values[key][number]
+
+        sections = {key: np.array([value(f"r{key}_{index + 1}") for index in range(LADDER_POLES)])
+                    for key in ("tm2", "tm1")}
+        inductances = np.array([value(f"ltm2_{index + 1}") for index in range(LADDER_POLES)])
+        if not np.all(inductances > 0):
+            raise CoilError(f"{path}: {name} has a ladder section without inductance")
+        ladder = Ladder(value("lseries"), {key: value(f"r{key}") for key in ("tm2", "tm1")}, sections,
+                        sections["tm2"] / inductances, value("cacross"))
+        drawn = Coil(name, sources[0] if sources else "", float(hit[2]), float(hit[3]), float(hit[4]),
+                     int(hit[5]), [], 0.0, {})
+        entries.append((drawn, ladder))
+
+    def close(line, wanted):
+        first, second = TABLE_VALUE.fullmatch(line), TABLE_VALUE.fullmatch(wanted)
+        if not (first and second and first[1] == second[1]):
+            return False
+        numbers = [[float(term.split("*")[1]) for term in match[2].split(" + ")] for match in (first, second)]
+        return len(numbers[0]) == len(numbers[1]) and np.allclose(*numbers, rtol=READ_TOLERANCE, atol=0)
+
+    _same_lines(path, lines[1:], inductor2_netlist(entries, sources).splitlines()[1:], close)
+    return entries
+
+
+def read_cell(path, name):
+    # the coil's cell as cell_netlist() writes it, alone or among other cells of a netlist
+    lines = _read_lines(path)
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise CoilError(f"{path}: {len(starts)} subcircuits {name}, one expected")
+    ends = [index for index, line in enumerate(lines) if index > starts[0] and line.lower().startswith(".ends")]
+    if not ends:
+        raise CoilError(f"{path}: {name} is not closed by .ends")
+    body = [line.split() for line in lines[starts[0] + 1:ends[0]] if line.strip() and not line.startswith("*")]
+    elements = {words[0].lower(): words for words in body}
+    for element in ("xl", "coxa"):
+        if element not in elements:
+            raise CoilError(f"{path}: {name} has no {element}")
+
+    device = elements["xl"]
+    sizes = dict(word.split("=", 1) for word in device[5:] if "=" in word)
+    if device[4:5] != ["inductor2"] or set(sizes) != {"w", "s", "d", "nr_r"}:
+        raise CoilError(f"{path}: {' '.join(device)!r} is not an inductor2 of gurla.coil")
+    try:
+        turns = int(sizes["nr_r"])
+    except ValueError:
+        raise CoilError(f"{path}: nr_r={sizes['nr_r']} is not a number of turns") from None
+    drawn = Coil(name, str(path), *(spice_value(sizes[key]) for key in ("w", "s", "d")), turns, [], 0.0, {})
+
+    def value(element, position=3):
+        if element not in elements or len(elements[element]) <= position:
+            raise CoilError(f"{path}: {name} has no {element}")
+        return spice_value(elements[element][position])
+
+    # a shielded coil's oxide ends on vss, and its substrate values stay unused at zero
+    shield = elements["coxa"][2:3] == ["vss"]
+    resistance = capacitance = 0.0
+    if not shield:
+        resistance, capacitance = value("rsuba") / 2, 2 * value("csuba")
+    written = WrittenCoil(drawn, None, 2 * value("coxa"), resistance, capacitance, shield)
+    _same_lines(path, lines[starts[0]:ends[0] + 1], cell_netlist(drawn, written).splitlines()[1:])
+    return written
+
+
+def read_written(model_path, cell_path, name):
+    # the coil that a netlist instantiates, with the series branch that the inductor2 model gives its sizes
+    written = read_cell(cell_path, name)
+    drawn = written.coil
+    found = [ladder for entry, ladder in read_inductor2(model_path)
+             if entry.turns == drawn.turns
+             and all(abs(entry.sizes[key] / drawn.sizes[key] - 1) < TABLE_TOLERANCE for key in ("w", "s", "d"))]
+    if len(found) != 1:
+        raise CoilError(f"{model_path}: {len(found)} entries for {name} ({drawn.size_text()}), one expected")
+    written.ladder = found[0]
+    return written
+
+
 # kit pcells for the sweep
 
 _PCELLS_LOADED = False

@@ -12,12 +12,13 @@ from string import Template
 import numpy as np
 from scipy.optimize import lsq_linear, minimize_scalar
 
-from gurla import model, rawfile, rf
-from gurla.model import Core, Device, Mode, Parameters
+from gurla import coil, model, rawfile, rf
+from gurla.model import Core, Device, LoadCoil, Mode, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches" / "model"
 TOP = ROOT / "cells" / "gurla.sp"
+FIXTURE = ROOT / "benches" / "fixture.sp"
 KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 CELL = "gurla_core"
@@ -53,8 +54,14 @@ RESISTORS = {"rdq": ("out", "vdd"), "rb": ("gate", "iref"), "rcas": ("vdd", "vca
 
 # supply network as in cells/gurla_core.sp: undamped decoupling units, and damper units of an rppd
 # from vdd to a net of their own and a cap_cmim from there to vss
-DECOUPLING_UNITS = 3
-DAMPER_UNITS = 4
+DECOUPLING_UNITS = 15
+DAMPER_UNITS = 10
+
+# drawn load coil: the header includes its inductor2 model, and gurla.coil writes the coil's cell
+# beside it. the bench's netlist holds the core alone
+LOAD_COIL = "gurla_ld"
+COIL_MODEL = "inductor2.sp"
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE | re.MULTILINE)
 
 # analyses of the block deck
 AC_POINTS = 7
@@ -149,7 +156,7 @@ def read_netlist(path, cell: str = CELL) -> Netlist:
 
     ports = None
     instances, capacitors = [], []
-    inside = False
+    inside = own = False
     for number, line in lines:
         tokens = line.split()
         head = tokens[0].lower()
@@ -158,7 +165,8 @@ def read_netlist(path, cell: str = CELL) -> Netlist:
             if inside:
                 raise FitError(f"{where}: nested .subckt")
             inside = True
-            if len(tokens) > 1 and tokens[1].lower() == cell:
+            own = len(tokens) > 1 and tokens[1].lower() == cell
+            if own:
                 if ports is not None:
                     raise FitError(f"{where}: {cell} defined twice")
                 ports = tuple(token.lower() for token in tokens[2:])
@@ -166,13 +174,13 @@ def read_netlist(path, cell: str = CELL) -> Netlist:
         if head == ".ends":
             if not inside:
                 raise FitError(f"{where}: .ends outside a subcircuit")
-            inside = False
+            inside = own = False
             continue
         if head == ".end":
             continue
         if not inside:
             raise FitError(f"{where}: unparsed line outside a subcircuit: {line!r}")
-        if ports is None:
+        if not own:
             # another cell's body is not read
             continue
         if head.startswith("x"):
@@ -518,9 +526,12 @@ def bulk_levels():
     return TAYLOR_STEPS[2] * (np.arange(count) - (count - 1) / 2)
 
 
-def lna_deck(header: Path, netlist: Path) -> str:
+def lna_deck(header: Path, netlist: Path, coil_cell: Path) -> str:
+    # the bonds at the model's own values, so both sides see one board
+    board = model.Board()
     return Template((TEMPLATES / "lna.sp").read_text()).substitute(
-        header=header, netlist=netlist, top=TOP)
+        header=header, netlist=netlist, coil=coil_cell, top=TOP, fixture=FIXTURE, lsrc=literal(board.l_src),
+        lreturn=literal(board.l_return), lsupply=literal(board.l_supply))
 
 
 # simulation
@@ -836,7 +847,7 @@ def read_blocks(folder: Path, parts: dict, probes: Probes) -> Measured:
     return Measured(devices, dc_slopes, drain_current, gstep_resistance, capacitors, resistors, c_mixer)
 
 
-def parameters(measured: Measured, folded: dict, temperature: float) -> Parameters:
+def parameters(measured: Measured, folded: dict, load_coil: LoadCoil, temperature: float) -> Parameters:
     capacitors, resistors = measured.capacitors, measured.resistors
     modes = {
         mode: Mode(m1=measured.devices[f"m1{mode}"], m2=measured.devices[f"m2{mode}"],
@@ -853,7 +864,7 @@ def parameters(measured: Measured, folded: dict, temperature: float) -> Paramete
         wiring=folded, c_mixer=measured.c_mixer,
         high_gain=modes["hg"], low_gain=modes["lg"],
     )
-    return Parameters(core=core, temperature=temperature)
+    return Parameters(core=core, load_coil=load_coil, temperature=temperature)
 
 
 @dataclass
@@ -952,6 +963,11 @@ def report(fitted: Parameters, measured: Measured, transistors: Transistors) -> 
     figures["c_mixer_ff"] = core.c_mixer * 1e15
     figures["wiring_ff"] = sum(core.wiring.values()) * 1e15
 
+    # load coil at the corner, one port from la with lb and the substrate grounded
+    impedance = model.load_coil_impedance(fitted.load_coil, fitted.temperature, rf.STEP_FREQUENCY)[0]
+    figures["ld_2p4_nh"] = float(impedance.imag / (2 * math.pi * rf.STEP_FREQUENCY) * 1e9)
+    figures["q_ld_2p4"] = float(impedance.imag / impedance.real)
+
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         raise FitError(f"not finite: {', '.join(bad)}")
@@ -965,11 +981,43 @@ def environment(name: str) -> str:
     return value
 
 
-def collect(folder: Path, netlist: Netlist, probes: Probes, temperature: float) -> dict:
+def corner_value(name: str, positive: bool = False) -> float:
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise FitError(f"{name} {text!r} is not a number") from None
+    if not math.isfinite(value) or (positive and not value > 0):
+        kind = "positive finite" if positive else "finite"
+        raise FitError(f"{name} is {text}, where a {kind} number is expected")
+    return value
+
+
+def coil_files(header: Path) -> tuple:
+    # the inductor2 model that the header includes, and the coil's cell beside it
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise FitError(f"{header}: cannot read ({error.strerror})") from None
+    models = [Path(header).parent / path for path in INCLUDE.findall(text) if Path(path).name == COIL_MODEL]
+    if len(models) != 1:
+        raise FitError(f"{header}: {len(models)} includes of {COIL_MODEL}, one expected")
+    return models[0], models[0].parent / f"{LOAD_COIL}.spice"
+
+
+def load_coil(header: Path, tm1_rs: float, tm2_rs: float) -> LoadCoil:
+    try:
+        drawn = coil.read_written(*coil_files(header), LOAD_COIL)
+    except coil.CoilError as error:
+        raise FitError(str(error)) from None
+    return LoadCoil(drawn, tm1_rs, tm2_rs)
+
+
+def collect(folder: Path, netlist: Netlist, probes: Probes, load: LoadCoil, temperature: float) -> dict:
     for name in ("lna", "blocks"):
         check_log(folder / f"{name}.log")
     measured = read_blocks(folder, classify(netlist), probes)
-    fitted = parameters(measured, wiring(netlist), temperature)
+    fitted = parameters(measured, wiring(netlist), load, temperature)
     return report(fitted, measured, read_transistors(folder))
 
 
@@ -977,24 +1025,23 @@ def run_corner() -> dict:
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist_path = Path(environment("SIGNOFF_NETLIST"))
-    try:
-        temperature = float(environment("SIGNOFF_TEMP")) + 273.15
-    except ValueError:
-        raise FitError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    temperature = corner_value("SIGNOFF_TEMP") + 273.15
+    sheets = [corner_value(f"SIGNOFF_{name}", positive=True) for name in ("TM1_RS", "TM2_RS")]
     for path in (folder, header, netlist_path):
         if not path.exists():
             raise FitError(f"{path} does not exist")
 
-    # the netlist is read first, so a netlist the fit can't use stops the bench before ngspice
+    # the netlists are read first, so a netlist the fit can't use stops the bench before ngspice
     netlist = read_netlist(netlist_path)
     classify(netlist)
+    load = load_coil(header, *sheets)
 
     write_spiceinit(folder)
-    simulate(folder, "lna", lna_deck(header, netlist_path))
+    simulate(folder, "lna", lna_deck(header, netlist_path, coil_files(header)[1]))
     operating_points = {mode: read_operating_point(folder / f"op_{mode}.raw") for mode in MODES}
     text, probes = blocks_deck(netlist, header, operating_points)
     simulate(folder, "blocks", text)
-    return collect(folder, netlist, probes, temperature)
+    return collect(folder, netlist, probes, load, temperature)
 
 
 def main() -> int:

@@ -4,9 +4,10 @@ from dataclasses import dataclass, field, fields, is_dataclass
 
 import numpy as np
 import skrf
-from scipy.constants import Boltzmann
+from scipy.constants import Boltzmann, zero_Celsius
 
 from gurla import rawfile
+from gurla.coil import Corner, Ladder, WrittenCoil, end_admittance
 from gurla.noise import T0
 from gurla.rf import BAND, STEP_FREQUENCY, db
 
@@ -75,12 +76,16 @@ class Board:
     r_bond: float = 0.1
     r_supply_bond: float = 0.12
 
-    # on-chip load coil, attached by the top level
-    ld: float = 2.5e-9
-    q_ld: float = 10.0
-    c_ld_substrate: float = 50e-15
-
     z0: float = 50.0
+
+
+@dataclass
+class LoadCoil:
+    # the drawn coil as gurla/coil.py writes it, la on out, lb on vdd and its substrate on vss, taken
+    # at the corner's sheet resistance of each top metal, ohm/sq
+    drawn: WrittenCoil
+    tm1_rs: float
+    tm2_rs: float
 
 
 @dataclass
@@ -107,7 +112,7 @@ class Core:
     # ina inm c2return ing gate src x out rfout vcas gstep iref vdd vss
     wiring: dict[tuple[str, str], float]
 
-    # gate of the mixer switch that loads rfout, at 0.9 V
+    # gate of the mixer switch from rfout to vss, at 0.9 V
     c_mixer: float
 
     high_gain: Mode
@@ -117,6 +122,7 @@ class Core:
 @dataclass
 class Parameters:
     core: Core
+    load_coil: LoadCoil
     board: Board = field(default_factory=Board)
     # every resistor and device of the circuit is at this temperature, kelvin
     temperature: float = 300.15
@@ -150,7 +156,8 @@ POSITIVE = {
     Device: (),
     Mode: ("gstep_resistance",),
     Board: ("l1", "l2", "lg", "q", "q_frequency", "l_ing_bond", "l_c2_bond", "l_src", "l_return",
-            "l_supply", "ld", "q_ld", "z0"),
+            "l_supply", "z0"),
+    LoadCoil: ("tm1_rs", "tm2_rs"),
     Core: ("c1", "c2", "cdc", "cex", "ct", "cout", "ccas", "cg", "cref", "cdec", "rdamp", "cdamp",
            "rdq", "rb", "rcas"),
     Parameters: ("temperature",),
@@ -159,7 +166,8 @@ NON_NEGATIVE = {
     Device: ("gm", "gds", "cgs", "cgd", "gmb", "cgb", "csb", "cdb", "drain_noise",
              "gate_noise_1ghz"),
     Mode: (),
-    Board: ("r_bond", "r_supply_bond", "c_ld_substrate"),
+    Board: ("r_bond", "r_supply_bond"),
+    LoadCoil: (),
     Core: ("c_mixer", "wiring"),
     Parameters: (),
 }
@@ -178,7 +186,9 @@ def check(parameters, path="parameters"):
             raise ParameterError(f"{name} is missing") from None
         if value is None:
             raise ParameterError(f"{name} is missing")
-        if is_dataclass(value):
+        if item.name == "drawn":
+            check_drawn(value, name)
+        elif is_dataclass(value):
             check(value, name)
         elif item.name == "wiring":
             check_wiring(value, name)
@@ -226,6 +236,32 @@ def check_taylor(device, name):
         if exponents in device.taylor and device.taylor[exponents] != getattr(device, attribute):
             raise ParameterError(f"{name}[{exponents!r}] is {device.taylor[exponents]!r} but"
                                  f" {attribute} is {getattr(device, attribute)!r}")
+
+
+def check_drawn(drawn, name):
+    if not isinstance(drawn, WrittenCoil) or not isinstance(drawn.ladder, Ladder):
+        raise ParameterError(f"{name} is {type(drawn).__name__}, not a coil read from gurla.coil's netlists")
+    # a section of no resistance is 0/0 in the ladder, so sections must be positive
+    ladder = drawn.ladder
+    positive = {"ladder.inductance": ladder.inductance, "oxide": drawn.oxide}
+    positive |= {f"ladder.poles[{index}]": pole for index, pole in enumerate(ladder.poles)}
+    rest = {"ladder.across": ladder.across}
+    for metal in ("tm2", "tm1"):
+        rest[f"ladder.dc[{metal!r}]"] = ladder.dc.get(metal)
+        sections = ladder.sections.get(metal)
+        if sections is None or len(sections) != len(ladder.poles):
+            raise ParameterError(f"{name}.ladder has no section of {metal} for each pole")
+        positive |= {f"ladder.sections[{metal!r}][{index}]": value for index, value in enumerate(sections)}
+    if not drawn.shield:
+        positive["substrate_resistance"] = drawn.substrate_resistance
+        rest["substrate_capacitance"] = drawn.substrate_capacitance
+    for label, value in (positive | rest).items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not np.isfinite(value):
+            raise ParameterError(f"{name}.{label} is {value!r}, not a finite number")
+        if label in positive and not value > 0:
+            raise ParameterError(f"{name}.{label} is {value}, must be positive")
+        if value < 0:
+            raise ParameterError(f"{name}.{label} is {value}, must not be negative")
 
 
 def check_wiring(wiring, name):
@@ -299,8 +335,9 @@ def shunt(frequency, admittance, z0=50.0):
 # input ladder
 
 def ladder_ground_capacitance(core):
-    # the pads' capacitance goes to the board ground rather than through the ground bonds, which
-    # moves S21 by about 0.01 dB at 2.4 GHz and by less than 0.1 dB across the band
+    # the pads' capacitance goes to the board ground rather than through the ground bonds. with the
+    # output taken from the chip's ground this moves S21 by 0.05 dB at 2.4 GHz and by less than
+    # 0.06 dB across the band (tests/cases/model_linear.sp with board_pads 0 and 1)
     ground = dict.fromkeys(LADDER_NETS, 0.0)
     for pair, capacitance in wiring_pairs(core).items():
         if pair in SECTION_PAIRS:
@@ -467,14 +504,15 @@ def amplifier_nodes(parameters, mode, omega):
     driver_rail = "vss" if mode == "hg" else "vdd"
     stamp(passive, "gstep", driver_rail, 1 / devices.gstep_resistance)
 
-    # load
-    stamp(passive, "out", "vdd", 1 / coil(board.ld, board.q_ld, board.q_frequency, omega))
-    stamp(passive, "out", "vss", capacitor(board.c_ld_substrate, omega))
-    stamp(passive, "vdd", "vss", capacitor(board.c_ld_substrate, omega))
+    # load, the drawn coil beside the tank's own parts
+    branch, end = load_coil_admittances(parameters.load_coil, parameters.temperature, omega / (2 * np.pi))
+    stamp(passive, "out", "vdd", branch)
+    stamp(passive, "out", "vss", end)
+    stamp(passive, "vdd", "vss", end)
     stamp(passive, "out", "vdd", 1 / core.rdq)
     stamp(passive, "out", "vdd", capacitor(core.ct, omega))
     stamp(passive, "out", "rfout", capacitor(core.cout, omega))
-    stamp(passive, "rfout", None, capacitor(core.c_mixer, omega))
+    stamp(passive, "rfout", "vss", capacitor(core.c_mixer, omega))
 
     # supply decoupling and its damper
     stamp(passive, "vdd", "vss", supply_admittance(core, omega))
@@ -489,6 +527,40 @@ def amplifier_nodes(parameters, mode, omega):
 
 def supply_admittance(core, omega):
     return capacitor(core.cdec, omega) + 1 / (core.rdamp + 1 / capacitor(core.cdamp, omega))
+
+
+def load_coil_corner(load_coil, temperature):
+    return Corner("model", load_coil.tm1_rs, load_coil.tm2_rs, temperature - zero_Celsius)
+
+
+def load_coil_admittances(load_coil, temperature, frequency):
+    # the branch from la to lb, and the oxide and substrate of one end to vss
+    drawn = load_coil.drawn
+    series = drawn.series(frequency, load_coil_corner(load_coil, temperature))
+    branch = 1 / series + capacitor(drawn.across, 2 * np.pi * frequency)
+    return branch, end_admittance(drawn, frequency)
+
+
+def load_coil_impedance(load_coil, temperature, frequency):
+    # from la, with lb and the substrate on one ground as in the coil bench
+    check(load_coil, "load_coil")
+    if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not temperature > 0:
+        raise ParameterError(f"temperature is {temperature!r}, not a positive number of kelvin")
+    branch, end = load_coil_admittances(load_coil, temperature, grid(frequency))
+    return 1 / (branch + end)
+
+
+def referral():
+    # rfout's voltage taken from vss, v = T u, so that port 2 lies across rfout and vss as the
+    # mixer's input does. nodal and correlation matrices become T' M T, and node currents T' i
+    transform = np.eye(len(NODES))
+    transform[INDEX["rfout"], INDEX["vss"]] = 1
+    return transform
+
+
+def chip_referred(matrix):
+    transform = referral()
+    return transform.T @ matrix @ transform
 
 
 def port_reduction(y):
@@ -510,7 +582,7 @@ def port_reduction(y):
 def amplifier_admittance(parameters, mode, frequency):
     omega = 2 * np.pi * frequency
     passive, active = amplifier_nodes(parameters, mode, omega)
-    return port_reduction(passive + active)[0]
+    return port_reduction(chip_referred(passive + active))[0]
 
 
 def amplifier(parameters, mode, frequency):
@@ -581,12 +653,13 @@ def amplifier_noise(parameters, mode, frequency):
     omega = 2 * np.pi * frequency
     devices = mode_of(parameters, mode)
     passive, active = amplifier_nodes(parameters, mode, omega)
-    y, mapping = port_reduction(passive + active)
+    y, mapping = port_reduction(chip_referred(passive + active))
 
     nodes = thermal_correlation(passive, parameters.temperature)
     nodes = nodes + device_sources(devices.m1, "x", "gate", "src", frequency)
     nodes = nodes + device_sources(devices.m2, "out", "vcas", "x", frequency)
     nodes = nodes + device_sources(devices.m3, "vdd", "gstep", "x", frequency)
+    nodes = chip_referred(nodes)
     c_y = mapping @ nodes @ np.conj(np.swapaxes(mapping, 1, 2))
 
     abcd = admittance_to_chain(y)
@@ -711,7 +784,9 @@ def intercept_dbm(result, source_resistance):
 
 def terminated(parameters, mode, frequency):
     # nodal matrices with the source and ladder as their thevenin equivalent on ingboard and the
-    # port's 50 ohm on rfout, and the node currents of one volt of source
+    # port's 50 ohm across rfout and vss, and the node currents of one volt of source. both are chip
+    # referred, so the voltage at rfout is the port's. no channel has a terminal on rfout, so the
+    # channels' currents and controls are the same in either set of voltages
     frequency = grid(frequency)
     omega = 2 * np.pi * frequency
     z0 = parameters.board.z0
@@ -722,10 +797,10 @@ def terminated(parameters, mode, frequency):
     passive, active = amplifier_nodes(parameters, mode, omega)
     y = passive + active
     stamp(y, "ingboard", None, 1 / thevenin_impedance)
-    stamp(y, "rfout", None, 1 / z0)
+    stamp(y, "rfout", "vss", 1 / z0)
     drive = np.zeros((frequency.size, len(NODES)), dtype=complex)
     drive[:, INDEX["ingboard"]] = thevenin_voltage / thevenin_impedance
-    return y, drive
+    return chip_referred(y), drive @ referral()
 
 
 def channels(parameters, mode, devices=tuple(CHANNELS)):

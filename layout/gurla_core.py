@@ -33,11 +33,32 @@ REPLICA_W = 1.56
 
 PAD = 80.0
 
-# each supply damper unit's rppd, 25 ohm, so the four give 6.25 ohm
-DAMPER_W = 8.0
+# pad frame, lower left corner at the origin
+FRAME_W, FRAME_H = 670.0, 552.0
+
+# side of the rf ground and damper units; xdec and xdamp in cells/gurla_core.sp must carry the same w and l
+UNIT_SIDE = 66.0
+UNIT_PITCH = 70.0
+
+# each damper unit's rppd, about 50 ohm, so the ten give 5 ohm
+# xrdamp1 to xrdamp10 in cells/gurla_core.sp must carry the same w and l
+DAMPER_W = 4.0
 
 # side of cex, set by the trim on the extracted core; xcex in cells/gurla_cascode.sp must carry the same w and l
 CEX_SIDE = 7.3
+
+# side of ct, drawn with room for 14 to 26 um
+# xct in cells/gurla_load.sp must carry the same w and l
+CT_SIDE = 25.0
+
+# rdq, drawn with room for lengths of 2 to 8 um at 2 um wide
+# xrdq in cells/gurla_load.sp must carry the same w and l
+RDQ_WIDTH = 2.0
+RDQ_LENGTH = 4.0
+
+# side of each output coupling unit, drawn with room for 50 to 66 um
+# xcout1 and xcout2 in cells/gurla_load.sp must carry the same w and l
+COUT_SIDE = 58.0
 
 
 class Drawing(KitDrawing):
@@ -389,105 +410,148 @@ def mode_driver(d, nets):
     d.stack(dx + 1.0, vdd2[1], dx + 9.0, yn + 13.0, "metal2", "topmetal2")
 
 
-def east_capacitors(d, nets):
-    # reference decoupling
-    mim(d, 428.0, 98.0, 58.0)
+# rf ground and damper on a grid of units east and north of the transistor block
 
-    # vss from the transistor block to the ground pads and the damping resistors
-    # kept under 30 um wide, because wider Metal5 outside a mim needs slits (Slt.c)
-    vx, vy = nets["vss"]
-    d.box("metal5", vx - 5.0, vy, 300.0, vy + 3.7)
-    d.box("metal5", 299.4, 97.4, 428.0, 125.0)
-    for x in (318.0, 390.0):
-        d.box("metal5", x, 125.0, x + 28.0, 161.0)
+COLUMNS = [312.0 + UNIT_PITCH * k for k in range(4)]
+DEC_ROWS = [98.0 + UNIT_PITCH * k for k in range(4)]
+REFERENCE_SLOT = (COLUMNS[3], DEC_ROWS[0])
 
-    # iref into the reference decoupling
+# each row's bottom edge and its units, the first row's west end above the steering capacitors
+DAMPER_ROWS = ((396.0, [172.0 + UNIT_PITCH * k for k in range(6)]),
+               (476.0, [132.0 + UNIT_PITCH * k for k in range(4)]))
+
+# vdd strap over each column of the rf ground, kept under 30 um wide, because wider TopMetal2 needs slits (Slt.c)
+STRAP = (19.0, 47.0)
+
+NORTH_PADS = (470.0, 560.0)
+
+STEP_UNITS = ((170.0, 262.0), (232.0, 262.0), (170.0, 324.0), (232.0, 324.0))
+
+
+def reference_capacitor(d, nets):
+    # reference decoupling in the grid's south east slot
+    x, y = REFERENCE_SLOT
+    mim(d, x, y, 58.0)
+
+    # iref east under the grid's south edge
     ix, iy = nets["iref"]
-    d.box("topmetal1", ix, iy, 440.0, iy + 2.0)
-    d.box("topmetal1", 430.0, iy, 440.0, 98.5)
+    d.box("topmetal1", ix, iy, x + 18.0, iy + 2.0)
+    d.box("topmetal1", x + 8.0, iy, x + 18.0, y + 0.5)
     d.label("topmetal1", "iref", ix + 1.0, iy + 1.0)
 
-    # supply decoupling, bottom plates straight onto the vss metal5 below
-    for x in (300.0, 372.0, 444.0):
-        mim(d, x, 172.0, 66.0)
-        d.box("metal5", x + 8.0, 156.0, x + 58.0, 172.5)
-        d.box("topmetal1", x + 10.0, 237.0, x + 20.0, 252.0)
-        d.stack(x + 10.0, 244.5, x + 20.0, 252.0, "topmetal1", "topmetal2")
 
+def rf_ground(d, nets):
+    # fifteen units, each top plate tied to its column's strap through the whole strap width
+    slots = [(x, y) for y in DEC_ROWS for x in COLUMNS if (x, y) != REFERENCE_SLOT]
+    for x, y in slots:
+        mim(d, x, y, UNIT_SIDE)
+        d.cuts("topvia2", x + STRAP[0], y + 0.24, x + STRAP[1], y + UNIT_SIDE - 0.24)
 
-def supply_damper(d):
-    # four units north of the steering capacitors, bottom plates on vss, 32 ohm from each top plate to vdd
-    units = (300.0, 372.0, 444.0, 516.0)
-    bottom, side = 350.0, 66.0
-    for x in units:
-        mim(d, x, bottom, side)
-        rx = x + 8.0
-        rppd(d, rx, bottom - 8.0, DAMPER_W, 0.5)
-        d.box("metal1", rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.13)
-        d.stack(rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.7, "metal1", "topmetal2")
-        d.box("metal1", rx, bottom - 7.37, rx + DAMPER_W, bottom - 4.0)
-        d.stack(rx, bottom - 6.8, rx + DAMPER_W, bottom - 4.0, "metal1", "topmetal1")
-        d.box("topmetal1", rx, bottom - 6.8, rx + DAMPER_W, bottom + 2.0)
+    # straps from the south band up to the damper's band
+    top = DAMPER_ROWS[0][0] - 8.7
+    for x in COLUMNS:
+        bottom = DEC_ROWS[1] if x == REFERENCE_SLOT[0] else DEC_ROWS[0]
+        d.box("topmetal2", x + STRAP[0], bottom, x + STRAP[1], top)
 
-    # vss: the units' bottom plates joined, a trunk down to the last decoupling unit, leads up to the north pads
-    for left, right in zip(units, units[1:]):
-        d.box("metal5", left + side - 1.0, bottom + 20.0, right + 1.0, bottom + 46.0)
-    d.box("metal5", 470.0, 237.0, 490.0, bottom + 1.0)
-    for x in (460.0, 540.0):
-        d.box("metal5", x, bottom + side - 1.0, x + 20.0, 459.0)
-        d.stack(x, 449.0, x + 20.0, 459.0, "metal5", "topmetal2")
-        d.box("topmetal2", x, 449.0, x + 20.0, 461.0)
+    # bottom plates joined across the gaps into one vss sheet
+    for x, y in slots + [REFERENCE_SLOT]:
+        side = 58.0 if (x, y) == REFERENCE_SLOT else UNIT_SIDE
+        if x != COLUMNS[-1]:
+            d.box("metal5", x + side, y + 10.0, x + UNIT_PITCH, y + 56.0)
+        if y != DEC_ROWS[-1]:
+            d.box("metal5", x + 10.0, y + side, x + 48.0, y + UNIT_PITCH)
 
-    # vdd along the resistors, from the supply band beside the steering capacitors
-    d.box("topmetal2", 300.0, bottom - 20.0, 582.0, bottom - 8.7)
-    d.box("topmetal2", 428.0, 249.0, 440.0, bottom - 19.0)
+    # vss of the transistor block's ties
+    vx, vy = nets["vss"]
+    d.box("metal5", vx - 5.0, vy, COLUMNS[0] + 1.0, vy + 3.7)
 
 
 def step_capacitors(d, nets):
-    # steering gate rf ground above the supply band, bottom plates tapped down to it
-    # the taps of the two western units keep clear of rdq's stack at x 200
-    for x, tap in ((170.0, 36.0), (232.0, 36.0), (300.0, 30.0), (364.0, 30.0)):
-        mim(d, x, 262.0, 58.0)
-        d.box("metal5", x + tap, 245.0, x + tap + 20.0, 262.0)
-        d.stack(x + tap, 245.0, x + tap + 20.0, 253.0, "metal5", "topmetal2")
-    for x in (227.5, 357.5):
-        d.box("topmetal1", x, 284.0, x + 7.0, 294.0)
-    d.box("topmetal1", 289.5, 280.0, 293.5, 290.0)
+    # steering gate rf ground above the supply band, two rows of two, the lower row tapped down to the band
+    for x, y in STEP_UNITS:
+        mim(d, x, y, 58.0)
+    for x in (212.0, 268.0):
+        d.box("metal5", x, 245.0, x + 16.0, 262.0)
+        d.stack(x, 245.0, x + 16.0, 253.0, "metal5", "topmetal2")
+    for x in (205.0, 267.0):
+        d.box("metal5", x, 319.0, x + 20.0, 325.0)
+    for y in (284.0, 346.0):
+        d.box("topmetal1", 227.5, y, 234.5, y + 10.0)
+    for x in (190.0, 252.0):
+        d.box("topmetal1", x, 319.0, x + 10.0, 325.0)
 
-    # gstep north between the output coupling and the supply decoupling, under the vdd riser
+    # gstep north between the output coupling and the rf ground
     gx, gy = nets["gstep"]
-    d.box("topmetal1", gx - 0.5, gy, 297.0, gy + 3.5)
-    d.box("topmetal1", 293.0, gy, 297.0, 290.0)
-    d.box("topmetal1", 293.0, 276.0, 300.5, 290.0)
+    d.box("topmetal1", gx - 0.5, gy, 310.0, gy + 3.5)
+    d.box("topmetal1", 306.0, gy, 310.0, 290.0)
+    d.box("topmetal1", 289.5, 280.0, 310.0, 290.0)
+
+
+def supply_damper(d):
+    # each unit's rppd below it, vdd end on its row's band and the other end up into the top plate
+    for bottom, xs in DAMPER_ROWS:
+        for x in xs:
+            mim(d, x, bottom, UNIT_SIDE)
+            rx = x + 8.0
+            rppd(d, rx, bottom - 8.0, DAMPER_W, 0.5)
+            d.box("metal1", rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.13)
+            d.stack(rx, bottom - 11.5, rx + DAMPER_W, bottom - 8.7, "metal1", "topmetal2")
+            d.box("metal1", rx, bottom - 7.37, rx + DAMPER_W, bottom - 4.0)
+            d.stack(rx, bottom - 6.8, rx + DAMPER_W, bottom - 4.0, "metal1", "topmetal1")
+            d.box("topmetal1", rx, bottom - 6.8, rx + DAMPER_W, bottom + 2.0)
+        d.box("topmetal2", xs[0], bottom - 20.0, xs[-1] + UNIT_SIDE, bottom - 8.7)
+        for x in xs[:-1]:
+            d.box("metal5", x + UNIT_SIDE, bottom + 10.0, x + UNIT_PITCH, bottom + 56.0)
+
+    # vss: first row onto the rf ground's sheet, second row onto the first
+    (first, over_grid), (second, over_first) = DAMPER_ROWS
+    for x in over_grid:
+        if x in COLUMNS:
+            d.box("metal5", x + 24.0, DEC_ROWS[-1] + UNIT_SIDE, x + 60.0, first)
+    for x in over_first:
+        d.box("metal5", x + 40.0, first + UNIT_SIDE, x + 60.0, second)
+
+    # second row's band fed from the western strap
+    d.box("topmetal2", COLUMNS[0] + STRAP[0], first - 8.7, COLUMNS[0] + STRAP[1], second - 20.0)
+
+    # vss leads to the north pads
+    pad_edge = FRAME_H - PAD
+    for cx in NORTH_PADS:
+        d.box("metal5", cx - 12.0, first + UNIT_SIDE - 6.0, cx + 12.0, pad_edge - 1.0)
+        d.stack(cx - 12.0, first + UNIT_SIDE + 2.0, cx + 12.0, pad_edge - 1.0, "metal5", "topmetal2")
+        d.box("topmetal2", cx - 12.0, first + UNIT_SIDE + 2.0, cx + 12.0, pad_edge + 1.0)
 
 
 def load_and_bias_capacitors(d, nets):
     bx = nets["bx"]
 
-    # output coupling, two units, tops on out
-    mim(d, bx, 152.0, 58.0)
-    mim(d, bx + 62.0, 152.0, 58.0)
+    # output coupling, two units standing on the out strap at a pitch that takes sides up to 66 um
+    pitch = 68.0
+    for x in (bx, bx + pitch):
+        mim(d, x, 152.0, COUT_SIDE)
     x1, x2, y = nets["out"]
-    d.box("topmetal1", x1, y, x2, 152.5)
+    d.box("topmetal1", x1, y, x2, 154.0)
     d.label("topmetal1", "out", x1 + 40.0, y + 5.0)
-    d.box("metal5", bx + 58.0, 175.0, bx + 62.0, 180.0)
-    d.label("metal5", "rfout", bx + 60.0, 177.5)
+    d.box("metal5", bx + 48.0, 175.0, bx + pitch + 0.5, 180.0)
+    d.label("metal5", "rfout", bx + pitch - 1.0, 177.5)
 
-    # ct across the coil
-    mim(d, 176.0, 216.0, 20.0)
-    d.box("topmetal1", 180.0, 209.0, 190.0, 217.0)
-    d.box("metal5", 185.0, 236.0, 195.0, 252.0)
-    d.stack(185.0, 244.0, 195.0, 252.0, "metal5", "topmetal2")
+    # ct across the coil, standing above cout with its top plate tapped down into cout's
+    # and its bottom plate led west to the vdd end of rcas
+    mim(d, 176.0, 222.0, CT_SIDE)
+    d.box("topmetal1", 180.0, 199.0, 190.0, 224.0)
+    d.box("metal5", 164.5, 224.0, 177.0, 252.0)
 
     # rdq, out below and vdd above
-    rppd(d, 200.0, 218.0, 2.0, 4.0)
-    d.box("metal1", 200.0, 214.0, 202.0, 217.87)
-    d.stack(200.0, 214.0, 202.0, 217.2, "metal1", "topmetal1")
-    d.box("topmetal1", 200.0, 209.0, 202.0, 217.2)
-    d.box("metal1", 200.0, 222.13, 202.0, 226.0)
-    d.stack(200.0, 222.8, 202.0, 226.0, "metal1", "metal5")
-    d.box("metal5", 200.0, 222.8, 202.0, 252.0)
-    d.stack(199.5, 244.5, 202.5, 252.0, "metal5", "topmetal2")
+    rx, ry = 205.0, 224.0
+    rppd(d, rx, ry, RDQ_WIDTH, RDQ_LENGTH)
+    d.box("metal1", rx, ry - 4.0, rx + RDQ_WIDTH, ry - 0.13)
+    d.stack(rx, ry - 4.0, rx + RDQ_WIDTH, ry - 0.7, "metal1", "topmetal1")
+    d.box("topmetal1", rx, 199.0, rx + RDQ_WIDTH, ry - 0.7)
+    head = ry + RDQ_LENGTH
+    d.box("metal1", rx, head + 0.13, rx + RDQ_WIDTH, head + 4.0)
+    d.stack(rx, head + 0.7, rx + RDQ_WIDTH, head + 4.0, "metal1", "metal5")
+    d.box("metal5", rx, head + 0.7, rx + RDQ_WIDTH, 252.0)
+    d.stack(rx - 0.5, 244.5, rx + RDQ_WIDTH + 0.5, 252.0, "metal5", "topmetal2")
 
     # cascode gate filter
     mim(d, 105.0, 180.0, 58.0)
@@ -500,7 +564,7 @@ def load_and_bias_capacitors(d, nets):
     d.box("metal1", 164.5, 219.53, 166.5, 223.0)
     d.stack(164.5, 220.1, 166.5, 223.0, "metal1", "metal5")
     d.box("metal5", 164.5, 220.1, 166.5, 252.0)
-    d.stack(164.0, 244.5, 167.0, 252.0, "metal5", "topmetal2")
+    d.stack(164.0, 244.5, 174.0, 252.0, "metal5", "topmetal2")
     d.box("metal5", 110.0, 238.0, 120.0, 252.0)
     d.stack(110.0, 244.0, 120.0, 252.0, "metal5", "topmetal2")
 
@@ -524,12 +588,13 @@ def load_and_bias_capacitors(d, nets):
 def pads_and_ladder(d):
     for net, cy in (("ina", 500.0), ("inm", 410.0), ("c2return", 320.0), ("inm", 230.0), ("ing", 140.0)):
         bondpad(d, net, PAD / 2, cy)
-    for net, cx in (("src", 175.0), ("src", 265.0), ("vss", 355.0), ("vss", 445.0), ("vss", 560.0)):
+    south = (("src", 175.0), ("src", 265.0), ("vss", 355.0), ("vss", 445.0), ("vss", FRAME_W - PAD / 2))
+    for net, cx in south:
         bondpad(d, net, cx, PAD / 2)
     for cy in (140.0, 230.0):
-        bondpad(d, "vdd", 560.0, cy)
-    for cx in (470.0, 560.0):
-        bondpad(d, "vss", cx, 540.0 - PAD / 2)
+        bondpad(d, "vdd", FRAME_W - PAD / 2, cy)
+    for cx in NORTH_PADS:
+        bondpad(d, "vss", cx, FRAME_H - PAD / 2)
 
     # ing into the dc block's top plate
     d.box("topmetal2", 80.0, 120.0, 94.0, 135.0)
@@ -564,22 +629,21 @@ def pads_and_ladder(d):
     d.box("topmetal2", 80.0, 465.0, 92.0, 478.0)
     d.box("topmetal1", 80.5, 465.0, 111.0, 478.0)
 
-    # src strap, vss leads up to the ground wiring
+    # src strap
     d.box("topmetal2", 168.0, PAD, 305.0, BLOCK_Y - 1.25)
-    for x1, x2 in ((320.0, 390.0), (410.0, 480.0), (525.0, 595.0)):
-        d.box("topmetal2", x1, PAD, x2, 91.0)
-        d.stack(x1, 81.0, x2, 91.0, "metal5", "topmetal2")
-    for join in (330.0, 440.0):
-        d.box("metal5", join, 91.0, join + 20.0, 98.5)
 
-    # corner ground pad joined to its neighbour's lead
-    d.box("topmetal2", 480.0, PAD, 525.0, 91.0)
-    d.box("metal5", 480.0, 81.0, 525.0, 91.0)
+    # south vss pads joined along the pad row and tapped up into the rf ground's sheet
+    ground = [cx for net, cx in south if net == "vss"]
+    for cx in ground:
+        d.stack(cx - 35.0, 81.0, cx + 35.0, 91.0, "metal5", "topmetal2")
+    d.box("topmetal2", ground[0] - 35.0, PAD, ground[-1] + 35.0, 91.0)
+    d.box("metal5", ground[0] - 35.0, 81.0, ground[-1] + 35.0, 91.0)
+    for x in COLUMNS:
+        d.box("metal5", x + 10.0, 90.0, x + 48.0, DEC_ROWS[0] + 0.5)
 
-    # vdd bands
-    d.box("topmetal2", BLOCK_X + 106.0, BLOCK_Y + 9.6, 520.0, BLOCK_Y + 26.4)
-    d.box("topmetal2", 105.0, 244.0, 520.0, 254.0)
-    d.box("topmetal2", 290.0, BLOCK_Y + 9.6, 296.0, 254.0)
+    # vdd bands from the east pads, the southern one over the drains of m2 and m3
+    d.box("topmetal2", BLOCK_X + 106.0, BLOCK_Y + 9.6, FRAME_W - PAD + 1.0, BLOCK_Y + 26.4)
+    d.box("topmetal2", 105.0, 244.0, FRAME_W - PAD + 1.0, 254.0)
 
 
 def main():
@@ -591,7 +655,8 @@ def main():
     drawing = Drawing()
     nets = transistor_block(drawing)
     mode_driver(drawing, nets)
-    east_capacitors(drawing, nets)
+    reference_capacitor(drawing, nets)
+    rf_ground(drawing, nets)
     step_capacitors(drawing, nets)
     supply_damper(drawing)
     load_and_bias_capacitors(drawing, nets)

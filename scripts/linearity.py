@@ -25,8 +25,8 @@ MODES = {"hg": ("high gain", 0), "lg": ("low gain", 1)}
 LEVELS_DBM = (-25, -15)
 LOAD_RESISTANCE = 50.0
 
-# the kit's tolerances for a two-tone transient, checked in each run's option listing
-TOLERANCES = {"reltol": 1e-5, "vntol": 1e-9, "abstol": 1e-13}
+# the twotone deck's tolerances, checked in each run's option listing
+TOLERANCES = {"reltol": 1e-5, "vntol": 1e-9, "abstol": 1e-12}
 MAX_STEP = 2e-12
 
 # the spline's sample spacing, far below the 2 ps step, so that it adds no product of its own
@@ -178,11 +178,13 @@ def run_tones(folder) -> Tones:
     if printed["tsettle"] < printed["ttight"]:
         raise LinearityError(f"{log_path}: the window starts before the tolerances are tightened")
 
+    # the mixer's input returns to the chip's ground, so the output is taken across the port
     plot = rawfile.read(folder / RAW)
     time = plot["time"]
-    values = plot["v(rfout)"]
-    if np.iscomplexobj(values):
-        raise rawfile.RawfileError(f"{plot.path}: v(rfout) is complex, not a transient")
+    output, ground = plot["v(rfout)"], plot["v(vsschip)"]
+    if np.iscomplexobj(output) or np.iscomplexobj(ground):
+        raise rawfile.RawfileError(f"{plot.path}: v(rfout) or v(vsschip) is complex, not a transient")
+    values = output - ground
     start = printed["tsettle"]
     return intermodulation(time, values, printed["f1"], printed["f2"], start, printed["twindow"],
                            printed["pin"])
@@ -289,10 +291,12 @@ def record(results: dict[str, list[Tones]], model: dict[str, float], run: str, s
     text = ["Two-tone linearity", "==================", ""]
     text.append(
         f"The whole LNA (cells/gurla.sp with the {netlist} gurla_core, the board, bonds and load coil attached) is"
-        " driven by two equal tones through the 50 ohm source, with the supply, IREF, MODE and port 2 load of"
-        f" benches/sp.sp. The tones are at {f1 / 1e9:g} and {f2 / 1e9:g} GHz, so the third-order products fall at"
+        " driven by two equal tones through the 50 ohm input port, with the supply, IREF, MODE, output port and"
+        " mixer switch of benches/fixture.sp. The output port and the switch return to the chip's ground"
+        " (VSSCHIP), and the output is read across the port."
+        f" The tones are at {f1 / 1e9:g} and {f2 / 1e9:g} GHz, so the third-order products fall at"
         f" {(2 * f1 - f2) / 1e9:g} and {(2 * f2 - f1) / 1e9:g} GHz. The transient runs with a 2 ps step. After its"
-        f" first {settings['ttight'] * 1e9:g} ns it runs with reltol 1e-5, vntol 1e-9 and abstol 1e-13, which each"
+        f" first {settings['ttight'] * 1e9:g} ns it runs with reltol 1e-5, vntol 1e-9 and abstol 1e-12, which each"
         f" run's option listing must show. The first {settings['ttight'] * 1e9:g} ns run at the header's tolerances,"
         " because at the tighter ones the first step from the operating point can stop with a timestep too small."
         " The first"

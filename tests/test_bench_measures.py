@@ -36,10 +36,11 @@ def test_tone_gain_of_a_pad(tmp_path):
     assert code == 0, log
     values = printed(log)
 
-    # 6.00 dB pad at full source, then the source at a half and at three quarters
-    assert values["gain_hg_db"] == pytest.approx(-6.00, abs=0.02)
-    assert values["gain_lg_db"] == pytest.approx(-12.02, abs=0.02)
-    assert values["gain_hg_return_db"] == pytest.approx(-8.50, abs=0.02)
+    # a third of the pad's open-circuit output across the port, at full source, a half and three quarters;
+    # read at rfout alone it would be two thirds, 6 dB more
+    assert values["gain_hg_db"] == pytest.approx(20 * math.log10(1 / 3), abs=0.03)
+    assert values["gain_lg_db"] == pytest.approx(20 * math.log10(0.5 / 3), abs=0.03)
+    assert values["gain_hg_return_db"] == pytest.approx(20 * math.log10(0.75 / 3), abs=0.03)
     assert values["vcas_min"] == pytest.approx(0.6, abs=0.01)
 
 
@@ -49,10 +50,45 @@ def test_tone_gain_without_output_fails(tmp_path):
     assert re.search(r"(?i)error|no such vector", log)
 
 
+def test_tone_gain_without_chip_ground_fails(tmp_path):
+    code, log = run_case("tone_pad.sp", "tran.sp", tmp_path, lambda text: text.replace("vsschip", "vssboard"))
+    assert "gain_hg_db" not in printed(log)
+    assert re.search(r"(?i)error|no such vector", log)
+
+
+def test_tone_gain_without_mode_driver_fails(tmp_path):
+    # ngspice goes on after an alter that finds no source, and signoff voids a run on its error line
+    code, log = run_case("tone_pad.sp", "tran.sp", tmp_path, lambda text: text.replace("vmode modesrc", "vother modesrc"))
+    assert re.search(r"(?m)^Error: no such device or model name vmode$", log)
+
+
 def test_tone_gain_without_return_window_fails(tmp_path):
     code, log = run_case("tone_pad.sp", "tran.sp", tmp_path, lambda text: text.replace(".tran 5p 140n", ".tran 5p 110n"))
     assert "gain_hg_return_db" not in printed(log)
     assert "stopped short" in log
+
+
+@pytest.mark.parametrize("celsius, expected_db", [(16.85, 6.00), (85, 6.70)])
+def test_noise_figure_of_a_pad_between_ports(post, figures, tmp_path, celsius, expected_db):
+    # the ports add no noise, so a matched pad at T has F = 1 + (L - 1) T / T0, as from noiseless resistors
+    code, log = run_case("pad_ports.sp", "noise.sp", tmp_path, lambda text: text.replace(".temp 16.85", f".temp {celsius}"))
+    assert code == 0, log
+    done = post("noise", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    exact_db = 10 * math.log10(1 + (10 ** 0.6 - 1) * (celsius + 273.15) / 290)
+    assert exact_db == pytest.approx(expected_db, abs=0.01)
+    for name in ("nf_hg_max_db", "nf_2p1_db", "nf_2p4_db", "nf_2p7_db"):
+        assert values[name] == pytest.approx(exact_db, abs=1e-4)
+
+
+def test_noise_figure_without_input_port_fails(post, tmp_path):
+    # ngspice refuses the analysis with port 2 alone, so no spectrum is written
+    code, log = run_case("pad_ports.sp", "noise.sp", tmp_path, lambda text: text.replace("vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "rsrc rfin 0 50"))
+    assert not (tmp_path / "noise_hg.raw").exists()
+    done = post("noise", tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "noise_hg.raw: no such file" in done.stderr
 
 
 def test_supply_power_of_a_load(tmp_path):
@@ -114,6 +150,12 @@ def test_bias_step_without_bond_current_fails(tmp_path):
     code, log = run_case("bias_first_order.sp", "bias.sp", tmp_path, lambda text: text.replace("lbsrc2 src", "lother src"))
     assert "settling_ns" not in printed(log)
     assert re.search(r"(?i)error|no such vector", log)
+
+
+def test_bias_step_without_reference_source_fails(tmp_path):
+    code, log = run_case("bias_first_order.sp", "bias.sp", tmp_path, lambda text: text.replace("iref 0 iref 100u", "iother 0 iref 100u"))
+    assert re.search(r"(?m)^Error: no such device or model name iref$", log)
+    assert "settling_ns" not in printed(log)
 
 
 def test_bias_step_of_a_short_run_fails(tmp_path):

@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gurla import fit, model, rawfile
+from gurla import coil, fit, model, rawfile
 from gurla.model import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "fit_core.spice"
+FIXTURE = ROOT / "benches" / "fixture.sp"
 
 KNOWN = Device(gm=72e-3, gds=4.4e-3, cgs=152e-15, cgd=99e-15, gmb=9.2e-3, cgb=3.8e-15,
                csb=52e-15, cdb=41e-15, tau=0.41e-12)
@@ -36,6 +37,11 @@ def edited(tmp_path, replace_lines=None, drop=(), add=()):
 
 # netlist reader
 
+DECOUPLING = [f"X{number}" for number in range(43, 55)]
+DAMPER_RESISTORS = ["X28", "X30", "X32", "X34", "X55", "X57", "X59", "X61", "X63", "X65"]
+DAMPER_CAPACITORS = ["X29", "X31", "X33", "X35", "X56", "X58", "X60", "X62", "X64", "X66"]
+
+
 def test_groups_and_parts_found_by_their_nets():
     netlist = fit.read_netlist(CASE)
     assert netlist.ports == ("ina", "inm", "ing", "src", "c2return", "out", "rfout", "mode", "iref",
@@ -53,8 +59,8 @@ def test_groups_and_parts_found_by_their_nets():
         "driver": ["X10", "X11", "X12", "X13"], "bias": ["X7", "X8", "X41", "X42"], "dummies": ["X9"],
         "c1": ["X14"], "c2": ["X15"], "cdc": ["X16"], "cex": ["X17"], "ct": ["X18"],
         "cout": ["X19", "X20"], "ccas": ["X21"], "cg": ["X22", "X23", "X39", "X40"], "cref": ["X24"],
-        "cdec": ["X25", "X26", "X27"], "rdq": ["X36"], "rb": ["X37"], "rcas": ["X38"],
-        "rdamp": ["X28", "X30", "X32", "X34"], "cdamp": ["X29", "X31", "X33", "X35"],
+        "cdec": ["X25", "X26", "X27", *DECOUPLING], "rdq": ["X36"], "rb": ["X37"], "rcas": ["X38"],
+        "rdamp": DAMPER_RESISTORS, "cdamp": DAMPER_CAPACITORS,
     }
     assert sum(len(items) for items in roles.values()) == len(netlist.instances)
 
@@ -105,25 +111,25 @@ OLD_STEP_GATE = {name: case_line(name).replace("gstep", "xstep_gstep") for name 
     ({"drop": [".ends"]}, "not closed"),
     ({"drop": ["X13"]}, "no sg13_lv_pmos of the mode driver from xstep_modeb to gstep"),
     ({"drop": ["X22", "X23", "X39", "X40"]}, "gstep and vdd"),
-    ({"drop": ["X26"]}, "2 undamped supply decoupling units, 3 expected"),
-    ({"add": ["X43 vdd vss cap_cmim l=66u w=66u"]}, "4 undamped supply decoupling units"),
-    ({"drop": ["X30", "X31"]}, "3 damper units, 4 expected"),
-    ({"drop": ["X30"]}, "3 damper units, 4 expected"),
+    ({"drop": ["X26"]}, "14 undamped supply decoupling units, 15 expected"),
+    ({"add": ["X90 vdd vss cap_cmim l=66u w=66u"]}, "16 undamped supply decoupling units"),
+    ({"drop": ["X30", "X31"]}, "9 damper units, 10 expected"),
+    ({"drop": ["X30"]}, "9 damper units, 10 expected"),
     ({"drop": ["X31"]}, "damper net net_380_342_5 holds X30, where"),
     ({"drop": ["X30"],
-      "add": ["X43 vdd damp9 vss rppd l=0.5u w=8u", "X44 damp9 vss cap_cmim l=66u w=66u"]},
+      "add": ["X90 vdd damp19 vss rppd l=0.5u w=4u", "X91 damp19 vss cap_cmim l=66u w=66u"]},
      "no part of the model: X31 cap_cmim on net_380_342_5 vss$"),
-    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("vdd", "vss", 1)}}, "3 damper units"),
+    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("vdd", "vss", 1)}}, "9 damper units"),
     ({"replace_lines": {"X31": DAMPER_CAPACITOR.replace("vss", "vdd")}}, "damper net net_380_342_5"),
-    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("w=8u", "w=4u")}},
-     "damper resistors X28, X30, X32, X34 differ in size"),
+    ({"replace_lines": {"X30": DAMPER_RESISTOR.replace("w=4u", "w=8u")}},
+     f"damper resistors {', '.join(DAMPER_RESISTORS)} differ in size"),
     ({"replace_lines": {"X31": DAMPER_CAPACITOR.replace("66u", "58u")}}, "damper capacitors .* differ"),
-    ({"add": ["X43 net_380_342_5 vss cap_cmim l=66u w=66u"]},
-     "damper net net_380_342_5 holds X30, X31, X43"),
-    ({"add": ["X43 dec_a vss vss rppd l=0.5u w=50u", "X44 vdd dec_a cap_cmim l=66u w=66u"]},
-     "no part of the model: X43 rppd on dec_a vss vss; X44 cap_cmim on vdd dec_a"),
-    ({"add": ["X43 iref gstep vss vss sg13_lv_nmos w=1.56u l=0.13u"]}, "no part of the model: X43"),
-    ({"add": ["X43 vdd vss vss rppd l=0.5u w=8u"]}, "no part of the model: X43 rppd on vdd vss vss"),
+    ({"add": ["X90 net_380_342_5 vss cap_cmim l=66u w=66u"]},
+     "damper net net_380_342_5 holds X30, X31, X90"),
+    ({"add": ["X90 dec_a vss vss rppd l=0.5u w=50u", "X91 vdd dec_a cap_cmim l=66u w=66u"]},
+     "no part of the model: X90 rppd on dec_a vss vss; X91 cap_cmim on vdd dec_a"),
+    ({"add": ["X90 iref gstep vss vss sg13_lv_nmos w=1.56u l=0.13u"]}, "no part of the model: X90"),
+    ({"add": ["X90 vdd vss vss rppd l=0.5u w=4u"]}, "no part of the model: X90 rppd on vdd vss vss"),
     ({"replace_lines": {"X36": "X36 vdd out vdd rppd l=4u w=2u"}}, "between out and vdd"),
 ], ids=["coil", "resistor", "number", "model", "parameter", "no_m1", "no_m3", "old_step_gate",
         "no_cex", "no_ends", "no_driver_pmos", "no_cg", "decoupling_short", "decoupling_over",
@@ -147,8 +153,8 @@ def test_unit_counts_follow_the_core_cell():
                  if line[4:5] == ["rppd"] and line[1] == "vdd" and line[3] == "vss"]
     dampers = [line for line in words if line[-3:-2] == ["cap_cmim"] and line[2] == "vss"
                and line[1] in {resistor[2] for resistor in resistors}]
-    assert len(decoupling) == fit.DECOUPLING_UNITS == 3
-    assert len(resistors) == len(dampers) == fit.DAMPER_UNITS == 4
+    assert len(decoupling) == fit.DECOUPLING_UNITS == 15
+    assert len(resistors) == len(dampers) == fit.DAMPER_UNITS == 10
 
 
 def test_missing_netlist_or_cell(tmp_path):
@@ -179,9 +185,9 @@ def test_blocks_deck_copies_the_fingers(tmp_path):
     driver = lines.index(".subckt fit_driver gstep mode vdd vss")
     assert lines[driver + 1:driver + 5] == [item.line for item in fit.driver(netlist)]
 
-    # seven distinct capacitor sizes, seven resistors driven 10 mV past their bias
+    # seven distinct capacitor sizes, thirteen resistors driven 10 mV past their bias
     assert len(probes.capacitor_sizes) == 7
-    assert [name for name, _ in probes.resistors] == ["rdq", "rb", "rcas"] + ["rdamp"] * 4
+    assert [name for name, _ in probes.resistors] == ["rdq", "rb", "rcas"] + ["rdamp"] * 10
     rdq = dict(probes.resistors)["rdq"]
     assert rdq == pytest.approx(1.1996 - 1.163 + 0.01, rel=1e-12)
     for name, across in probes.resistors[1:]:
@@ -189,7 +195,7 @@ def test_blocks_deck_copies_the_fingers(tmp_path):
 
     # the dampers' own nets sit at vdd, from the chip's vss
     levels = {line.split()[0]: float(line.split()[4]) for line in lines if line.startswith("vres")}
-    for index in range(3, 7):
+    for index in range(3, 13):
         assert levels[f"vres{index}a"] == pytest.approx(1.1994 + 0.005, abs=1e-12)
         assert levels[f"vres{index}b"] == pytest.approx(1.1994 - 0.005, abs=1e-12)
 
@@ -215,13 +221,106 @@ def test_blocks_deck_copies_the_fingers(tmp_path):
                                                         if line.startswith(("dc ", "noise ", "ac ")))
 
 
-def test_lna_deck_includes_the_corner_and_the_top(tmp_path):
-    text = fit.lna_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+def test_lna_deck_includes_the_corner_the_top_and_the_fixture(tmp_path):
+    text = fit.lna_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "gurla_ld.spice")
     lines = text.splitlines()
-    assert lines[1:4] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
-                          f".include {ROOT / 'cells' / 'gurla.sp'}"]
-    assert "xdut rfin rfout mode iref vdd 0 gurla" in lines
+    included = [tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "gurla_ld.spice",
+                ROOT / "cells" / "gurla.sp"]
+    assert lines[1:5] == [f".include {path}" for path in included]
+    assert f".include {FIXTURE}" in lines
+
+    # the fixture holds the lna, its supplies and port 2; the deck sets its parameters at the model's
+    # bonds and drives port 1
+    assert ".param lowgain=0 lsrc=4.9e-10 lreturn=5e-10 lsupply=1e-09 padx=0" in lines
+    assert lines.index(".param lowgain=0 lsrc=4.9e-10 lreturn=5e-10 lsupply=1e-09 padx=0") \
+        < lines.index(f".include {FIXTURE}")
+    assert "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50" in lines
+    assert not any(line.startswith(("xdut", "vp2", "xmix", "vdd ")) for line in lines)
+    assert lines.count("let op_vss = v(vsschip)") == 2
     assert sum(line.startswith("write op_") for line in lines) == 2
+
+
+def test_mixer_switch_of_the_blocks_deck_matches_the_fixture():
+    fixture = next(line.split() for line in FIXTURE.read_text().splitlines() if line.startswith("xmix "))
+    blocks = next(line.split() for line in (fit.TEMPLATES / "blocks.sp").read_text().splitlines()
+                  if line.startswith("xmixer "))
+    assert blocks[5:] == fixture[5:]
+    assert blocks[1:5] == ["0", "mixer", "0", "0"]
+
+
+# drawn load coil
+
+def write_coil(folder):
+    # round values in the form that gurla.coil writes build/coil: the inductor2 model, which a header
+    # includes, and the coil's cell beside it. the netlist holds the core alone, as signoff gives it
+    drawn = coil.Coil("gurla_ld", "round values", 14e-6, 2.1e-6, 278.4e-6, 2, [], 0.0, {})
+    ladder = coil.Ladder(2.35e-9, {"tm2": 1.6, "tm1": 0.28}, {"tm2": np.full(4, 0.4), "tm1": np.full(4, 0.1)},
+                         np.array([6e9, 1.5e10, 4e10, 1.6e11]), 21e-15)
+    written = coil.WrittenCoil(drawn, ladder, 217e-15, 716.0, 74e-15, False)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inductor2.sp").write_text(coil.inductor2_netlist([(drawn, ladder)], [drawn.source]))
+    header = folder / "header.spice"
+    header.write_text(f'* tt\n.param tm1_rs=0.018\n.include "{folder / "inductor2.sp"}"\n')
+    (folder / "gurla_ld.spice").write_text(coil.cell_netlist(drawn, written))
+    netlist = folder / "cells.spice"
+    netlist.write_text(CASE.read_text())
+    return header, netlist
+
+
+def load_coil(folder):
+    return fit.load_coil(write_coil(folder)[0], 0.018, 0.011)
+
+
+def test_load_coil_from_the_files_that_the_header_names(tmp_path):
+    load = load_coil(tmp_path)
+    assert (load.tm1_rs, load.tm2_rs) == (0.018, 0.011)
+    assert load.drawn.ladder.inductance == pytest.approx(2.35e-9, rel=1e-12)
+    assert load.drawn.substrate_resistance == pytest.approx(716.0, rel=1e-12)
+    files = fit.coil_files(tmp_path / "header.spice")
+    assert files == (tmp_path / "inductor2.sp", tmp_path / "gurla_ld.spice")
+
+    # an include relative to the header's folder
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include inductor2.sp\n")
+    assert fit.load_coil(header, 0.018, 0.011).drawn.oxide == load.drawn.oxide
+
+
+def test_netlist_reads_the_core_alone_among_other_cells(tmp_path):
+    _, netlist = write_coil(tmp_path)
+    other = (".subckt gurla_ld la lb vss\nxl la lb vss inductor2 w=14u s=2.1u d=278.4u nr_r=2\n"
+             ".ends gurla_ld\n")
+    netlist.write_text(other + CASE.read_text() + other)
+    found = fit.read_netlist(netlist)
+    assert found.ports == fit.read_netlist(CASE).ports
+    assert len(found.instances) == len(fit.read_netlist(CASE).instances)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_include", "0 includes of inductor2.sp, one expected"),
+    ("two_includes", "2 includes of inductor2.sp, one expected"),
+    ("no_cell", "gurla_ld.spice: no such file"),
+    ("garbled_model", "no parameter lseries"),
+    ("missing_model", "inductor2.sp: no such file"),
+    ("missing_header", "cannot read"),
+])
+def test_load_coil_that_can_not_be_read(tmp_path, case, message):
+    header, _ = write_coil(tmp_path)
+    model_path = tmp_path / "inductor2.sp"
+    if case == "no_include":
+        header.write_text("* tt\n")
+    elif case == "two_includes":
+        header.write_text(header.read_text() + f".include {model_path}\n")
+    elif case == "no_cell":
+        (tmp_path / "gurla_ld.spice").unlink()
+    elif case == "garbled_model":
+        text = model_path.read_text()
+        model_path.write_text(text.replace(".param lseries = {(hit1*", ".param lseries = {(hit1 *"))
+    elif case == "missing_model":
+        model_path.unlink()
+    else:
+        header.unlink()
+    with pytest.raises(fit.FitError, match=message):
+        fit.load_coil(header, 0.018, 0.011)
 
 
 # device fit
@@ -398,7 +497,7 @@ GRID_TERMS = {
     "m3lg": TERMS | {(2, 0, 0): 0.504, (3, 0, 0): 1.113, (1, 1, 0): 0.076},
 }
 GSTEP_RESISTANCE = {"hg": 82.7, "lg": 125.4}
-RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdamp": 24.97}
+RESISTANCE = {"rdq": 552.0, "rb": 19945.0, "rcas": 9992.0, "rdamp": 50.2}
 C_MIXER = 63.5e-15
 
 
@@ -520,13 +619,15 @@ def test_blocks_read_back_to_known_values(tmp_path):
         assert measured.resistors[name] == pytest.approx([value] * len(parts[name]), rel=1e-9)
     assert measured.c_mixer == pytest.approx(C_MIXER, rel=1e-9)
 
-    # the model's parameters: the units of each group together, the four damper units as one branch
-    parameters = fit.parameters(measured, fit.wiring(netlist), 300.15)
+    # the model's parameters: the units of each group together, the ten damper units as one branch
+    load = load_coil(tmp_path / "coil")
+    parameters = fit.parameters(measured, fit.wiring(netlist), load, 300.15)
     model.check(parameters)
+    assert parameters.load_coil is load
     assert parameters.core.cg == pytest.approx(4 * 1.5e-15 * 58 ** 2, rel=1e-9)
-    assert parameters.core.cdec == pytest.approx(3 * 1.5e-15 * 66 ** 2, rel=1e-9)
-    assert parameters.core.cdamp == pytest.approx(4 * 1.5e-15 * 66 ** 2, rel=1e-9)
-    assert parameters.core.rdamp == pytest.approx(24.97 / 4, rel=1e-9)
+    assert parameters.core.cdec == pytest.approx(15 * 1.5e-15 * 66 ** 2, rel=1e-9)
+    assert parameters.core.cdamp == pytest.approx(10 * 1.5e-15 * 66 ** 2, rel=1e-9)
+    assert parameters.core.rdamp == pytest.approx(50.2 / 10, rel=1e-9)
     assert parameters.core.low_gain.m3.gm == pytest.approx(106e-3, rel=0.01)
     assert parameters.core.high_gain.gstep_resistance == pytest.approx(82.7, rel=1e-9)
 
@@ -561,9 +662,16 @@ def test_short_or_incomplete_grid_fails(tmp_path):
 def test_report_gives_the_intercepts_and_every_term(tmp_path):
     folder, netlist, probes, _ = known_folder(tmp_path)
     measured = fit.read_blocks(folder, fit.passives(netlist), probes)
-    fitted = fit.parameters(measured, fit.wiring(netlist), 300.15)
+    fitted = fit.parameters(measured, fit.wiring(netlist), load_coil(tmp_path / "coil"), 300.15)
     transistors = fit.Transistors(14.5, 2.9, 11.6, 13.8, -12.2, -10.5)
     figures = fit.report(fitted, measured, transistors)
+
+    # the coil at the corner, one port from la
+    impedance = model.load_coil_impedance(fitted.load_coil, 300.15, 2.4e9)[0]
+    assert figures["ld_2p4_nh"] == pytest.approx(impedance.imag / (2 * math.pi * 2.4e9) * 1e9, rel=1e-12)
+    assert figures["q_ld_2p4"] == pytest.approx(impedance.imag / impedance.real, rel=1e-12)
+    assert 2.3 < figures["ld_2p4_nh"] < 2.6 and 5 < figures["q_ld_2p4"] < 20
+    assert all(type(value) is float for value in figures.values())
 
     assert figures["iip3_hg_dbm"] == pytest.approx(model.iip3_dbm(fitted, "hg"), abs=1e-12)
     assert figures["iip3_lg_m1_dbm"] == pytest.approx(model.iip3_dbm(fitted, "lg", ("m1",)), abs=1e-12)
@@ -616,7 +724,7 @@ def test_failed_or_missing_log(tmp_path, log, message):
     else:
         path.write_text(log)
     with pytest.raises(fit.FitError, match=message):
-        fit.collect(folder, netlist, probes, 300.15)
+        fit.collect(folder, netlist, probes, load_coil(tmp_path / "coil"), 300.15)
 
 
 def test_operating_point_lacking_a_net(tmp_path):
@@ -649,10 +757,42 @@ def test_command_fails_on_a_netlist_without_m1(tmp_path):
     header.write_text("* tt\n")
     environment = os.environ | {
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_TEMP": "27",
+        "SIGNOFF_TM1_RS": "0.018", "SIGNOFF_TM2_RS": "0.011",
         "SIGNOFF_NETLIST": str(edited(tmp_path, drop=["X0", "X1"])),
     }
     done = run_command(environment)
     assert done.returncode == 1
     assert "no finger of M1" in done.stderr
+    assert done.stdout == ""
+    assert not (tmp_path / "lna.sp").exists()
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_TM1_RS", None, "SIGNOFF_TM1_RS is not set"),
+    ("SIGNOFF_TM2_RS", "", "SIGNOFF_TM2_RS is not set"),
+    ("SIGNOFF_TM2_RS", "0.011ohm", "SIGNOFF_TM2_RS '0.011ohm' is not a number"),
+    ("SIGNOFF_TM1_RS", "-0.018", "SIGNOFF_TM1_RS is -0.018, where a positive finite number"),
+    ("SIGNOFF_TM1_RS", "0", "SIGNOFF_TM1_RS is 0, where a positive finite number"),
+    ("SIGNOFF_TM2_RS", "nan", "SIGNOFF_TM2_RS is nan"),
+    ("SIGNOFF_TEMP", None, "SIGNOFF_TEMP is not set"),
+    ("SIGNOFF_TEMP", "hot", "SIGNOFF_TEMP 'hot' is not a number"),
+    ("SIGNOFF_TEMP", "inf", "SIGNOFF_TEMP is inf"),
+    ("SIGNOFF_HEADER", "header without the coil", "0 includes of inductor2.sp"),
+])
+def test_command_fails_on_a_missing_or_garbled_corner(tmp_path, name, value, message):
+    header, netlist = write_coil(tmp_path)
+    environment = os.environ | {
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_TEMP": "27", "SIGNOFF_TM1_RS": "0.018", "SIGNOFF_TM2_RS": "0.011",
+    }
+    if name == "SIGNOFF_HEADER":
+        header.write_text("* tt\n")
+    elif value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+    done = run_command(environment)
+    assert done.returncode == 1
+    assert message in done.stderr
     assert done.stdout == ""
     assert not (tmp_path / "lna.sp").exists()

@@ -141,7 +141,7 @@ def test_cubic_slopes_between_two_levels(tmp_path):
 
 
 def test_header_tolerances_left_in_force_fail(tmp_path):
-    folder = simulate_logged(tmp_path, {"option reltol=1e-5": "option reltol=1e-4 vntol=1e-9 abstol=1e-13"})
+    folder = simulate_logged(tmp_path, {"option reltol=1e-5": "option reltol=1e-4 vntol=1e-9 abstol=1e-12"})
     with pytest.raises(linearity.LinearityError, match="reltol"):
         linearity.run_tones(folder)
     assert run_post(folder).returncode == 1
@@ -172,6 +172,14 @@ def test_truncated_raw_file_fails(tmp_path):
     with pytest.raises(rawfile.RawfileError, match="truncated"):
         linearity.run_tones(folder)
     assert run_post(folder).returncode == 1
+
+
+def test_output_without_the_chip_ground_fails(tmp_path):
+    folder = simulate_logged(tmp_path, {"write twotone.raw": "write twotone.raw v(rfout)"})
+    with pytest.raises(rawfile.RawfileError, match=r"no vector v\(vsschip\)"):
+        linearity.run_tones(folder)
+    done = run_post(folder)
+    assert done.returncode == 1 and done.stdout == ""
 
 
 def test_missing_log_fails(tmp_path):

@@ -5,7 +5,7 @@ ${subcircuits}
 
 ${circuits}
 
-* mixer switch gate at the port's 0.9 V, as it loads rfout in the sp bench
+* mixer switch gate at the port's 0.9 V, as it loads rfout against the chip's ground in the fixture
 vmixer mixer 0 dc 0.9 ac 1
 xmixer 0 mixer 0 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 

@@ -1,5 +1,6 @@
 first-order response of the bond current to a 10% reference step, time constant 100 ns
-iref 0 iref pwl(0 100u 20n 100u 21n 110u)
+* dc, as in the fixture, and stepped by the bias bench's alter
+iref 0 iref 100u
 rref iref 0 10k
 xdut iref 0 top
 

@@ -29,13 +29,13 @@ X24 iref vss cap_cmim l=58u w=58u
 X25 vdd vss cap_cmim l=66u w=66u
 X26 vdd vss cap_cmim l=66u w=66u
 X27 vss vdd cap_cmim l=66u w=66u
-X28 net_308_342_5 vdd vss rppd l=0.5u w=8u
+X28 net_308_342_5 vdd vss rppd l=0.5u w=4u
 X29 net_308_342_5 vss cap_cmim l=66u w=66u
-X30 vdd net_380_342_5 vss rppd l=0.5u w=8u
+X30 vdd net_380_342_5 vss rppd l=0.5u w=4u
 X31 net_380_342_5 vss cap_cmim l=66u w=66u
-X32 damp3 vdd vss rppd l=0.5u w=8u
+X32 damp3 vdd vss rppd l=0.5u w=4u
 X33 vss damp3 cap_cmim l=66u w=66u
-X34 net_524_342_5 vdd vss rppd l=0.5u w=8u
+X34 net_524_342_5 vdd vss rppd l=0.5u w=4u
 X35 net_524_342_5 vss cap_cmim l=66u w=66u
 X36 vdd out vss rppd l=4u w=2u
 X37 gate iref vss rppd l=39u w=0.5u
@@ -44,6 +44,30 @@ X39 gstep vdd cap_cmim l=58u w=58u
 X40 gstep vdd cap_cmim l=58u w=58u
 X41 xbias_nref gstep iref vss sg13_lv_nmos ad=0.5304p pd=3.8u as=0.2964p ps=1.94u w=1.56u l=0.13u pre_layout=0
 X42 iref gstep xbias_nref vss sg13_lv_nmos ad=0.2964p pd=1.94u as=0.2964p ps=1.94u w=1.56u l=0.13u pre_layout=0
+X43 vdd vss cap_cmim l=66u w=66u
+X44 vss vdd cap_cmim l=66u w=66u
+X45 vdd vss cap_cmim l=66u w=66u
+X46 vdd vss cap_cmim l=66u w=66u
+X47 vdd vss cap_cmim l=66u w=66u
+X48 vss vdd cap_cmim l=66u w=66u
+X49 vdd vss cap_cmim l=66u w=66u
+X50 vdd vss cap_cmim l=66u w=66u
+X51 vdd vss cap_cmim l=66u w=66u
+X52 vss vdd cap_cmim l=66u w=66u
+X53 vdd vss cap_cmim l=66u w=66u
+X54 vdd vss cap_cmim l=66u w=66u
+X55 net_596_342_5 vdd vss rppd l=0.5u w=4u
+X56 net_596_342_5 vss cap_cmim l=66u w=66u
+X57 vdd net_668_342_5 vss rppd l=0.5u w=4u
+X58 net_668_342_5 vss cap_cmim l=66u w=66u
+X59 damp7 vdd vss rppd l=0.5u w=4u
+X60 vss damp7 cap_cmim l=66u w=66u
+X61 net_812_342_5 vdd vss rppd l=0.5u w=4u
+X62 net_812_342_5 vss cap_cmim l=66u w=66u
+X63 vdd net_884_342_5 vss rppd l=0.5u w=4u
+X64 net_884_342_5 vss cap_cmim l=66u w=66u
+X65 damp10 vdd vss rppd l=0.5u w=4u
+X66 vss damp10 cap_cmim l=66u w=66u
 Cw0 gate src 30f
 Cw1 src gate 8.5e-15
 Cw2 x gstep 0.1p

@@ -14,10 +14,13 @@ vtone1 tone 0 sin(0 {emf} {f1})
 vtone2 sig tone sin(0 {emf} {f2})
 rsrc sig in 50
 rin in 0 50
-bamp rfout 0 v={0.9 + a1*v(in) + a3*v(in)*v(in)*v(in)}
-rload rfout 0 50
+bamp rfout vsschip v={0.9 + a1*v(in) + a3*v(in)*v(in)*v(in)}
+rload rfout vsschip 50
 
-.options reltol=1e-5 vntol=1e-9 abstol=1e-13
+* the chip's ground carries 50 mV at f1, as much as the output's tone at -30 dBm, which the load must not see
+vground vsschip 0 sin(0 50m {f1})
+
+.options reltol=1e-5 vntol=1e-9 abstol=1e-12
 .tran 1p {tsettle + twindow} 0 2p
 
 .control
@@ -26,10 +29,10 @@ option reltol=1e-4 vntol=1e-6 abstol=1e-12
 stop when time > $&ttight
 run
 delete all
-option reltol=1e-5 vntol=1e-9 abstol=1e-13
+option reltol=1e-5 vntol=1e-9 abstol=1e-12
 resume
 set filetype=binary
-write twotone.raw v(rfout)
+write twotone.raw v(rfout) v(vsschip)
 option
 print f1 f2 tsettle twindow ttight pin
 .endc

@@ -1,10 +1,15 @@
-* linear small-signal gurla in high gain, with the board, bonds and load coil of the cells
+* linear small-signal gurla in high gain, with the board and bonds of the cells
+* the load coil gurla_ld is written by the test in gurla.coil's form, and the deck that includes this
+* file includes it from its own folder
 .include ../../cells/coils.sp
 .include ../../cells/gurla_match.sp
 
+* top metals' sheet resistance for the load coil, the slow corner's
+.param tm1_rs=0.021 tm2_rs=0.0145
+
 * core values, read by the test
 .param c1=574f c2=1.31p cdc=4.056p cex=80f ct=600f cout=10.09p ccas=5.05p cg=20.18p
-.param cref=5.05p cdec=19.6p rdamp=6.24 cdamp=26.1p rdq=550 rb=20k rcas=10k c_mixer=40f
+.param cref=5.05p cdec=98p rdamp=5.02 cdamp=65.3p rdq=550 rb=20k rcas=10k c_mixer=40f
 .param gstep_resistance=300
 .param w_ina_vss=38f w_inm_vss=101f w_c2return_vss=52f w_ing_vss=40f w_ina_inm=1.9f
 .param w_c2return_inm=11.6f w_gate_ing=5.9f w_gate_src=38.5f w_src_x=27f w_out_x=54.6f
@@ -64,18 +69,42 @@ rdq out vdd {rdq}
 ct out vdd {ct}
 cout out rfout {cout}
 
-* supply decoupling in three units, and the damper in four units, each with 4 rdamp and cdamp/4
-cdec1 vdd vss {cdec/3}
-cdec2 vdd vss {cdec/3}
-cdec3 vdd vss {cdec/3}
-rdamp1 vdd damp1 {4*rdamp}
-cdamp1 damp1 vss {cdamp/4}
-rdamp2 vdd damp2 {4*rdamp}
-cdamp2 damp2 vss {cdamp/4}
-rdamp3 vdd damp3 {4*rdamp}
-cdamp3 damp3 vss {cdamp/4}
-rdamp4 vdd damp4 {4*rdamp}
-cdamp4 damp4 vss {cdamp/4}
+* supply decoupling in fifteen units, and the damper in ten units, each with 10 rdamp and cdamp/10
+cdec1 vdd vss {cdec/15}
+cdec2 vdd vss {cdec/15}
+cdec3 vdd vss {cdec/15}
+cdec4 vdd vss {cdec/15}
+cdec5 vdd vss {cdec/15}
+cdec6 vdd vss {cdec/15}
+cdec7 vdd vss {cdec/15}
+cdec8 vdd vss {cdec/15}
+cdec9 vdd vss {cdec/15}
+cdec10 vdd vss {cdec/15}
+cdec11 vdd vss {cdec/15}
+cdec12 vdd vss {cdec/15}
+cdec13 vdd vss {cdec/15}
+cdec14 vdd vss {cdec/15}
+cdec15 vdd vss {cdec/15}
+rdamp1 vdd damp1 {10*rdamp}
+cdamp1 damp1 vss {cdamp/10}
+rdamp2 vdd damp2 {10*rdamp}
+cdamp2 damp2 vss {cdamp/10}
+rdamp3 vdd damp3 {10*rdamp}
+cdamp3 damp3 vss {cdamp/10}
+rdamp4 vdd damp4 {10*rdamp}
+cdamp4 damp4 vss {cdamp/10}
+rdamp5 vdd damp5 {10*rdamp}
+cdamp5 damp5 vss {cdamp/10}
+rdamp6 vdd damp6 {10*rdamp}
+cdamp6 damp6 vss {cdamp/10}
+rdamp7 vdd damp7 {10*rdamp}
+cdamp7 damp7 vss {cdamp/10}
+rdamp8 vdd damp8 {10*rdamp}
+cdamp8 damp8 vss {cdamp/10}
+rdamp9 vdd damp9 {10*rdamp}
+cdamp9 damp9 vss {cdamp/10}
+rdamp10 vdd damp10 {10*rdamp}
+cdamp10 damp10 vss {cdamp/10}
 
 * wiring and pads, the ladder's pads on the chip ground or, with board_pads=1, on the board ground
 cw1 ina vss {w_ina_vss*(1-board_pads)}
@@ -102,10 +131,11 @@ cw18 vcas x {w_vcas_x}
 cw19 iref vdd {w_iref_vdd}
 .ends
 
-.subckt lna rfin rfout
+* the output and the mixer's gate return to the chip's ground
+.subckt lna rfin rfout vsschip
 xboard rfin ina inm ing src c2return vddchip vsschip 0 0 gurla_match
 xcore ina inm ing src c2return out rfout iref vddchip vsschip linear_core
-xld out vddchip vsschip gurla_coil_chip l=2.5n q=10
-cmixer rfout 0 {c_mixer}
+xld out vddchip vsschip gurla_ld
+cmixer rfout vsschip {c_mixer}
 .ends
 

@@ -1,7 +1,9 @@
 supply power of a resistive load with the lna's probe names
 .param vdd=1.2
+.csparam vdd={vdd}
 
-vdd vdd 0 pwl(0 0 100n {vdd})
+* dc, as in the fixture, and ramped by the power bench's alter
+vdd vdd 0 {vdd}
 xdut vdd 0 top
 
 * 10 mA through two parallel bonds, as through the degeneration bonds

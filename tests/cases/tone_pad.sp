@@ -1,15 +1,20 @@
-tone gain of a matched 6 dB pad, source halved at 35 ns and raised to three quarters at 95 ns
+tone gain of a matched 6 dB pad into the output port, whose return is bonded to the board through 50 ohm
 .param vdd=1.2 ftone=2.4g
 .param emf=6.3246m
+.csparam vdd={vdd}
 .csparam ftone={ftone}
 .csparam emf={emf}
 
+* the source halves while the mode pin is high and drops to three quarters from 95 ns
 vdd vdd 0 {vdd}
-bsig sig 0 v = emf*sin(2*pi*ftone*time)*(time < 35n ? 1 : (time < 95n ? 0.5 : 0.75))
-rsrc sig rfin 50
+vmode modesrc 0 0
+bsig sig 0 v = emf*sin(2*pi*ftone*time)*(time < 95n ? 1 : 0.75)*(1 - 0.5*v(modesrc)/vdd)
+vp1 rfin sig dc 0 portnum 1 z0 50
 xdut rfin rfout vdd 0 padtop
-rload rfout bias2 50
-vbias2 bias2 0 0.9
+
+* the port's 50 ohm and the return's 50 ohm divide the pad's output, so the port sees a third of its emf
+vp2 rfout vsschip dc 0.9 portnum 2 z0 50
+rground vsschip 0 50
 
 .subckt padtop in out vdd vss
 r1 in vss 150.476024
