@@ -39,6 +39,9 @@ def main(benches, root=ROOT):
     print("Every bench once at tt, from `make` (signoff sim; extracted netlists of gurla_core and gurla_ld).")
     print()
     print("\n".join(header + rows))
+    print()
+    print("Every row above ran at tt. The mismatch row's text names 1.08 V, slow, -40 C, where `signoff run`"
+          " holds it; here its 100 samples ran at tt.")
 
 
 if __name__ == "__main__":
