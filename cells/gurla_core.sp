@@ -28,7 +28,8 @@ xdec15 vdd vss cap_cmim w=66u l=66u
 
 * damper for the resonance of the rf ground with the supply and ground bonds near 0.6 GHz
 * 65 pF in ten units, 50 ohm to each (5 ohm in all), about twice the resonance's characteristic impedance;
-* it holds the supply's peak near 5.8 ohm, where the former four units (26 pF) left 10.3 ohm
+* it holds the supply's peak to 5.7 to 6.4 ohm over the corners and modes, where the former four units
+* (26 pF) left 10.3 ohm at tt (doc/side_runs.rst)
 xrdamp1 vdd damp1 vss rppd w=4u l=0.5u
 xrdamp2 vdd damp2 vss rppd w=4u l=0.5u
 xrdamp3 vdd damp3 vss rppd w=4u l=0.5u

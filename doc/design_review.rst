@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had no part in it: once before design work, by hand, and again once the first circuit had landed, against the landed netlists, the kit's decks and a few simulations, looking for what breaks when the core is drawn, extracted and closed over corners and mode changes, and a third time once the extracted core had signed off, looking for thin margins. A reading of the plan against the specification between the two rounds added two cases of its own (A and B). Every case below was taken into the design.
+The plan was reviewed twice by reviewers who had no part in it: once before design work, by hand, and again once the first circuit had landed, against the landed netlists, the kit's decks and a few simulations, looking for what breaks when the core is drawn, extracted and closed over corners and mode changes, a third time once the extracted core had signed off, looking for thin margins, and a fourth time once the margins had landed, against the output's reference and the differential plan. A reading of the plan against the specification between the two rounds added two cases of its own (A and B). Every case below was taken into the design.
 
-The last column names the bench, test or run that covers each case. Unless a row says otherwise, its figures come from the clean-clone CI run of `signoff run` whose table is in the README, on the extracted core with the board, bonds and load coil attached. Figures in the failing-case column are the reviewers' own estimates or runs on the first circuit.
+The last column names the bench, test or run that covers each case. Unless a row says otherwise, its figures come from the clean-clone CI run of `signoff run` whose table is in the README, on the extracted core with the board, bonds and the drawn load coil attached, and the output returned to the chip's VSS. Figures in the failing-case column are the reviewers' own estimates or runs on the first circuit.
 
 First round
 -----------
@@ -21,7 +21,7 @@ First round
      - In low-gain mode the gate of M3 reaches its level only through the driver, so at 2.4 GHz it follows X through Cgs3 and M3 takes far less than three quarters of the current (step near 10 dB with 100 ohm of driver, 4 dB with 1 kOhm).
      - high
      - A 20 pF cap_cmim (four units) holds M3's gate to VDD, about fourteen times Cgs3 (10 pF, the first value, let the gate follow X by a tenth and cost 0.15 dB of step). The driver's last stage runs from VDD, so charging this capacitor does not pull on VCAS.
-     - sp bench, step_db at every corner (12.06 to 12.18 dB). tran bench, lowest v(VCAS) across both mode edges (1.1944 V at tt, 1.0759 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step (8.94 to 9.76 dB over the corners).
+     - sp bench, step_db at every corner (11.85 to 12.16 dB). tran bench, lowest v(VCAS) across both mode edges (1.1935 V at tt, 1.0759 V at slow_cold). The planted fault step_cap removes the capacitor from the cell and the drawing and must fail gain_step (8.61 to 9.36 dB over the corners).
    * - 2
      - At 85 C and -40 C ngspice makes resistor noise at the circuit temperature, so a noise figure read from the source resistor's own noise is false (5.5 dB reads 4.86 dB at slow_hot).
      - medium
@@ -31,17 +31,17 @@ First round
      - At slow_hot and 2.7 GHz the hot ladder and M1's rising share of the noise put NF near 5.2 dB.
      - medium
      - M1 runs at 96 times IREF (ratio 96.97 at tt in the power bench). The on-chip ladder capacitors are MIM, so the ladder's loss is set by the Q 30 coils. Cex is kept small.
-     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (1.92 dB at slow_hot).
+     - noise bench prints NF at 2.1, 2.4 and 2.7 GHz and the greatest across the band, at every corner (1.90 dB at slow_hot).
    * - 4
      - A diode-connected reference sits 0.3 V above X, and drain-induced barrier lowering leaves M1 9 to 13 % short of its ratio.
      - medium
      - Mref is placed under a replica of M2 and takes its gate from the replica's drain, so its drain sits at the level of X. A replica of M3 beside it, its gate on the steering gate, makes the drain follow X in low gain too.
-     - power bench prints the settled ratio I(M1)/IREF (98.41 at tt against 96 by design) and v(X). The sp bench prints both at its operating point at every corner (98.00 to 99.29 in high gain), the low-gain ratio and its change, held by the project row m1_current_modes (-0.82 to +0.91 %).
+     - power bench prints the settled ratio I(M1)/IREF (98.45 at tt against 96 by design) and v(X). The sp bench prints both at its operating point at every corner (98.04 to 99.34 in high gain), the low-gain ratio and its change, held by the project row m1_current_modes (-0.86 to +0.86 %).
    * - 5
      - At slow_cold the cascode's Vgs leaves X near 0.28 V and M1 only 0.1 V above saturation.
      - medium
      - M2 is twice as wide as M1 and M3 six times, which lowers Vgs2.
-     - sp bench prints v(X) at every corner (0.347 V at slow_cold). mc_yield runs at slow_cold. make crossings prints M1's vds less vdsat at every crossing (doc/crossings.rst).
+     - sp bench prints v(X) at every corner (0.348 V at slow_cold). mc_yield runs at slow_cold. make crossings prints M1's vds less vdsat at every crossing (doc/crossings.rst).
    * - 6
      - A single bond to the SRC pad adds 0.5 to 1 nH to a degeneration of about 0.4 nH, which moves the real part to 110 to 171 ohm and loses S11 and S21.
      - high
@@ -94,16 +94,16 @@ Second round
      - signoff simulates every extracted MOS with pre_layout=0, which removes about a third of Cgs, and the extraction adds back only fringe. On the first circuit this alone took S11 in low gain to -6.91 dB at slow_hot.
      - high
      - Cex (now 7.3 um square), Lg, L1, L2 and the src assembly were trimmed together over the four corners on the extracted core, with pre_layout=0 as signoff simulates it and with pre_layout=1 restored on every MOS, so that S11 holds at both ends of the gate-capacitance uncertainty; the last trim moved the first two sections up in frequency (finding 26). The pre_layout=1 runs are a recorded side run.
-     - Every S11 row on the extracted core (worst -12.70 dB in high gain and -12.55 dB in low gain, both at fast_cold). make prelayout writes doc/prelayout.rst, whose worst with pre_layout=1 is -9.64 dB in high gain at tt.
+     - Every S11 row on the extracted core (worst -12.68 dB in high gain and -12.34 dB in low gain, both at slow_hot). make prelayout writes doc/prelayout.rst, whose worst with pre_layout=1 is -9.36 dB in high gain at slow_hot.
    * - 12
      - Once the core is drawn, a fault that deletes M3's gate capacitor from the SPICE alone leaves it in the GDS, so LVS fails instead of gain_step.
      - high
      - The planted fault patches the cell and the layout script together, and its build redraws the GDS.
-     - [[fault]] step_cap in signoff/gurla.toml, which must fail spec:gain_step on the extracted core (without the capacitor the schematic gave 8.1 to 9.5 dB, the extracted core now 8.94 to 9.76 dB).
+     - [[fault]] step_cap in signoff/gurla.toml, which must fail spec:gain_step on the extracted core (without the capacitor the schematic gave 8.1 to 9.5 dB, the extracted core now 8.61 to 9.36 dB).
    * - 13
      - Every bench tied the chip's VSS to the board ground. With 0.1 nH between them the first circuit fell to K 0.82 and S11 -7.1 dB at tt.
      - high
-     - The chip's ground, its supply and C2's return are bonds in cells/gurla_match.sp with K cards between neighbours. C2 has its own pad and down-bond, designed into the shunt section (now C2 1.31 pF, L2 1.72 nH). Both cascode gates are decoupled to VDD. The supply has 20 pF on chip, undamped, with a separate 6.25 ohm, 26 pF damper (finding 20). The ground return is five pads with two down-bonds each.
+     - The chip's ground, its supply and C2's return are bonds in cells/gurla_match.sp with K cards between neighbours. C2 has its own pad and down-bond, designed into the shunt section (now C2 1.31 pF, L2 1.72 nH). Both cascode gates are decoupled to VDD. The supply has 98 pF on chip, undamped, with a separate 5 ohm, 65 pF damper (findings 20 and 28). The ground return is five pads with two down-bonds each.
      - Every row with the return modelled. make side-runs sweeps the ground bond from zero to twice its model value at tt and slow_cold (doc/side_runs.rst).
    * - 14
      - An 80 um TopMetal2 square without the pad marker is no pad to the DRC deck, and the kit's bondpad at its defaults is a stacked octagon of 50 to 55 fF.
@@ -119,12 +119,12 @@ Second round
      - The tran bench toggled MODE once, so the return to high gain, where M3's gate capacitor discharges through the driver's NMOS, was never simulated.
      - low
      - The tran bench runs high, low and high gain again and prints the gain in each window.
-     - Row function_return at every corner (14.39 dB at slow_hot).
+     - Row function_return at every corner (14.76 dB at slow_hot).
    * - 17
      - Mref and its replica form a local loop that nothing stepped.
      - low
      - A bench steps IREF from 100 to 110 uA with a 1 ns edge and measures M1's current. It does not ring, so nothing was mended.
-     - Rows bias_overshoot and bias_settling at slow_cold and fast_cold (0 % overshoot, 541 ns to 1 % at slow_cold).
+     - Rows bias_overshoot and bias_settling at slow_cold and fast_cold (0 % overshoot, 542 ns to 1 % at slow_cold).
    * - 18
      - Cg and Cout are 82 um squares, beyond MIM.g (5625 um2 a device).
      - medium
@@ -139,7 +139,7 @@ Second round
 Third round
 -----------
 
-The third round read the landed netlists, layout and plots of the signed-off core and reran its extracted sp deck at the four corners with one element changed. Findings 22 to 24 concern the drawn load coil and are listed below with it. Findings 25 (the model's coil) and 27 (the differential version) concern parts not built yet and are not listed here.
+The third round read the landed netlists, layout and plots of the signed-off core and reran its extracted sp deck at the four corners with one element changed. Findings 22 to 24 concern the drawn load coil and are listed below with it, and finding 25 (the model's coil) with the fourth round. Finding 27 concerns the differential version, which is not built yet, and is not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +153,13 @@ The third round read the landed netlists, layout and plots of the signed-off cor
    * - 20
      - The step was 11.33 to 11.58 dB, 0.5 to 0.7 dB short of 20 log 4 at every corner, and fell to 10.74 dB at twice the ground-bond inductance. M3 dumps its current into VDD, whose decoupling was damped by 4 ohm a unit, and the load coil returns to that VDD, so VDD was no RF ground at 2.4 GHz.
      - medium
-     - The local decoupling (20 pF in three units) has no series resistor and carries M3's dump current and the load coil's supply end. A separate branch of 26 pF through 6.25 ohm, in four units, damps its ring with the bonds near 1.4 GHz. Two more VSS pads give ten ground bonds, and M3's gate capacitor is 20 pF.
-     - sp bench at every corner: step 12.18, 12.09, 12.06 and 12.16 dB (tt, slow_cold, slow_hot, fast_cold), K at least 3.40 in high gain and 5.35 in low gain. Project row step_centred (11.7 to 12.3 dB at every corner). make side-runs with every ground and supply bond at twice its model value: K at least 3.05 in high gain and 3.81 in low gain at the four corners, step 11.57 to 11.67 dB; supply impedance 3.4 to 3.8 ohm at 2.4 GHz, peak 7.4 to 8.7 ohm at 1.24 to 1.29 GHz (doc/side_runs.rst, commit f072da1).
+     - The local decoupling (then 20 pF in three units) lost its series resistors and carries M3's dump current and the load coil's supply end. A separate damper branch took over the ring with the bonds. Two more VSS pads give ten ground bonds, and M3's gate capacitor is 20 pF. That step was centred only by an error of the benches, and finding 28 completes the fix.
+     - As for finding 28.
    * - 21
      - S11 was worst at 2.6 to 2.7 GHz at every corner (-8.89 dB in high gain and -7.67 dB in low gain at slow_cold), with every reflection zero between 1.95 and 2.4 GHz: the pass band sat low.
      - medium
      - The ladder is re-centred as finding 26 says.
-     - sp bench at every corner: S11 at most -12.70 dB in high gain and -12.55 dB in low gain, both at fast_cold, so both stretch rows are met. make prelayout at every corner: at most -9.64 dB in high gain (tt) and -10.04 dB in low gain (slow_hot) with the gate allowance restored (doc/prelayout.rst, commit 65b1ba3).
+     - sp bench at every corner: S11 at most -12.68 dB in high gain and -12.34 dB in low gain, both at slow_hot, so both stretch rows are met. make prelayout at every corner: at most -9.36 dB in high gain and -9.62 dB in low gain, both at slow_hot, with the gate allowance restored (doc/prelayout.rst, commit 429d9f0).
    * - 22
      - The kit's LVS extracts inductor2 with three terminals (LA, LB and the substrate) and w, s, d and nr_r, which signoff compares within 1 % and hands to ngspice, so a ``.subckt inductor2`` without those parameters stops ngspice. The core's drawing deletes every PCell text, and without the LA, LB and device texts the deck extracts nothing. A TopMetal2 lead running into the IND marker changed the extracted sizes to w 1 um and nr_r 5.
      - high
@@ -179,4 +179,4 @@ The third round read the landed netlists, layout and plots of the signed-off cor
      - Re-centring the whole ladder on pre_layout=0 repeats an attempt already recorded (-9.64 dB there, -6.51 dB with pre_layout=1), and the last section's Q, about 2.9, is set by Cgs + Cex, so the band has little room to widen.
      - medium
      - Only the first two sections moved up: L1 6.51 nH with C1 0.57 pF resonate at 2.6 GHz, L2 1.72 nH with C2 1.31 pF and its return bond at 2.77 GHz. Lg (6.73 nH) sets the last section between the two gate views. Cex is held at 7.3 um (80 fF). Spending it toward zero was not tried, because both stretch rows are met with 2.5 dB in hand without it; a smaller Cex would widen the section but leave the gate allowance a larger share of its capacitance.
-     - sp bench at every corner and make prelayout at every corner, as in 21: the two gate views differ by at most 5.0 dB in high gain and 5.4 dB in low gain, both at tt, and the binding -7 dB holds in both with at least 2.6 dB in hand.
+     - sp bench at every corner and make prelayout at every corner, as in 21: the two gate views differ by at most 4.8 dB in high gain and 4.4 dB in low gain, both at tt, and the binding -7 dB holds in both with at least 2.3 dB in hand.

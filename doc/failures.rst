@@ -164,4 +164,9 @@ The step of 12.06 to 12.18 dB held only because two errors of the benches cancel
 An ac analysis refused with only port 2
 ---------------------------------------
 
-Once the output port was part of the shared fixture, the supply bench stopped with "vp2: incorrect port ordering". ngspice refuses an ac, noise or sp analysis when a port numbered 2 exists without port 1, even where no S-parameters are asked for. Every bench of the whole LNA now terminates its input in port 1 (with no ac drive where the bench has no input signal).
+Once the output port was part of the shared fixture, the supply bench stopped with "vp2: incorrect port ordering". ngspice refuses every analysis, op and tran included, when a port numbered 2 exists without port 1, even where no S-parameters are asked for. Every bench of the whole LNA now terminates its input in port 1 (with no ac drive where the bench has no input signal).
+
+Two-tone transient stopped at its tight tolerances
+--------------------------------------------------
+
+On the core with the 98 pF RF ground, the two-tone transient stopped with "timestep too small" at iref 35 to 60 ns into its tight phase (reltol 1e-5, vntol 1e-9, abstol 1e-13), with the output on either ground and with either load coil, while the former core ran the same short trial. abstol was raised to 1e-12 in the tight phase. A short trial at tt in high gain (-25 dBm a tone, 50 ns window) then gave a floor of -115.1 dBm for the third-order products, against -115.3 dBm on the former core at 1e-13.
