@@ -22,6 +22,7 @@ from touchstone import corner_folders, view  # noqa: E402
 CONFIGURATIONS = [
     ("signoff/gurla.toml", "build/signoff/gurla/spec/values.csv"),
     ("signoff/gurla_core.toml", "build/signoff/gurla_core/spec/values.csv"),
+    ("signoff/gurla_ld.toml", "build/signoff/gurla_ld/spec/values.csv"),
 ]
 ROWS = ROOT / "doc/datasheet_rows.rst"
 PLOTS = ROOT / "doc/datasheet"
@@ -360,8 +361,8 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     rows_parser = commands.add_parser("rows")
     rows_parser.add_argument("--run", required=True, help="words naming the signoff runs and their commit")
-    rows_parser.add_argument("--values", nargs=2, metavar=("GURLA", "GURLA_CORE"),
-                             help="values.csv of the two configurations, in that order")
+    rows_parser.add_argument("--values", nargs=3, metavar=("GURLA", "GURLA_CORE", "GURLA_LD"),
+                             help="values.csv of the three configurations, in that order")
     plots_parser = commands.add_parser("plots")
     plots_parser.add_argument("--sp", type=Path, required=True, help="--out folder of the sp bench's sim")
     plots_parser.add_argument("--noise", type=Path, required=True, help="--out folder of the noise bench's sim")
