@@ -86,9 +86,10 @@ prelayout: $(VENV)/ready layout
 crossings: $(VENV)/ready
 	$(VENV)/bin/python scripts/crossings.py > doc/crossings.rst
 
-# the four corners of sign-off, and the commit that labels generated records
+# the four corners of sign-off, and the commit that labels generated records, read once when make starts,
+# so that a record written early in a recipe does not mark the later ones as dirty
 CORNERS := tt,slow_cold,slow_hot,fast_cold
-COMMIT = $(shell git describe --always --dirty)
+COMMIT := $(shell git describe --always --dirty)
 
 # s-parameters of both modes on the extracted core, one touchstone file per corner and mode in build/touchstone
 touchstone: $(VENV)/ready layout

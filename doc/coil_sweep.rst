@@ -67,4 +67,4 @@ tt        2.4988         2.4978       +0.04   11.800    11.773  +0.23
 slow_hot  2.5142         2.5134       +0.03   8.727     8.710   +0.19
 ========  =============  ===========  ======  ========  ======  ======
 
-Made by ``python3 -m gurla.coil sweep`` at commit f70ac3f-dirty.
+Made by ``python3 -m gurla.coil sweep`` at commit 99dc1ee.

@@ -173,10 +173,35 @@ The third round read the landed netlists, layout and plots of the signed-off cor
    * - 24
      - Q of 10 at 2.4 GHz is at the edge of what inductor2 reaches (a 3-turn, 10 um coil of about 2.5 nH has about 3 ohm DC and Q near 9 to 10.5), and at slow_hot the metal's resistance is 1.61 times typical.
      - high
-     - gurla/coil.py sweeps width (12 to 25 um), two and three turns and the inner diameter for 2.5 nH with the substrate, before the coil is drawn (doc/coil_sweep.rst). No three-turn coil comes down to 2.5 nH at the PCell's least diameter. Two turns at 14 um are the widest whose IND marker stays within the kit's 400 um limit on GatPoly:nofill (GFil.i): Q 11.8 at tt against the goal of 11.5 (doc/coil_sweep.rst, run at commit f70ac3f). By the same sweep a ground shield would raise Q to 13.2 but puts about 0.3 pF on OUT and brings the self-resonance to 9.1 GHz, so none is drawn.
-     - coil bench (``make coil-plot`` at commit f70ac3f, doc/datasheet/coil.png) at tt / slow_cold / slow_hot / fast_cold: Q at 2.4 GHz 11.77 / 12.01 / 8.71 / 17.08, L 2.498 / 2.497 / 2.513 / 2.478 nH, self-resonance 14.8 to 14.9 GHz. Locked row q_ld (at least 10 at tt) met with 11.77.
+     - gurla/coil.py sweeps width (12 to 25 um), two and three turns and the inner diameter for 2.5 nH with the substrate, before the coil is drawn (doc/coil_sweep.rst). No three-turn coil comes down to 2.5 nH at the PCell's least diameter. Two turns at 14 um are the widest whose IND marker stays within the kit's 400 um limit on GatPoly:nofill (GFil.i): Q 11.8 at tt against the goal of 11.5 (doc/coil_sweep.rst, run at commit 99dc1ee). By the same sweep a ground shield would raise Q to 13.2 but puts about 0.3 pF on OUT and brings the self-resonance to 9.1 GHz, so none is drawn.
+     - coil bench (``make coil-plot`` at commit 99dc1ee, doc/datasheet/coil.png) at tt / slow_cold / slow_hot / fast_cold: Q at 2.4 GHz 11.77 / 12.01 / 8.71 / 17.08, L 2.498 / 2.497 / 2.513 / 2.478 nH, self-resonance 14.8 to 14.9 GHz. Locked row q_ld (at least 10 at tt) met with 11.77.
    * - 26
      - Re-centring the whole ladder on pre_layout=0 repeats an attempt already recorded (-9.64 dB there, -6.51 dB with pre_layout=1), and the last section's Q, about 2.9, is set by Cgs + Cex, so the band has little room to widen.
      - medium
      - Only the first two sections moved up: L1 6.51 nH with C1 0.57 pF resonate at 2.6 GHz, L2 1.72 nH with C2 1.31 pF and its return bond at 2.77 GHz. Lg (6.73 nH) sets the last section between the two gate views. Cex is held at 7.3 um (80 fF). Spending it toward zero was not tried, because both stretch rows are met with 2.5 dB in hand without it; a smaller Cex would widen the section but leave the gate allowance a larger share of its capacitance.
      - sp bench at every corner and make prelayout at every corner, as in 21: the two gate views differ by at most 4.8 dB in high gain and 4.4 dB in low gain, both at tt, and the binding -7 dB holds in both with at least 2.3 dB in hand.
+
+Fourth round
+------------
+
+The fourth round reran the CI's extracted sp deck at the four corners with one element changed (finding 28) and read the model against the drawn coil (finding 25, raised in the third round). Findings 29 to 31 concern the differential version, which is not built yet, and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - gurla/model.py held the load coil at 2.5 nH and Q 10 at every corner, while the decks follow tm1_rs, tm2_rs and the temperature. On the schematic at slow_hot, Q going from 10 to 6.3 moves S21 at 2.4 GHz by 0.41 dB, so model_s21 would have reached about 0.49 dB.
+     - medium
+     - The model takes the coil's L, its R(f) ladder, the capacitance across it and the oxide and substrate network of each end from the coil's extracted model (build/coil, written by gurla/coil.py from the GDS) at the corner's SIGNOFF_TM1_RS, SIGNOFF_TM2_RS and SIGNOFF_TEMP, and returns its output port and the mixer switch to the chip's VSS as the benches do.
+     - tests/test_model.py::test_load_coil_matches_ngspice_on_the_written_netlists at tt and slow_hot: the model's coil impedance at 2.1, 2.4 and 2.7 GHz against ngspice's one-port on the written netlists, within 1 %. model bench at every corner: model_s21 0.0083 / 0.0014 / 0.0008 / 0.0119 dB at tt / slow_cold / slow_hot / fast_cold (was up to 0.036 dB on the ideal coil), against the 0.5 dB limit.
+   * - 28
+     - The step was centred only by two offsets that cancel. With the output port and the mixer switch on the board's ground it was 12.18 / 12.09 / 12.06 / 12.16 dB (tt / slow_cold / slow_hot / fast_cold); returned to the chip's VSS, where the on-chip mixer sits, 12.69 / 12.59 / 12.53 / 12.69 dB, outside 11.7 to 12.3 at every corner; with about 100 pF of undamped local decoupling alone 11.73 / 11.60 / 11.59 / 11.73 dB.
+     - high
+     - Every bench includes benches/fixture.sp, which states the supply, IREF, the mode source, the 50 ohm output port and the mixer switch's gate once, with the port and the switch returned to the chip's VSS (gurla's port vsschip). The model, the side runs, make prelayout and make linearity use the same fixture. VDD at the load coil's supply end and M3's drains has 98 pF of MIM in fifteen undamped units, and the bond resonance is damped by a separate branch of ten units of 50 ohm and 6.5 pF in parallel (65 pF with 5 ohm in all). Ct went from 20 to 25 um for the drawn coil. The core grew to 0.370 mm2.
+     - sp bench at every corner: step 12.07 / 11.92 / 11.85 / 12.16 dB, K at least 3.67 in high gain and 54.2 in low gain (fast_cold). make side-runs at every corner: with every ground and supply bond at half and at twice its value, together and one set alone, the step is 11.77 to 12.22 dB, K at least 3.42 in high gain (fast_cold, ground bonds at twice) and 49.7 in low gain; the supply's impedance seen from the chip is 0.64 to 0.79 ohm at 2.4 GHz with its peak from 0.1 to 10 GHz 5.68 to 6.43 ohm at 0.62 to 0.66 GHz (doc/side_runs.rst, run on commit 99dc1ee).

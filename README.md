@@ -77,7 +77,7 @@ The load coil (right) is the kit's inductor2 PCell, 420.7 um by 439.7 um with it
 
 The coil's model is computed from its drawing by gurla/coil.py. Each TopMetal2 and TopMetal1 strip becomes straight segments with partial self and mutual inductances (Ruehli's closed form for a bar, Grover's formula for parallel filaments, a Gauss-Legendre Neumann integral for segments at 45 degrees). Every segment is split into filaments across its width and thickness, and the filament impedance matrix solved from DC to 60 GHz gives R(f) and L(f) with skin and proximity effect. Sheet resistance follows the corner's tm1_rs and tm2_rs and the kit's TC1, so at slow_hot the metal is 1.61 times typical. The oxide to the silicon (Sakurai's line-over-plane formula) and the substrate's spreading resistance and capacitance under the coil's outline go into the cell's extracted netlist, and the capacitance across the turns and the underpass into the series branch. The series branch is written as an R-L ladder that follows the solved impedance within 0.5 % in R and in X at each fitted frequency from 0.1 to 10 GHz (the build stops otherwise), whose resistors scale with the corner's sheet resistance at fixed inductors, which is exact for a fixed geometry. The model chooses its values by the instance's w, s, d and nr_r and stops ngspice on a size set that it was not built from.
 
-The sweep (doc/coil_sweep.rst, run at commit f70ac3f) found no three-turn coil small enough for 2.5 nH and chose the widest two-turn coil whose marker fits GFil.i. By the same sweep a ground shield would raise Q at tt to 13.2 but would put about 0.3 pF on OUT, so none is drawn.
+The sweep (doc/coil_sweep.rst, run at commit 99dc1ee) found no three-turn coil small enough for 2.5 nH and chose the widest two-turn coil whose marker fits GFil.i. By the same sweep a ground shield would raise Q at tt to 13.2 but would put about 0.3 pF on OUT, so none is drawn.
 
 ![coil](doc/datasheet/coil.png)
 
