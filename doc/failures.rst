@@ -170,3 +170,8 @@ Two-tone transient stopped at its tight tolerances
 --------------------------------------------------
 
 On the core with the 98 pF RF ground, the two-tone transient stopped with "timestep too small" at iref 35 to 60 ns into its tight phase (reltol 1e-5, vntol 1e-9, abstol 1e-13), with the output on either ground and with either load coil, while the former core ran the same short trial. abstol was raised to 1e-12 in the tight phase. A short trial at tt in high gain (-25 dBm a tone, 50 ns window) then gave a floor of -115.1 dBm for the third-order products, against -115.3 dBm on the former core at 1e-13.
+
+Two-tone transient stopped at its first step
+--------------------------------------------
+
+In `make linearity` on commit 99dc1ee the run at -15 dBm a tone in high gain stopped with "timestep too small" at iref 2e-14 s after the operating point, while the three other runs went through. Both tones started at full slope from the operating point, where the circuit had been at rest. Short trials of the run's own deck to 0.05 ns failed at every tolerance tried for the first phase (reltol 1e-4 and 1e-5, vntol 1e-6 and 1e-9, gmin 1e-15) and went through with the tones off. The tones now rise over the first nanosecond on a raised cosine, which is over long before the 40 ns of settling, and the same deck ran to 3 ns without a stop (output amplitude 0.57 V from 2 to 3 ns, as the gain and level predict).
