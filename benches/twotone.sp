@@ -15,12 +15,15 @@ gurla two-tone transient for third-order intermodulation
 
 .include fixture.sp
 
-* two tones in series behind the input port's 50 ohm, rising over the first ttight on a raised cosine:
-* tones that start at full slope from the operating point stopped the first step at -15 dBm a tone in
-* high gain (timestep too small at iref, at 2e-14 s); the ramp ends long before the settling time
-btone tone 0 v = {emf}*(time < {ttight} ? 0.5*(1 - cos(pi*time/{ttight})) : 1)
-+ *(sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time))
-vp1 rfin tone dc 0 portnum 1 z0 50
+* two tones in series, the second on the input port and so behind its 50 ohm
+vtone1 tone 0 sin(0 {emf} {f1})
+vp1 rfin tone dc 0 sin(0 {emf} {f2}) portnum 1 z0 50
+
+* the die attach ties the chip's ground to the board's beside the bonds; 1 Mohm stands for it here,
+* against the ohm or so of the ground bonds at the tones. Without it the
+* chip's nodes reach node 0 only through bond inductors, which look open in the first femtoseconds, and runs
+* of this bench stopped there in either mode (timestep too small at iref, 2e-14 s or less after the operating point)
+rattach vsschip 0 1meg
 
 * the third-order products sit on a numerical floor near -70 dBm at the header's reltol 1e-4,
 * so these options come after it and override it; run.log lists the options in force
