@@ -83,13 +83,13 @@ The sweep (doc/coil_sweep.rst, run at commit 99dc1ee) found no three-turn coil s
 
 ## Model
 
-`gurla/model.py` builds the LNA from its parts: the ladder as scikit-rf networks, the amplifier as the nodal equations of its small-signal circuit with every bond and coupling of the board model, M1, M2 and M3 as four-terminal devices with their noise, and the load with the port and the mixer switch's gate. It gives S21, S11 and the noise figure across the band in both modes, the step and its error from 20 log 4, and IIP3 in both modes from the order-2 and order-3 terms of every device's current in its vgs, vds and vbs. The model bench (`python3 -m gurla.fit`, bench `model`) fits every part at each corner from two short ngspice runs of the extracted core and compares the model's S21 at 2.4 GHz with the whole LNA's on the same netlist. The load coil is the drawn one, taken from gurla/coil.py at the corner's sheet resistance and temperature, and the output port and the mixer switch's gate return to the chip's VSS as in the benches. LINEARITY_SENTENCE
+`gurla/model.py` builds the LNA from its parts: the ladder as scikit-rf networks, the amplifier as the nodal equations of its small-signal circuit with every bond and coupling of the board model, M1, M2 and M3 as four-terminal devices with their noise, and the load with the port and the mixer switch's gate. It gives S21, S11 and the noise figure across the band in both modes, the step and its error from 20 log 4, and IIP3 in both modes from the order-2 and order-3 terms of every device's current in its vgs, vds and vbs. The model bench (`python3 -m gurla.fit`, bench `model`) fits every part at each corner from two short ngspice runs of the extracted core and compares the model's S21 at 2.4 GHz with the whole LNA's on the same netlist. The load coil is the drawn one, taken from gurla/coil.py at the corner's sheet resistance and temperature, and the output port and the mixer switch's gate return to the chip's VSS as in the benches. The two-tone transients of `make linearity` through the whole LNA at tt (doc/linearity.rst, commit 8727380) give an IIP3 of 2.63 dBm in high gain and 4.73 dBm in low gain at -25 dBm a tone, and the model's 2.90 and 5.19 dBm lie 0.28 and 0.46 dB above them.
 
 The design has no logic block. The mode driver is two transistor-level inverters, so there is no synthesis and no OpenROAD flow.
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on each configuration (signoff 1.6c) from `.ci/run` on a clean clone of commit 429d9f0 with an empty HOME and a copy of the locked files beside it, which passed in 483 s on 8 cores with SIGNOFF PASS on all three configurations and no row open. Every transistor figure comes from the whole LNA on the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) and the drawn load coil's extracted model, with the board, bonds and pads attached and the output returned to the chip's VSS. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are met on the extracted core. With the kit's pre-layout gate allowance restored on every MOS, S11 is at most -9.36 dB in high gain and -9.62 dB in low gain, both at slow_hot (doc/prelayout.rst, commit 429d9f0), so the binding -7 dB holds at both ends of the gate-capacitance uncertainty, while both stretch rows are missed at that end by up to 0.64 dB and the step there is 11.50 to 11.82 dB. The step is 11.85 to 12.16 dB, and M1's current changes by -0.86 to +0.86 % between the modes.
+The tables are spec/table.md of `signoff run` on each configuration (signoff 1.6c) from `.ci/run` on a clean clone of commit 8727380 with an empty HOME and a copy of the locked files beside it, which passed in 476 s on 8 cores (shared with a `make linearity` run) with SIGNOFF PASS on all three configurations and no row open. Every figure in them is the same as in the clean-clone run of commit 429d9f0, the first on the drawn coil with the output on the chip's VSS; the commits between change records, a comment of the core, the record scripts, the Makefile's commit label and the two-tone bench, none of which changes what these rows simulate. Every transistor figure comes from the whole LNA on the extracted core (Magic, capacitance only, pre_layout=0 on every MOS as signoff simulates it) and the drawn load coil's extracted model, with the board, bonds and pads attached and the output returned to the chip's VSS. Worst is taken over the four corners (tt, slow_cold, slow_hot, fast_cold) and, for mc_yield, over 100 mismatch samples at slow_cold. Model rows come from the model bench at each corner. Both stretch S11 rows are met on the extracted core. With the kit's pre-layout gate allowance restored on every MOS, S11 is at most -9.36 dB in high gain and -9.62 dB in low gain, both at slow_hot (doc/prelayout.rst, commit 429d9f0), so the binding -7 dB holds at both ends of the gate-capacitance uncertainty, while both stretch rows are missed at that end by up to 0.64 dB and the step there is 11.50 to 11.82 dB. The step is 11.85 to 12.16 dB, and M1's current changes by -0.86 to +0.86 % between the modes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Two commands do all set-up (a Python venv with the packages in `requirements.txt
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws the core and the load coil and builds the coil's model, then every bench of signoff/gurla.toml and the coil bench of signoff/gurla_ld.toml once at the typical corner (`signoff sim`), side by side, output in `build/typical.txt` and `build/typical.md`; 122 s on a fresh clone of commit a32f91e on 8 cores with nothing else running, venv included |
-| `make check` | the tests: the drawn core and coil, pytest, then `signoff run` on every configuration, then the open items; 483 s through `.ci/run` on a clean clone of commit 429d9f0 with an empty HOME |
+| `make check` | the tests: the drawn core and coil, pytest, then `signoff run` on every configuration, then the open items; 476 s through `.ci/run` on a clean clone of commit 8727380 with an empty HOME, beside a `make linearity` run |
 
 Runs kept outside CI write their records into doc/ and are committed with their generators:
 
@@ -175,13 +175,13 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 | `make layout-png` | doc/layout.png and doc/layout_ld.png |
 | `make coil-plot` | doc/datasheet/coil.png: L and Q of the drawn load coil from its bench at the four corners |
 | `python3 -m gurla.coil sweep` | doc/coil_sweep.rst: the load coil's size sweep |
-| `make linearity` | doc/linearity.rst and doc/datasheet/linearity.json: two-tone transients at tt in both modes at two levels, beside the model's IIP3 (about 35 minutes a run, four runs) |
+| `make linearity` | doc/linearity.rst and doc/datasheet/linearity.json: two-tone transients at tt in both modes at two levels, beside the model's IIP3 (four runs, three side by side, 57 min in all on commit 8727380) |
 | `make datasheet ROWS_RUN="..."` | doc/datasheet/*.png from the sp and noise benches at the four corners, and doc/datasheet_rows.rst from the values of the `signoff run` named by ROWS_RUN |
 | `make touchstone` | build/touchstone/gurla_CORNER_MODE.s2p, both modes at the four corners (not committed) |
 
 CI (`.ci/run`) installs what it needs and runs `make check`.
 
-In the CI run of 429d9f0 pytest passed 552 cases and kept two listed misses, strict xfails that do not fail CI, both in tests/test_model.py. `test_intercept_matches_a_two_tone_transient` compares the model's intercept with a two-tone transient of its own small deck, and the third-order products at 2.37 and 2.43 GHz differ there by 0.72 dB against the test's guard of 0.3 dB (their mean gives -22.68 dBm, 0.18 dB from the model's -22.50 dBm). `test_lna_against_ngspice_with_pads_on_the_chip_ground_at_band_centre` holds the model's S21 at 2.4 GHz within 0.03 dB of its own small deck, and misses by 0.053 dB because the model puts the three ladder pads on the board's ground while the deck returns them through the ground bonds, which the output now shares.
+In the CI run of 8727380 pytest passed 552 cases and kept two listed misses, strict xfails that do not fail CI, both in tests/test_model.py. `test_intercept_matches_a_two_tone_transient` compares the model's intercept with a two-tone transient of its own small deck, and the third-order products at 2.37 and 2.43 GHz differ there by 0.72 dB against the test's guard of 0.3 dB (their mean gives -22.68 dBm, 0.18 dB from the model's -22.50 dBm). `test_lna_against_ngspice_with_pads_on_the_chip_ground_at_band_centre` holds the model's S21 at 2.4 GHz within 0.03 dB of its own small deck, and misses by 0.053 dB because the model puts the three ladder pads on the board's ground while the deck returns them through the ground bonds, which the output now shares.
 
 The tools used are ngspice 45, KLayout 0.30 (the `klayout` Python package) with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, whose DRC, LVS and extraction use KLayout, Magic and netgen.
 
