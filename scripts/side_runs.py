@@ -32,6 +32,8 @@ BOND_CASES = [
     ("model values (0.5 nH ground, 1 nH supply)", []),
     ("both at half (0.25 nH ground, 0.5 nH supply)", ["lreturn=0.25n", "lsupply=0.5n"]),
     ("both at twice (1 nH ground, 2 nH supply)", DOUBLE_BONDS),
+    ("ground at half (0.25 nH)", ["lreturn=0.25n"]),
+    ("supply at half (0.5 nH)", ["lsupply=0.5n"]),
     ("ground at twice (1 nH)", ["lreturn=1n"]),
     ("supply at twice (2 nH)", ["lsupply=2n"]),
 ]
