@@ -204,4 +204,4 @@ The fourth round reran the CI's extracted sp deck at the four corners with one e
      - The step was centred only by two offsets that cancel. With the output port and the mixer switch on the board's ground it was 12.18 / 12.09 / 12.06 / 12.16 dB (tt / slow_cold / slow_hot / fast_cold); returned to the chip's VSS, where the on-chip mixer sits, 12.69 / 12.59 / 12.53 / 12.69 dB, outside 11.7 to 12.3 at every corner; with about 100 pF of undamped local decoupling alone 11.73 / 11.60 / 11.59 / 11.73 dB.
      - high
      - Every bench includes benches/fixture.sp, which states the supply, IREF, the mode source, the 50 ohm output port and the mixer switch's gate once, with the port and the switch returned to the chip's VSS (gurla's port vsschip). The model, the side runs, make prelayout and make linearity use the same fixture. VDD at the load coil's supply end and M3's drains has 98 pF of MIM in fifteen undamped units, and the bond resonance is damped by a separate branch of ten units of 50 ohm and 6.5 pF in parallel (65 pF with 5 ohm in all). Ct went from 20 to 25 um for the drawn coil. The core grew to 0.370 mm2.
-     - sp bench at every corner: step 12.07 / 11.92 / 11.85 / 12.16 dB, K at least 3.67 in high gain and 54.2 in low gain (fast_cold). make side-runs at every corner: with every ground and supply bond at half and at twice its value together, and each set alone at twice, the step is 11.77 to 12.22 dB, K at least 3.42 in high gain (fast_cold, ground bonds at twice) and 49.7 in low gain; the supply's impedance seen from the chip is 0.64 to 0.79 ohm at 2.4 GHz with its peak from 0.1 to 10 GHz 5.68 to 6.43 ohm at 0.62 to 0.66 GHz (doc/side_runs.rst, run on commit 99dc1ee).
+     - sp bench at every corner: step 12.07 / 11.92 / 11.85 / 12.16 dB, K at least 3.67 in high gain and 54.2 in low gain (fast_cold). make side-runs at every corner: with every ground and supply bond at half and at twice its value, together and each set alone, the step is 11.77 to 12.23 dB, K at least 3.42 in high gain (fast_cold, ground bonds at twice) and 49.7 in low gain; the supply's impedance seen from the chip is 0.64 to 0.79 ohm at 2.4 GHz with its peak from 0.1 to 10 GHz 5.68 to 6.43 ohm at 0.62 to 0.66 GHz (doc/side_runs.rst, run on commit ae39a8b).
