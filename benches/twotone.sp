@@ -20,7 +20,8 @@ vtone1 tone 0 sin(0 {emf} {f1})
 vp1 rfin tone dc 0 sin(0 {emf} {f2}) portnum 1 z0 50
 
 * the die attach ties the chip's ground to the board's beside the bonds; 1 Mohm stands for it here,
-* against the ohm or so of the ground bonds at the tones. Without it the
+* against 1.24 ohm of the ten ground bonds at 2.4 GHz (0.082 nH, solved from their inductance matrix with the
+* K cards among them and their 0.1 ohm each, the couplings to the src and supply bonds left out). Without it the
 * chip's nodes reach node 0 only through bond inductors, which look open in the first femtoseconds, and runs
 * of this bench stopped there in either mode (timestep too small at iref, 2e-14 s or less after the operating point)
 rattach vsschip 0 1meg

@@ -174,4 +174,4 @@ On the core with the 98 pF RF ground, the two-tone transient stopped with "times
 Two-tone transient stopped at its first step
 --------------------------------------------
 
-In `make linearity` on commit 99dc1ee the run at -15 dBm a tone in high gain stopped with "timestep too small" at iref 2e-14 s after the operating point, while the three other runs went through. Short trials of the run's own deck failed at every tolerance tried for the first phase (reltol 1e-4 and 1e-5, vntol 1e-6 and 1e-9, gmin 1e-15, itl4 100 and 1000, trapezoidal integration, order 1, rshunt 1e9). Tones that rise over the first nanosecond on a raised cosine let both high-gain runs through and stopped both low-gain runs the same way, so the tones were not the cause. An operating point by a 2 ns transient went through from a wrong bias (iref 0.03 V), and one over 10 us took longer than the whole run. The chip's nodes reach node 0 only through bond inductors, which look open at the first femtoseconds. A 1 Mohm resistor from the chip's ground to node 0, standing for the die attach, let every trial deck through its first 50 ps (both modes at -25 and -15 dBm with the tones as before, and three of the ramped decks), and the bench now has it, with its tones as before.
+In `make linearity` on commit 99dc1ee the run at -15 dBm a tone in high gain stopped with "timestep too small" at iref 2e-14 s after the operating point, while the three other runs went through. Short trials of the run's own deck failed at every tolerance tried for the first phase (reltol 1e-4 and 1e-5, vntol 1e-6 and 1e-9, gmin 1e-15, itl4 100, trapezoidal integration, order 1, rshunt 1e9). Tones that rise over the first nanosecond on a raised cosine let both high-gain runs through and stopped both low-gain runs the same way, so the tones were not the cause. An operating point by a 2 ns transient went through from a wrong bias (iref 0.03 V), and one over 10 us was stopped unfinished after 13 minutes, against 30 to 60 minutes for a whole run. The chip's nodes reach node 0 only through bond inductors, which look open at the first femtoseconds. A 1 Mohm resistor from the chip's ground to node 0, standing for the die attach, let every trial deck through its first 50 ps (high gain at -15 dBm and low gain at -25 and -15 dBm with the tones as before, and three of the ramped decks), and the bench now has it, with its tones as before. With it all four runs of `make linearity` on commit 8727380 went through (doc/linearity.rst). The tie's own effect on the products was not run apart: the runs before it were on the ideal coil with the output on the board's ground.
