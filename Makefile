@@ -5,11 +5,11 @@ VENV := .venv
 CONFIG := signoff/gurla.toml
 BENCHES := sp noise power tran bias mc model
 # benches of the other configurations, named CONFIG.BENCH
-OTHER_BENCHES := gurla_ld.coil
+OTHER_BENCHES := gurla_ld.coil gurla_dg.coil gurla_diff.sp gurla_diff.noise gurla_diff.power gurla_diff.tran gurla_diff.bias gurla_diff.mc
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test check layout layout-png coil-plot signoff pending side-runs crossings prelayout datasheet touchstone linearity clean
+.PHONY: all typical test check layout layout-png coil-plot signoff pending side-runs diff-side-runs crossings prelayout datasheet touchstone linearity clean
 
 all: typical
 
@@ -38,26 +38,40 @@ typical: $(VENV)/ready layout
 	$(VENV)/bin/python scripts/typical_table.py $(BENCHES) $(OTHER_BENCHES) > build/typical.md
 	cat build/typical.md
 
+# a row that misses ends signoff sim with a non-zero status, so the status is logged and left to
+# scripts/typical_table.py, which passes a missed row only where signoff/pending holds it open; the run
+# folder is emptied first so that a bench that stops leaves no earlier table behind
 build/typical/%.txt:
-	$(PRIORITY_$*) signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
+	rm -rf build/signoff/gurla.sim.$*
+	$(PRIORITY_$*) signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
 
 # a bench of another configuration: gurla_ld.coil runs the coil bench of signoff/gurla_ld.toml
 build/typical/gurla_ld.%.txt:
-	signoff sim signoff/gurla_ld.toml $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
+	rm -rf build/signoff/gurla_ld.sim.$*
+	signoff sim signoff/gurla_ld.toml $* --corner tt > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
+
+build/typical/gurla_dg.%.txt:
+	rm -rf build/signoff/gurla_dg.sim.$*
+	signoff sim signoff/gurla_dg.toml $* --corner tt > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
+
+build/typical/gurla_diff.%.txt:
+	rm -rf build/signoff/gurla_diff.sim.$*
+	$(PRIORITY_$*) signoff sim signoff/gurla_diff.toml $* --corner tt > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
 
 # the coil tests compare the drawn coil with magic's figure, so the drawing comes first
 test: $(VENV)/ready layout
 	$(VENV)/bin/python -m pytest -q tests
 
-# drawn core and load coil, redrawn on every call so a patched script always takes effect
-# the coil's model is built from its gds, so a missing model script stops the target here
+# drawn core and coils, redrawn on every call so a patched script always takes effect
+# the coils' model is built from their gds, so a missing model script stops the target here
 # one blas thread, because the solved ladder's last digits follow the thread count
 layout: $(VENV)/ready
 	mkdir -p build/gds
 	$(VENV)/bin/python layout/gurla_core.py build/gds/gurla_core.gds
 	$(VENV)/bin/python layout/gurla_ld.py build/gds/gurla_ld.gds
-	@test -f gurla/coil.py || { echo "gurla/coil.py is missing: the load coil's model (build/coil) cannot be built" >&2; exit 1; }
-	OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python -m gurla.coil build --out build/coil build/gds/gurla_ld.gds
+	$(VENV)/bin/python layout/gurla_dg.py build/gds/gurla_dg.gds
+	@test -f gurla/coil.py || { echo "gurla/coil.py is missing: the coils' model (build/coil) cannot be built" >&2; exit 1; }
+	OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python -m gurla.coil build --out build/coil build/gds/gurla_ld.gds build/gds/gurla_dg.gds
 
 layout-png: layout
 	$(VENV)/bin/python layout/picture.py build/gds/gurla_core.gds doc/layout.png
@@ -81,6 +95,11 @@ side-runs: $(VENV)/ready
 # the extracted core with the pre-layout gate allowance, results in doc/prelayout.rst
 prelayout: $(VENV)/ready layout
 	$(VENV)/bin/python scripts/prelayout.py > doc/prelayout.rst
+
+# the differential amplifier's sp bench with each coil held at its tt model and m2, m3 at the single-ended
+# size, results in doc/diff_side_runs.rst
+diff-side-runs: $(VENV)/ready layout
+	$(VENV)/bin/python scripts/diff_side_runs.py > doc/diff_side_runs.rst
 
 # crossing corners kept outside ci, results in doc/crossings.rst
 crossings: $(VENV)/ready

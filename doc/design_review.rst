@@ -139,7 +139,7 @@ Second round
 Third round
 -----------
 
-The third round read the landed netlists, layout and plots of the signed-off core and reran its extracted sp deck at the four corners with one element changed. Findings 22 to 24 concern the drawn load coil and are listed below with it, and finding 25 (the model's coil) with the fourth round. Finding 27 concerns the differential version, which is not built yet, and is not listed here.
+The third round read the landed netlists, layout and plots of the signed-off core and reran its extracted sp deck at the four corners with one element changed. Findings 22 to 24 concern the drawn load coil and are listed below with it, and finding 25 (the model's coil) with the fourth round. Finding 27 concerns the differential version and is listed with it below.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ The third round read the landed netlists, layout and plots of the signed-off cor
 Fourth round
 ------------
 
-The fourth round reran the CI's extracted sp deck at the four corners with one element changed (finding 28) and read the model against the drawn coil (finding 25, raised in the third round). Findings 29 to 31 concern the differential version, which is not built yet, and are not listed here.
+The fourth round reran the CI's extracted sp deck at the four corners with one element changed (finding 28) and read the model against the drawn coil (finding 25, raised in the third round). Findings 29 to 31 concern the differential version and are listed with it below.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,38 @@ The fourth round reran the CI's extracted sp deck at the four corners with one e
      - high
      - Every bench includes benches/fixture.sp, which states the supply, IREF, the mode source, the 50 ohm output port and the mixer switch's gate once, with the port and the switch returned to the chip's VSS (gurla's port vsschip). The model, the side runs, make prelayout and make linearity use the same fixture. VDD at the load coil's supply end and M3's drains has 98 pF of MIM in fifteen undamped units, and the bond resonance is damped by a separate branch of ten units of 50 ohm and 6.5 pF in parallel (65 pF with 5 ohm in all). Ct went from 20 to 25 um for the drawn coil. The core grew to 0.370 mm2.
      - sp bench at every corner: step 12.07 / 11.92 / 11.85 / 12.16 dB, K at least 3.67 in high gain and 54.2 in low gain (fast_cold). make side-runs at every corner: with every ground and supply bond at half and at twice its value, together and each set alone, the step is 11.77 to 12.23 dB, K at least 3.42 in high gain (fast_cold, ground bonds at twice) and 49.7 in low gain; the supply's impedance seen from the chip is 0.64 to 0.79 ohm at 2.4 GHz with its peak from 0.1 to 10 GHz 5.68 to 6.43 ohm at 0.62 to 0.66 GHz (doc/side_runs.rst, run on commit ae39a8b).
+
+Differential version
+--------------------
+
+Findings 27 and 29 to 31 concern the differential version. Its first circuit runs on the schematic core with the drawn gate and load coils, and its figures below come from `signoff run signoff/gurla_diff.toml` in the clean-clone CI run named in the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - A 12 to 15 nH on-chip gate coil a half reaches Q near 5 to 9 with self-resonance near 4 to 5 GHz, and its loss in series with the source would take NF past 5 dB at slow_hot.
+     - medium
+     - The single-ended DC block is gone, so the gate coil is 6.7 nH (w 10 um, s 4 um, d 202.8 um, four turns). Its Q at 2.4 GHz is 9.17 at tt and 7.34 at slow_hot, with self-resonance at 9.2 GHz (doc/gate_coil_sweep.rst). Cgs + Cex stays near 0.47 pF a half, so the gate loop resonates near 2.75 GHz, and the first two sections of the ladder take up the rest.
+     - noise bench at every corner: NF at most 3.32 dB (slow_hot) against the 5 dB limit. coil bench of signoff/gurla_dg.toml.
+   * - 29
+     - Sdd21 at slow_hot falls below 10 dB: from the single-ended 13.66 dB, half the current costs 3.3 dB, the load coil's Q at slow_hot 0.4 dB, the gate coil's Q from 10 to 7 another 0.4 dB, and M2 and M3 left at the single-ended size 0.3 dB at 2.7 GHz, about 9.3 dB in all.
+     - high
+     - M1 is the single-ended device at 48 times IREF from a two-finger Mref (5.0 mA a half, 12.14 mW in all at tt). M2 is 96 fingers and M3 288 fingers a half. Cout (1.45 pF a half) is the series arm of an L-section with the tank, so each drain sees the 50 ohm port as about 98 ohm (a hand computation with the mixer switch's gate). The ladder, Cex, Ct and Ls were trimmed at tt and slow_hot together, so the last section is centred between the gate coil's loss at the two corners.
+     - sp bench at every corner: Sdd21 at least 12.58 dB (slow_hot). At slow_hot Sdd21 is 12.78 / 13.49 / 12.58 dB at 2.1 / 2.4 / 2.7 GHz. make diff-side-runs (doc/diff_side_runs.rst): at slow_hot the gate coils held at their tt model gain 0.19 dB of the least Sdd21 in band, the load coils 0.36 dB, both 0.54 dB. M2 and M3 at the single-ended size change it by -0.06 dB at slow_hot and +0.63 dB at tt, because their larger drain capacitance moves the trimmed tank down in frequency, so the pole at X cannot be told apart from the retuning without a retrim.
+   * - 30
+     - One inductor2 serves two drawn coils. Signoff hands every extracted instance's w, s, d and nr_r to the one subcircuit that `[spice] include` names, so a model written from one GDS would simulate both coils alike, and two definitions of one name would collide.
+     - high
+     - gurla/coil.py writes one build/coil/inductor2.sp from both GDS files. Its element values are chosen by w, s, d and nr_r from a table built from each coil's drawing, and a size set not in the table divides by zero, so ngspice stops. Every configuration includes that one file.
+     - tests/test_gate_coil.py: test_written_model_matches_solver_for_both_coils (each coil at tt and slow_hot within 1 % of gurla/coil.py's own solution), test_size_set_off_the_table_stops_ngspice, test_coil_bench_prints_its_own_inductance (2.50 nH for gurla_ld, 6.70 nH for gurla_dg through the shared include). The load coil's bench gives the same L, Q and self-resonance as before the gate coil joined the model.
+   * - 31
+     - The planned mixed-mode tests cannot tell the differential mode from the common mode: two identical uncoupled halves give Sdd at 100 ohm and Scc at 25 ohm both equal to the half's S, so a reduction that swapped the blocks or referred the common mode to 50 ohm would pass, and the eight K and delta rows would judge the wrong mode.
+     - medium
+     - gurla/mixed.py is tested on networks whose modes differ, each with its ports in the bench's order, with the legs swapped and with the pairs swapped. scikit-rf pairs neighbouring ports and takes the first of a pair as the positive leg, so the bench's order (RFINP, RFINN, RFOUTP, RFOUTN) is converted as it stands. The common mode is referred to 25 ohm.
+     - tests/test_mixed.py: test_resistor_across_the_pair (Sdd11 = -1/3, Sdd21 = 2/3, Scc11 = 0, Scc21 = 1), test_shunt_on_one_leg (Sdc11 = -1/6 with 50 ohm on the P leg, +1/6 on the N leg), test_common_mode_reference_of_50_ohm_is_caught, test_balanced_pair_is_its_half, test_unequal_legs_in_every_order, test_k_and_delta_of_either_mode, test_noise_figure_of_a_differential_pad (6.00 dB), test_truncated_rawfile_fails.

@@ -175,3 +175,28 @@ Two-tone transient stopped at its first step
 --------------------------------------------
 
 In `make linearity` on commit 99dc1ee the run at -15 dBm a tone in high gain stopped with "timestep too small" at iref 2e-14 s after the operating point, while the three other runs went through. Short trials of the run's own deck failed at every tolerance tried for the first phase (reltol 1e-4 and 1e-5, vntol 1e-6 and 1e-9, gmin 1e-15, itl4 100, trapezoidal integration, order 1, rshunt 1e9). Tones that rise over the first nanosecond on a raised cosine let both high-gain runs through and stopped both low-gain runs the same way, so the tones were not the cause. An operating point by a 2 ns transient went through from a wrong bias (iref 0.03 V), and one over 10 us was stopped unfinished after 13 minutes, against 30 to 60 minutes for a whole run. The chip's nodes reach node 0 only through bond inductors, which look open at the first femtoseconds. A 1 Mohm resistor from the chip's ground to node 0, standing for the die attach, let every trial deck through its first 50 ps (high gain at -15 dBm and low gain at -25 and -15 dBm with the tones as before, and three of the ramped decks), and the bench now has it, with its tones as before. With it all four runs of `make linearity` on commit 8727380 went through (doc/linearity.rst). The tie's own effect on the products was not run apart: the runs before it were on the ideal coil with the output on the board's ground.
+
+Gate coil resonating low at the least space
+-------------------------------------------
+
+The first gate coils of the sweep used the PCell's least space of 2.1 um, as the load coil does. Four turns of 6.7 nH then resonate at 7.5 to 7.8 GHz, close to the 7 GHz floor, because the capacitance across the turns grows with the number of turns. A space of 4 um raised the self-resonance to 9.2 GHz and Q at tt from 9.04 to 9.19.
+
+Mixed-mode blocks from a wrong port pairing
+-------------------------------------------
+
+The first reduction renumbered the four ports to RFINP, RFOUTP, RFINN, RFOUTN before scikit-rf's conversion, on the belief that it pairs port n with port n + 2. With 100 ohm across the pair between matched through lines it gave Sdd11 = -1 and Sdd21 = 0 instead of -1/3 and 2/3. scikit-rf pairs neighbouring ports and takes the first of a pair as the positive leg, so the bench's own order is converted as it stands, and the known-answer tests in tests/test_mixed.py hold the pairing.
+
+Port numbering refused by ngspice
+---------------------------------
+
+The first differential noise deck drove the input through a balun and kept only the output ports, numbered 3 and 4, and ngspice stopped with "incorrect port ordering". Ports must be numbered from 1, so every differential bench places ports 1 and 2 on RFINP and RFINN, and the noise bench's balun drives the input through them.
+
+Power over its budget at a mirror ratio of 50
+---------------------------------------------
+
+The first differential circuit mirrored each M1 at 50 times IREF (100 fingers over a two-finger Mref) for 5.0 mA a half. M1 runs about 4 % above its finger ratio, so it took 5.22 mA and the amplifier 12.64 mW, over the 12.5 mW budget. M1 is now the single-ended 96-finger device at a ratio of 48, which gives 5.0 mA a half and 12.14 mW at tt.
+
+Start-up check that passed a slow start
+---------------------------------------
+
+The differential bias bench first allowed start-up up to 1.8 us before its 2 us IREF step. A start-up that late leaves the mean before the step unsettled, so the step's overshoot and settling were measured against a moving value. The bench now fails any start-up later than 1 us.

@@ -1366,13 +1366,13 @@ def effective_inductance(coil, mesh=COARSE, shield=False):
     return z.imag / (2 * math.pi * TARGET_FREQUENCY)
 
 
-def diameter_for(w, turns, s=SWEEP_SPACE, mesh=COARSE, shield=False):
+def diameter_for(w, turns, s=SWEEP_SPACE, mesh=COARSE, shield=False, target=TARGET_L):
     least = minimum_diameter(w, s, turns)
 
     def guess():
         def error(inner):
             outer = inner + 2 * (turns * w + (turns - 1) * s)
-            return mohan_inductance(turns, outer, inner) - TARGET_L
+            return mohan_inductance(turns, outer, inner) - target
         return brentq(error, 1e-6, 2e-3)
 
     cache = {}
@@ -1380,7 +1380,7 @@ def diameter_for(w, turns, s=SWEEP_SPACE, mesh=COARSE, shield=False):
     def miss(d):
         d = max(least, round(d / DIAMETER_STEP) * DIAMETER_STEP)
         if d not in cache:
-            cache[d] = effective_inductance(pcell_coil(w, s, d, turns), mesh, shield) - TARGET_L
+            cache[d] = effective_inductance(pcell_coil(w, s, d, turns), mesh, shield) - target
         return d, cache[d]
 
     d0, e0 = miss(max(guess(), least))
@@ -1409,6 +1409,9 @@ class SweepRow:
     results: dict
     shield_d: float = None
     shield: object = None
+    s: float = SWEEP_SPACE
+    dc: dict = None
+    series_q: float = None
 
 
 def evaluate(coil, mesh=COARSE, shields=(False,)):
@@ -1470,12 +1473,12 @@ def _commit():
     return done.stdout.strip() or "unknown"
 
 
-def mesh_check(coil):
-    coarse, _ = evaluate(coil, COARSE)
-    fine, _ = evaluate(coil, FINE)
+def mesh_check(coil, shield=False):
+    coarse, _ = evaluate(coil, COARSE, shields=(shield,))
+    fine, _ = evaluate(coil, FINE, shields=(shield,))
     rows = []
     for corner in ("tt", "slow_hot"):
-        a, b = coarse[(corner, False)][0], fine[(corner, False)][0]
+        a, b = coarse[(corner, shield)][0], fine[(corner, shield)][0]
         rows.append((corner, a.inductance[1], b.inductance[1], a.quality[1], b.quality[1]))
     return rows
 
@@ -1628,6 +1631,547 @@ def sweep_document(rows, skipped, chosen, check, command):
     return "\n".join(lines)
 
 
+# gate coil sweep
+
+GATE_WIDTHS = (8e-6, 10e-6, 12e-6)
+GATE_SPACES = (2.1e-6, 3e-6, 4e-6, 5e-6)
+GATE_TURNS = (3, 4, 5)
+GATE_L = 6.7e-9
+GATE_LEAST_Q = 10.0
+GATE_AIM_Q = 11.0
+GATE_LEAST_RESONANCE = 7e9
+
+# coupling is a far-field figure, so a light mesh serves
+COUPLING_MESH = Mesh(4, 2)
+COUPLING_LIMIT = 0.01
+COUPLING_SPACINGS = (10e-6, 20e-6, 40e-6, 60e-6, 80e-6, 100e-6, 150e-6, 200e-6, 300e-6)
+
+
+def gate_row(point):
+    w, s, turns = point
+    d = diameter_for(w, turns, s=s, target=GATE_L)
+    if d is None:
+        return None
+    coil = pcell_coil(w, s, d, turns)
+    results, solver = evaluate(coil)
+    width, height = coil_outline(coil)
+    row = SweepRow(w, turns, d, width * height, marker_side(coil), results, s=s)
+    row.dc = {corner: solver.dc_resistance(CORNERS[corner]) for corner in ("tt", "slow_hot")}
+    series = solver.solve([TARGET_FREQUENCY]).impedance[0]
+    row.series_q = series.imag / series.real
+    row.shield_d = diameter_for(w, turns, s=s, shield=True, target=GATE_L)
+    if row.shield_d is not None:
+        row.shield, _ = evaluate(pcell_coil(w, s, row.shield_d, turns), shields=(True,))
+    return row
+
+
+def _gate_map(function, points, workers):
+    import multiprocessing
+
+    # each worker solves on one thread, so two workers keep to two cores
+    saved = {name: os.environ.get(name) for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS")}
+    os.environ.update({name: "1" for name in saved})
+    try:
+        with multiprocessing.get_context("spawn").Pool(workers) as pool:
+            return pool.map(function, points, chunksize=1)
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
+def sweep_gate(workers=2, log=print):
+    points = [(w, s, turns) for turns in GATE_TURNS for w in GATE_WIDTHS for s in GATE_SPACES]
+    found = _gate_map(gate_row, points, workers)
+    rows, skipped = [], []
+    for (w, s, turns), row in zip(points, found):
+        if row is None:
+            log(f"w {w * 1e6:g} um, s {s * 1e6:g} um, {turns} turns: above {GATE_L * 1e9:g} nH at the least diameter")
+            skipped.append((w, s, turns))
+            continue
+        port = row.results[("tt", False)][0]
+        log(f"w {w * 1e6:g} um, s {s * 1e6:g} um, {turns} turns, d {row.d * 1e6:.1f} um: "
+            f"L {port.inductance[1] * 1e9:.3f} nH, Q {port.quality[1]:.2f}, srf {port.resonance / 1e9:.1f} GHz")
+        rows.append(row)
+    return rows, skipped
+
+
+def gate_drawable(row):
+    return row.marker <= MOST_MARKER and row.results[("tt", False)][0].resonance >= GATE_LEAST_RESONANCE
+
+
+def choose_gate(rows):
+    fit = [row for row in rows if gate_drawable(row)]
+    if not fit:
+        raise CoilError(f"no gate coil of the sweep fits a {MOST_MARKER * 1e6:g} um marker and resonates above "
+                        f"{GATE_LEAST_RESONANCE / 1e9:g} GHz")
+    return max(fit, key=lambda row: row.results[("tt", False)][0].quality[1])
+
+
+# shielded gate coils of narrow turns, and bare ones at the lower inductance
+
+GATE_SHIELD_WIDTHS = (4e-6, 5e-6, 6e-6, 7e-6, 8e-6)
+GATE_SHIELD_SPACES = (2.1e-6, 3e-6, 4e-6, 6e-6, 8e-6)
+GATE_SHIELD_TURNS = (4, 5, 6, 7)
+GATE_LOW_L = 6.0e-9
+
+
+def least_marker(w, s, turns):
+    return minimum_diameter(w, s, turns) + 2 * turns * (w + s + 0.01e-6) - 2 * s + 60e-6
+
+
+def gate_point(point):
+    w, s, turns, target, shield = point
+    # the secant on d can run away where the shielded coil resonates near the band, and such a coil is
+    # of no use, so it counts as not found
+    try:
+        d = diameter_for(w, turns, s=s, shield=shield, target=target)
+    except CoilError:
+        return "unsolved"
+    if d is None:
+        return "inductance"
+    coil = pcell_coil(w, s, d, turns)
+    results, solver = evaluate(coil, shields=(shield,))
+    width, height = coil_outline(coil)
+    row = SweepRow(w, turns, d, width * height, marker_side(coil), results, s=s)
+    row.dc = {corner: solver.dc_resistance(CORNERS[corner]) for corner in ("tt", "slow_hot")}
+    series = solver.solve([TARGET_FREQUENCY]).impedance[0]
+    row.series_q = series.imag / series.real
+    return row
+
+
+def point_port(row, corner="tt"):
+    return next(port for (name, _), (port, _) in row.results.items() if name == corner)
+
+
+def point_caps(row):
+    return next(caps for (name, _), (_, caps) in row.results.items() if name == "tt")
+
+
+def sweep_gate_points(points, workers=2, log=print):
+    # skipped holds (w, s, turns, reason), the reason one of marker, inductance and unsolved
+    skipped = [(*point[:3], "marker") for point in points if least_marker(*point[:3]) > MOST_MARKER]
+    points = [point for point in points if least_marker(*point[:3]) <= MOST_MARKER]
+    found = _gate_map(gate_point, points, workers)
+    reasons = {"marker": f"marker above {MOST_MARKER * 1e6:g} um at the least diameter",
+               "unsolved": "no diameter found"}
+    rows = []
+    for (w, s, turns, target, shield), row in zip(points, found):
+        if isinstance(row, str):
+            skipped.append((w, s, turns, row))
+            continue
+        port = point_port(row)
+        log(f"{'shielded' if shield else 'bare'} w {w * 1e6:g} um, s {s * 1e6:g} um, {turns} turns, "
+            f"d {row.d * 1e6:.1f} um: L {port.inductance[1] * 1e9:.3f} nH, Q {port.quality[1]:.2f}, "
+            f"srf {port.resonance / 1e9:.1f} GHz")
+        rows.append(row)
+    reasons["inductance"] = f"above {points[0][3] * 1e9:g} nH at the least diameter" if points else ""
+    for w, s, turns, reason in skipped:
+        log(f"w {w * 1e6:g} um, s {s * 1e6:g} um, {turns} turns: {reasons[reason]}")
+    return rows, skipped
+
+
+def sweep_gate_shielded(workers=2, log=print):
+    points = [(w, s, turns, GATE_L, True) for turns in GATE_SHIELD_TURNS for w in GATE_SHIELD_WIDTHS
+              for s in GATE_SHIELD_SPACES]
+    return sweep_gate_points(points, workers, log)
+
+
+def sweep_gate_low(workers=2, log=print):
+    points = [(w, s, turns, GATE_LOW_L, False) for turns in GATE_TURNS for w in GATE_WIDTHS for s in GATE_SPACES]
+    return sweep_gate_points(points, workers, log)
+
+
+def point_fits(row):
+    return row.marker <= MOST_MARKER and point_port(row).resonance >= GATE_LEAST_RESONANCE
+
+
+def pareto_front(rows):
+    # coils whose marker fits and that no other fitting coil betters in both Q at tt and self-resonance
+    fit = [row for row in rows if row.marker <= MOST_MARKER]
+    figures = [(point_port(row).quality[1], point_port(row).resonance) for row in fit]
+    front = [row for row, (q, f) in zip(fit, figures)
+             if not any(q2 >= q and f2 >= f and (q2, f2) != (q, f) for q2, f2 in figures)]
+    return sorted(front, key=lambda row: point_port(row).resonance)
+
+
+def best_shielded(rows):
+    # the highest Q at the resonance floor, and the highest resonance at the Q floor, among fitting coils
+    fit = [row for row in rows if row.marker <= MOST_MARKER]
+    floor = [row for row in fit if point_port(row).resonance >= GATE_LEAST_RESONANCE]
+    good = [row for row in fit if point_port(row).quality[1] >= GATE_LEAST_Q]
+    by_q = max(floor, key=lambda row: point_port(row).quality[1]) if floor else None
+    by_resonance = max(good, key=lambda row: point_port(row).resonance) if good else None
+    return by_q, by_resonance
+
+
+# coupling of two coils side by side
+
+def placed(coil, shift, mirror=False):
+    flip = np.array([-1.0, 1.0]) if mirror else np.ones(2)
+    segments = [Segment(segment.start * flip + shift, segment.end * flip + shift, segment.start_cut * flip,
+                        segment.end_cut * flip, segment.width, segment.metal) for segment in coil.segments]
+    return Coil(coil.name, coil.source, coil.w, coil.s, coil.d, coil.turns, segments, coil.via_resistance, {})
+
+
+def metal_span(coil):
+    edges = [point[0] + sign * segment.width / 2 for segment in coil.segments
+             for point in (segment.start, segment.end) for sign in (-1, 1)]
+    return min(edges), max(edges)
+
+
+def coupling(first, second, spacing, mesh=COUPLING_MESH):
+    # the second coil mirrored beside the first, as a symmetric pair is drawn, with its metal spacing
+    # from the first's; both leads leave on the same side
+    right = metal_span(first)[1]
+    left = -metal_span(second)[1]
+    other = placed(second, np.array([right + spacing - left, 0.0]), mirror=True)
+    pair = Coil("pair", "pair", first.w, first.s, first.d, first.turns, first.segments + other.segments, 0.0, {})
+    matrix = Solver(pair, mesh).segment_inductance()
+    count = len(first.segments)
+    self_first, self_second = matrix[:count, :count].sum(), matrix[count:, count:].sum()
+    mutual = matrix[:count, count:].sum()
+    if not (self_first > 0 and self_second > 0 and np.isfinite(mutual)):
+        raise CoilError(f"coupling of {first.name} and {second.name} at {spacing * 1e6:g} um did not solve")
+    return mutual / math.sqrt(self_first * self_second)
+
+
+def coupling_spacing(first, second, spacings=COUPLING_SPACINGS, limit=COUPLING_LIMIT, mesh=COUPLING_MESH):
+    values = [coupling(first, second, spacing, mesh) for spacing in spacings]
+    magnitudes = np.abs(values)
+    below = np.flatnonzero(magnitudes <= limit)
+    if len(below) == 0:
+        raise CoilError(f"{first.name} and {second.name} couple above k {limit:g} at every spacing up to "
+                        f"{spacings[-1] * 1e6:g} um")
+    index = below[0]
+    if index == 0:
+        return values, spacings[0]
+    found = brentq(lambda spacing: math.log(abs(coupling(first, second, spacing, mesh)) / limit),
+                   spacings[index - 1], spacings[index], xtol=0.1e-6)
+    return values, found
+
+
+def marker_margin(coil):
+    low, high = metal_span(coil)
+    box = coil.regions["marker"].bbox()
+    return (box.width() * coil.regions["dbu"] - (high - low)) / 2
+
+
+@dataclass
+class CouplingPair:
+    name: str
+    values: list
+    spacing: float
+    marker_spacing: float
+
+
+def coupling_pairs(gate, load):
+    pairs = []
+    for name, other in (("gate to gate", gate), ("gate to load", load)):
+        values, spacing = coupling_spacing(gate, other)
+        pairs.append(CouplingPair(name, values, spacing, spacing - marker_margin(gate) - marker_margin(other)))
+    return pairs
+
+
+@dataclass
+class ShieldSearch:
+    rows: list
+    skipped: list
+    front: list
+    checks: list
+    low: list
+
+
+def shield_search(workers=2, log=print):
+    rows, skipped = sweep_gate_shielded(workers, log)
+    checks = []
+    picked = [row for row in best_shielded(rows) if row is not None]
+    for row in [row for index, row in enumerate(picked) if row not in picked[:index]]:
+        fine, _ = evaluate(pcell_coil(row.w, row.s, row.d, row.turns), FINE, shields=(True,))
+        checks.append((row, fine))
+    low, _ = sweep_gate_low(workers, log)
+    return ShieldSearch(rows, skipped, pareto_front(rows), checks, low)
+
+
+def _shield_section(search):
+    by_q, by_resonance = best_shielded(search.rows)
+    fit = [row for row in search.rows if row.marker <= MOST_MARKER]
+    lines = [
+        "",
+        "Narrow shielded turns",
+        "---------------------",
+        "",
+        "The shield's capacitance grows with the metal's area, so narrower turns at wider spaces were searched "
+        "for a shielded coil that keeps the resonance floor, at the cost of the metal's loss. Every coil has "
+        f"d found with the shield for {GATE_L * 1e9:g} nH. The widths are "
+        + ", ".join(f"{w * 1e6:g}" for w in GATE_SHIELD_WIDTHS) + " um, the spaces "
+        + ", ".join(f"{s * 1e6:g}" for s in GATE_SHIELD_SPACES) + " um and the turns "
+        + ", ".join(str(turns) for turns in GATE_SHIELD_TURNS) + ".",
+    ]
+    if by_q is not None and point_port(by_q).quality[1] >= GATE_LEAST_Q:
+        lines[-1] += (f" Some coils keep both floors, Q {GATE_LEAST_Q:g} at tt and "
+                      f"{GATE_LEAST_RESONANCE / 1e9:g} GHz.")
+    else:
+        lines[-1] += (f" No coil whose marker fits keeps both Q {GATE_LEAST_Q:g} at tt and "
+                      f"{GATE_LEAST_RESONANCE / 1e9:g} GHz.")
+    if by_q is not None:
+        port = point_port(by_q)
+        lines[-1] += (f" The highest Q at or above {GATE_LEAST_RESONANCE / 1e9:g} GHz is {port.quality[1]:.2f} "
+                      f"(w {by_q.w * 1e6:g} um, s {by_q.s * 1e6:g} um, {by_q.turns} turns, "
+                      f"{port.resonance / 1e9:.1f} GHz).")
+    else:
+        lines[-1] += f" No shielded coil that fits the marker resonates above {GATE_LEAST_RESONANCE / 1e9:g} GHz."
+    if by_resonance is not None:
+        port = point_port(by_resonance)
+        lines[-1] += (f" The highest resonance at Q {GATE_LEAST_Q:g} or more is {port.resonance / 1e9:.1f} GHz "
+                      f"(w {by_resonance.w * 1e6:g} um, s {by_resonance.s * 1e6:g} um, {by_resonance.turns} turns, "
+                      f"Q {port.quality[1]:.2f}).")
+    if fit:
+        capacitance = [point_caps(row).oxide for row in fit]
+        lines[-1] += (f" Over the {len(fit)} coils that fit the marker the oxide capacitance lies between "
+                      f"{min(capacitance) * 1e15:.0f} and {max(capacitance) * 1e15:.0f} fF.")
+    if len(search.front) > 1:
+        low, high = point_port(search.front[0]), point_port(search.front[-1])
+        lines[-1] += (f" Along the front Q at tt falls from {low.quality[1]:.2f} to {high.quality[1]:.2f} as the "
+                      f"self-resonance rises from {low.resonance / 1e9:.1f} to {high.resonance / 1e9:.1f} GHz.")
+    lines += ["", "The Pareto front of Q at tt against the self-resonance holds the fitting coils that no other "
+              "fitting coil betters in both.", ""]
+    header = ["w (um)", "s (um)", "turns", "d (um)", "marker (um)", "L tt (nH)", "Q tt", "Q slow_hot",
+              "SRF (GHz)", "oxide (fF)", "series Q"]
+    body = []
+    for row in search.front:
+        tt, hot = point_port(row), point_port(row, "slow_hot")
+        body.append([f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}",
+                     f"{row.marker * 1e6:.1f}", f"{tt.inductance[1] * 1e9:.3f}", f"{tt.quality[1]:.2f}",
+                     f"{hot.quality[1]:.2f}", f"{tt.resonance / 1e9:.1f}", f"{point_caps(row).oxide * 1e15:.0f}",
+                     f"{row.series_q:.1f}"])
+    lines += _table(header, body)
+    if search.checks:
+        lines += ["", "The coils named above give the following figures on the fine mesh.", ""]
+        body = []
+        for row, fine in search.checks:
+            for corner in ("tt", "slow_hot"):
+                coarse_port, fine_port = point_port(row, corner), fine[(corner, True)][0]
+                body.append([f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, corner,
+                             f"{fine_port.inductance[1] * 1e9:.3f}", f"{coarse_port.quality[1]:.2f}",
+                             f"{fine_port.quality[1]:.2f}", f"{fine_port.resonance / 1e9:.1f}"])
+        lines += _table(["w (um)", "s (um)", "turns", "corner", "L fine (nH)", "Q coarse", "Q fine",
+                         "SRF fine (GHz)"], body)
+    return lines
+
+
+def _low_section(rows, search):
+    lines = [
+        "",
+        "Lower inductance",
+        "----------------",
+        "",
+        f"The gate coil may settle nearer {GATE_LOW_L * 1e9:g} nH, so the bare coils of the sweep were sized again "
+        f"for {GATE_LOW_L * 1e9:g} nH. At each inductance the coil of the highest Q at tt that fits the marker and "
+        f"resonates above {GATE_LEAST_RESONANCE / 1e9:g} GHz is listed below.",
+        "",
+    ]
+    body = []
+    for target, group in ((GATE_LOW_L, search.low), (GATE_L, rows)):
+        fit = [row for row in group if point_fits(row)]
+        if not fit:
+            body.append([f"{target * 1e9:g}"] + ["none"] * 8)
+            continue
+        best = max(fit, key=lambda row: point_port(row).quality[1])
+        tt, hot = point_port(best), point_port(best, "slow_hot")
+        body.append([f"{target * 1e9:g}", f"{best.w * 1e6:g}", f"{best.s * 1e6:g}", best.turns,
+                     f"{best.d * 1e6:.1f}", f"{best.marker * 1e6:.1f}", f"{tt.quality[1]:.2f}",
+                     f"{hot.quality[1]:.2f}", f"{tt.resonance / 1e9:.1f}"])
+    lines += _table(["target (nH)", "w (um)", "s (um)", "turns", "d (um)", "marker (um)", "Q tt", "Q slow_hot",
+                     "SRF (GHz)"], body)
+    if search.low:
+        qualities = [point_port(row).quality[1] for row in search.low if point_fits(row)]
+        if qualities:
+            lines += ["", f"At {GATE_LOW_L * 1e9:g} nH every bare coil that fits and resonates above "
+                      f"{GATE_LEAST_RESONANCE / 1e9:g} GHz has Q {min(qualities):.2f} to {max(qualities):.2f} at tt."]
+    return lines
+
+
+def _shield_table(search):
+    lines = [
+        "",
+        "The shielded search is listed below, at 2.4 GHz and with d found with the shield.",
+        "",
+    ]
+    header = ["w (um)", "s (um)", "turns", "d (um)", "marker (um)", "L tt (nH)", "Q tt", "Q slow_hot", "SRF (GHz)",
+              "oxide (fF)", "DC tt (ohm)"]
+    body = []
+    for row in search.rows:
+        tt, hot = point_port(row), point_port(row, "slow_hot")
+        body.append([f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}",
+                     f"{row.marker * 1e6:.1f}", f"{tt.inductance[1] * 1e9:.3f}", f"{tt.quality[1]:.2f}",
+                     f"{hot.quality[1]:.2f}", f"{tt.resonance / 1e9:.1f}", f"{point_caps(row).oxide * 1e15:.0f}",
+                     f"{row.dc['tt']:.2f}"])
+    lines += _table(header, body)
+    sentences = {
+        "marker": f"These shielded coils need a marker above {MOST_MARKER * 1e6:g} um already at the PCell's "
+                  "least diameter, so they were not solved: ",
+        "inductance": f"These shielded coils exceed {GATE_L * 1e9:g} nH already at the PCell's least diameter: ",
+        "unsolved": f"For these shielded coils no diameter of {GATE_L * 1e9:g} nH was found: ",
+    }
+    for reason, sentence in sentences.items():
+        group = [(w, s, turns) for w, s, turns, kind in search.skipped if kind == reason]
+        if group:
+            lines += ["", sentence + ", ".join(f"w {w * 1e6:g} um and s {s * 1e6:g} um of {turns} turns"
+                                               for w, s, turns in group) + "."]
+    return lines
+
+
+def gate_sweep_document(rows, skipped, chosen, check, pairs, command, search=None):
+    tt, tt_caps = chosen.results[("tt", False)]
+    hot = chosen.results[("slow_hot", False)][0]
+    shielded = chosen.shield[("tt", True)][0] if chosen.shield else None
+    outer = chosen.d + 2 * chosen.turns * chosen.w + 2 * (chosen.turns - 1) * chosen.s
+    fitting = [row.results[("tt", False)][0].quality[1] for row in rows if gate_drawable(row)]
+    lines = [
+        "Gate coil sweep",
+        "===============",
+        "",
+        f"The gate coil Lg of the differential version (gurla_dg, one a half) is one kit inductor2. For each "
+        f"width, space and turn count the inner diameter d is found at which the coil shows {GATE_L * 1e9:g} nH at "
+        f"{TARGET_FREQUENCY / 1e9:g} GHz from LA with LB and VSS grounded, its own capacitance included, as in "
+        "the load coil sweep (doc/coil_sweep.rst) and with the same code in gurla/coil.py. The PCell's nr_r is "
+        "its number of turns, each an octagon of centreline around the inner diameter.",
+        "",
+        "Chosen coil",
+        "-----------",
+        "",
+        f"The chosen coil has w {chosen.w * 1e6:g} um, s {chosen.s * 1e6:g} um, d {chosen.d * 1e6:.1f} um and "
+        f"{chosen.turns} turns, {outer * 1e6:.1f} um across the metal, in a marker {chosen.marker * 1e6:.1f} um "
+        f"wide, and its metal's bounding box covers {chosen.area * 1e6:.4f} mm2. It has the highest Q at tt of the "
+        f"coils whose IND marker fits the kit's {MOST_MARKER * 1e6:g} um limit (GFil.i) and that resonate above "
+        f"{GATE_LEAST_RESONANCE / 1e9:g} GHz. Its DC resistance is {chosen.dc['tt']:.2f} ohm at tt and "
+        f"{chosen.dc['slow_hot']:.2f} ohm at slow_hot.",
+        "",
+    ]
+    body = []
+    for name, port in (("tt", tt), ("slow_hot", hot)):
+        body.append([name] + [f"{value * 1e9:.3f}" for value in port.inductance]
+                    + [f"{value:.2f}" for value in port.quality] + [f"{port.resonance / 1e9:.1f}"])
+    lines += _table(["corner", "L 2.1 GHz (nH)", "L 2.4 GHz (nH)", "L 2.7 GHz (nH)", "Q 2.1 GHz", "Q 2.4 GHz",
+                     "Q 2.7 GHz", "SRF (GHz)"], body)
+    verdict = "reaches" if tt.quality[1] >= GATE_LEAST_Q else "misses"
+    lines += [
+        "",
+        f"Q {tt.quality[1]:.2f} at tt {verdict} the project's row q_dg (at least {GATE_LEAST_Q:g}) and stays below "
+        f"the aim of {GATE_AIM_Q:g}. The series branch alone has Q {chosen.series_q:.1f} at 2.4 GHz. The rest is "
+        "lost in the substrate below the coil's oxide capacitance and to the capacitance across the turns. "
+        f"Over every coil that fits the marker and resonates above {GATE_LEAST_RESONANCE / 1e9:g} GHz, Q at tt "
+        f"lies between {min(fitting):.2f} and {max(fitting):.2f}, because a wider turn lowers the metal's loss "
+        "about as much as its larger oxide capacitance raises the substrate's.",
+        "",
+        "Its capacitances are listed below. The oxide capacitance and the substrate go into the cell's extracted "
+        "netlist, half at each end. The capacitance across the turns and the underpass sits in the inductor2 "
+        "model between LA and LB.",
+        "",
+    ]
+    body = [["oxide to the silicon", f"{tt_caps.oxide * 1e15:.1f} fF"],
+            ["substrate resistance", f"{tt_caps.substrate_resistance:.0f} ohm"],
+            ["substrate capacitance", f"{tt_caps.substrate_capacitance * 1e15:.1f} fF"],
+            ["across turns", f"{tt_caps.turns * 1e15:.2f} fF"],
+            ["across the underpass", f"{tt_caps.underpass * 1e15:.2f} fF"]]
+    lines += _table(["element", "value"], body)
+    lines += [
+        "",
+        "Ground shield",
+        "-------------",
+        "",
+        "The patterned Metal1 shield of the load coil sweep removes the substrate's loss and brings the whole "
+        f"oxide capacitance onto LA and LB, with d found again for {GATE_L * 1e9:g} nH.",
+    ]
+    passing = [row for row in rows if row.shield and row.marker <= MOST_MARKER]
+    if shielded is not None:
+        lines.append(
+            f"On the chosen sizes the shielded coil (d {chosen.shield_d * 1e6:.1f} um) gives Q "
+            f"{shielded.quality[1]:.2f} at tt but resonates at {shielded.resonance / 1e9:.1f} GHz, with "
+            f"{chosen.shield[('tt', True)][1].oxide / 2 * 1e15:.0f} fF from each end to VSS.")
+    if passing:
+        resonances = [row.shield[("tt", True)][0].resonance for row in passing]
+        qualities = [row.shield[("tt", True)][0].quality[1] for row in passing]
+        reach = "some of them" if max(resonances) >= GATE_LEAST_RESONANCE else "none of them"
+        lines.append(
+            f"Shielded coils that fit the marker reach Q {min(qualities):.2f} to {max(qualities):.2f} at tt, but "
+            f"resonate at {min(resonances) / 1e9:.1f} to {max(resonances) / 1e9:.1f} GHz, so {reach} keep the "
+            f"{GATE_LEAST_RESONANCE / 1e9:g} GHz floor. The shield is not drawn.")
+    if search is not None:
+        lines += _shield_section(search) + _low_section(rows, search)
+    lines += [
+        "",
+        "Coupling",
+        "--------",
+        "",
+        "Signoff's extracted netlist holds no mutual inductance, so the coils stand far enough apart that their "
+        f"coupling k = M / sqrt(L1 L2) is at most {COUPLING_LIMIT:g}. The partial inductances of both coils' "
+        f"segments are solved together ({COUPLING_MESH.across} by {COUPLING_MESH.through} filaments) with the "
+        "second coil mirrored beside the first, as a symmetric pair is drawn, and both leads on the same side. "
+        "The spacing is the gap between the two coils' metal. Each IND marker reaches about 30 um beyond its "
+        "coil's metal, and the gap between the markers is given beside it.",
+        "",
+    ]
+    header = ["spacing (um)"] + [f"k {pair.name}" for pair in pairs]
+    body = [[f"{spacing * 1e6:g}"] + [f"{pair.values[index]:+.4f}" for pair in pairs]
+            for index, spacing in enumerate(COUPLING_SPACINGS)]
+    lines += _table(header, body)
+    lines += ["", f"The coupling falls to k {COUPLING_LIMIT:g} at the following spacings.", ""]
+    lines += _table(["pair", "metal spacing (um)", "marker spacing (um)"],
+                    [[pair.name, f"{pair.spacing * 1e6:.1f}", f"{pair.marker_spacing * 1e6:.1f}"] for pair in pairs])
+    lines += [
+        "",
+        "Table",
+        "-----",
+        "",
+        "L and Q are at 2.4 GHz. The area is the bounding box of the coil's metal.",
+    ]
+    for turns in GATE_TURNS:
+        group = [row for row in rows if row.turns == turns]
+        if group and all(row.marker > MOST_MARKER for row in group):
+            lines[-1] += f" Every coil of {turns} turns needs a marker above {MOST_MARKER * 1e6:g} um."
+    lines.append("")
+    header = ["w (um)", "s (um)", "turns", "d (um)", "marker (um)", "L tt (nH)", "Q tt", "Q slow_hot", "SRF (GHz)",
+              "DC tt (ohm)", "area (mm2)", "d shield (um)", "Q shield tt", "SRF shield (GHz)"]
+    body = []
+    for row in rows:
+        tt_row, hot_row = row.results[("tt", False)][0], row.results[("slow_hot", False)][0]
+        cells = [f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}", f"{row.marker * 1e6:.1f}",
+                 f"{tt_row.inductance[1] * 1e9:.3f}", f"{tt_row.quality[1]:.2f}", f"{hot_row.quality[1]:.2f}",
+                 f"{tt_row.resonance / 1e9:.1f}", f"{row.dc['tt']:.2f}", f"{row.area * 1e6:.4f}"]
+        if row.shield:
+            shield_tt = row.shield[("tt", True)][0]
+            cells += [f"{row.shield_d * 1e6:.1f}", f"{shield_tt.quality[1]:.2f}", f"{shield_tt.resonance / 1e9:.1f}"]
+        else:
+            cells += ["none"] * 3
+        body.append(cells)
+    lines += _table(header, body)
+    if skipped:
+        lines += ["", f"These coils exceed {GATE_L * 1e9:g} nH already at the PCell's least diameter: "
+                  + ", ".join(f"w {w * 1e6:g} um and s {s * 1e6:g} um of {turns} turns" for w, s, turns in skipped)
+                  + "."]
+    if search is not None:
+        lines += _shield_table(search)
+    lines += [
+        "",
+        "Mesh",
+        "----",
+        "",
+        f"The sweep splits each segment into {COARSE.across} filaments across its width and {COARSE.through} "
+        f"through its thickness, the build into {FINE.across} and {FINE.through}. On the chosen coil the two "
+        "agree as follows.",
+        "",
+    ]
+    body = [[corner, f"{a * 1e9:.4f}", f"{b * 1e9:.4f}", f"{100 * (a / b - 1):+.2f}", f"{qa:.3f}", f"{qb:.3f}",
+             f"{100 * (qa / qb - 1):+.2f}"] for corner, a, b, qa, qb in check]
+    lines += _table(["corner", "L coarse (nH)", "L fine (nH)", "dL (%)", "Q coarse", "Q fine", "dQ (%)"], body)
+    lines += ["", f"Made by ``{command}`` at commit {_commit()}.", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gurla.coil")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -1637,10 +2181,29 @@ def main(argv=None):
     make.add_argument("gds", nargs="+")
     search = commands.add_parser("sweep", help="sweep width, turns and diameter of inductor2")
     search.add_argument("--doc", default=str(ROOT / "doc" / "coil_sweep.rst"))
+    gate = commands.add_parser("sweep-gate", help="sweep width, space, turns and diameter of the gate coil")
+    gate.add_argument("--doc", default=str(ROOT / "doc" / "gate_coil_sweep.rst"))
+    gate.add_argument("--load", default="build/gds/gurla_ld.gds", help="the drawn load coil, for the coupling")
+    gate.add_argument("--workers", type=int, default=2)
+    gate.add_argument("--shielded", action="store_true",
+                      help="add the search of narrow shielded coils and the bare coils at the lower inductance")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
             build(arguments.gds, arguments.out, shield=arguments.shield)
+        elif arguments.command == "sweep-gate":
+            load = read_gds(arguments.load)
+            rows, skipped = sweep_gate(arguments.workers)
+            chosen = choose_gate(rows)
+            gate_coil = pcell_coil(chosen.w, chosen.s, chosen.d, chosen.turns, name="gurla_dg")
+            check = mesh_check(gate_coil)
+            pairs = coupling_pairs(gate_coil, load)
+            search = shield_search(arguments.workers) if arguments.shielded else None
+            command = f"python3 -m gurla.coil sweep-gate --load {arguments.load}"
+            if arguments.shielded:
+                command += " --shielded"
+            Path(arguments.doc).write_text(gate_sweep_document(rows, skipped, chosen, check, pairs, command, search))
+            print(f"wrote {arguments.doc}")
         else:
             rows, skipped = sweep()
             chosen = choose(rows)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from gurla import noise, rawfile, rf
+from gurla import mixed, noise, rawfile, rf
 
 # specification limits for S21 and noise figure, high-gain mode
 S21_MIN_DB = 10.0
@@ -28,7 +28,21 @@ def mc_bench(folder: Path) -> dict[str, float]:
     return {"s21_min_db": s21_min_db, "nf_max_db": nf_max_db, "pass": 1 if passed else 0}
 
 
-BENCHES = {"sp": sp_bench, "noise": noise_bench, "mc": mc_bench}
+def diff_sp_bench(folder: Path) -> dict[str, float]:
+    return mixed.sp_figures(mixed.load(folder / "sp_hg.raw"), mixed.load(folder / "sp_lg.raw"))
+
+
+def diff_noise_bench(folder: Path) -> dict[str, float]:
+    return mixed.noise_figures(rawfile.read(folder / "noise_hg.raw"))
+
+
+def diff_mc_bench(folder: Path) -> dict[str, float]:
+    return mixed.mc_figures(mixed.load(folder / "sp_hg.raw"), rawfile.read(folder / "noise_hg.raw"),
+                            S21_MIN_DB, NF_MAX_DB)
+
+
+BENCHES = {"sp": sp_bench, "noise": noise_bench, "mc": mc_bench,
+           "diff_sp": diff_sp_bench, "diff_noise": diff_noise_bench, "diff_mc": diff_mc_bench}
 
 
 def figures(bench: str, folder) -> dict[str, float]:

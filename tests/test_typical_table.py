@@ -73,3 +73,44 @@ def test_bench_of_a_configuration_without_a_run_fails(tmp_path):
     write_table(tmp_path, "coil", [row("Coil Q at 2.4 GHz", "11.8")])
     with pytest.raises(SystemExit, match="no table from the gurla_ld.coil bench"):
         typical_table.main(["gurla_ld.coil"], tmp_path)
+
+
+def write_config(root, config, rows, pending):
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / f"signoff/{config}.limits.toml").write_text(
+        "".join(f'[[spec]]\nname = "{name}"\nabout = "{about}"\n' for name, about in rows))
+    (root / f"signoff/{config}.toml").write_text(f'include = "signoff/{config}.limits.toml"\n')
+    (root / "signoff/pending").write_text("# open items\n" + "".join(f"{key}  reason\n" for key in pending))
+
+
+def test_missed_row_open_in_pending_is_printed_as_open(tmp_path, capsys):
+    write_table(tmp_path, "coil", [row("Coil Q at 2.4 GHz", "9.2", "missed")], config="gurla_dg")
+    write_config(tmp_path, "gurla_dg", [("q_dg", "Coil Q at 2.4 GHz")], ["gurla_dg:spec:q_dg"])
+    typical_table.main(["gurla_dg.coil"], tmp_path)
+    assert "missed, open in signoff/pending (q_dg)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending", [["gurla_dg:spec:q_ld"], ["gurla_ld:spec:q_dg"], ["q_dg"], []])
+def test_missed_row_open_under_another_key_fails(tmp_path, pending):
+    write_table(tmp_path, "coil", [row("Coil Q at 2.4 GHz", "9.2", "missed")], config="gurla_dg")
+    write_config(tmp_path, "gurla_dg", [("q_dg", "Coil Q at 2.4 GHz")], pending)
+    with pytest.raises(SystemExit, match="is missed"):
+        typical_table.main(["gurla_dg.coil"], tmp_path)
+
+
+def test_missed_row_without_a_figure_fails_even_when_open(tmp_path):
+    write_table(tmp_path, "coil", [row("Coil Q at 2.4 GHz", "", "not measured")], config="gurla_dg")
+    write_config(tmp_path, "gurla_dg", [("q_dg", "Coil Q at 2.4 GHz")], ["gurla_dg:spec:q_dg"])
+    with pytest.raises(SystemExit, match="no figure"):
+        typical_table.main(["gurla_dg.coil"], tmp_path)
+
+
+@pytest.mark.parametrize("status, passes", [("met on the schematic", True), ("missed on the schematic", False),
+                                            ("metered", False)])
+def test_status_naming_the_netlist(tmp_path, status, passes):
+    write_table(tmp_path, "sp", [row("Differential S21", "13.4", status)], config="gurla_diff")
+    if passes:
+        typical_table.main(["gurla_diff.sp"], tmp_path)
+    else:
+        with pytest.raises(SystemExit, match="is "):
+            typical_table.main(["gurla_diff.sp"], tmp_path)
