@@ -200,3 +200,8 @@ Start-up check that passed a slow start
 ---------------------------------------
 
 The differential bias bench first allowed start-up up to 1.8 us before its 2 us IREF step. A start-up that late leaves the mean before the step unsettled, so the step's overshoot and settling were measured against a moving value. The bench now fails any start-up later than 1 us.
+
+Gate coil short of Q 10
+-----------------------
+
+The gate coil was sized for 6.7 nH with Q of at least 10 at 2.4 GHz at tt, self-resonance of at least 7 GHz and an IND marker of at most 400 um. Three searches are recorded in doc/gate_coil_sweep.rst. The bare coils reach Q 8.52 to 9.19 at tt (9.50 at 6 nH), because the substrate below the oxide takes Q from 15.4 for the series branch alone to about 9.2. A Metal1 ground shield removes that loss (Q up to 11.75) but puts the whole oxide capacitance on the ends, so the coil resonates at 5.2 to 5.9 GHz. Narrower shielded turns reach 7 GHz only at Q 7.0, since the metal's loss then sets Q. The drawn coil (Q 9.17) stays, and its row q_dg is open in signoff/pending. Every row of the differential amplifier holds at every corner on it.

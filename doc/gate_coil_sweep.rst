@@ -213,4 +213,4 @@ tt        6.6997         6.6978       +0.03   9.186     9.172   +0.16
 slow_hot  6.7333         6.7317       +0.02   7.349     7.339   +0.15
 ========  =============  ===========  ======  ========  ======  ======
 
-Made by ``python3 -m gurla.coil sweep-gate --load build/gds/gurla_ld.gds --shielded`` at commit eb13f21-dirty.
+Made by ``python3 -m gurla.coil sweep-gate --load build/gds/gurla_ld.gds --shielded`` at commit 68bc481.
