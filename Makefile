@@ -76,6 +76,7 @@ layout: $(VENV)/ready
 layout-png: layout
 	$(VENV)/bin/python layout/picture.py build/gds/gurla_core.gds doc/layout.png
 	$(VENV)/bin/python layout/picture.py build/gds/gurla_ld.gds doc/layout_ld.png
+	$(VENV)/bin/python layout/picture.py build/gds/gurla_dg.gds doc/layout_dg.png
 
 # the whole sign-off on every configuration, then the open items
 signoff: $(VENV)/ready layout

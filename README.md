@@ -203,7 +203,11 @@ At tt Sdd21 is 14.68 dB at 2.4 GHz in high gain and 2.68 dB in low gain, M1 carr
 | tt | 6.60 / 6.70 / 6.81 | 9.21 / 9.17 / 9.00 | 9.18 GHz |
 | slow_hot | 6.63 / 6.73 / 6.85 | 7.21 / 7.34 / 7.34 | 9.16 GHz |
 
-The gate coil's figures come from its coil bench (`signoff sim signoff/gurla_dg.toml coil`) at commit 68bc481. Its DC resistance is 4.39 ohm at tt. Two gate coils stand at least 160.6 um apart in metal (167.2 um from a load coil) for a coupling of at most 0.01, because signoff's extracted netlist holds no mutual inductance. The coil misses the project's row q_dg (Q at least 10 at tt). The series branch alone has Q 15.4, and the substrate below the coil's oxide takes it to about 9.2. A Metal1 ground shield raises Q to 11.75 but moves the self-resonance to 5.6 GHz, below the 7 GHz floor, and no narrower shielded coil reaches both (doc/gate_coil_sweep.rst). Every row of gurla_diff holds at every corner on this coil. `make diff-side-runs` (doc/diff_side_runs.rst) shows what the coils' spread costs at slow_hot: both coils held at their tt model would raise the least Sdd21 in band by 0.54 dB.
+The gate coil's figures come from its coil bench (`signoff sim signoff/gurla_dg.toml coil`) at commit 68bc481. Its DC resistance is 4.39 ohm at tt. The cell, with its ptap ring and leads, covers 0.159 mm2.
+
+![gurla_dg](doc/layout_dg.png)
+
+Two gate coils stand at least 160.6 um apart in metal (167.2 um from a load coil) for a coupling of at most 0.01, because signoff's extracted netlist holds no mutual inductance. The coil misses the project's row q_dg (Q at least 10 at tt). The series branch alone has Q 15.4, and the substrate below the coil's oxide takes it to about 9.2. A Metal1 ground shield raises Q to 11.75 but moves the self-resonance to 5.6 GHz, below the 7 GHz floor, and no narrower shielded coil reaches both (doc/gate_coil_sweep.rst). Every row of gurla_diff holds at every corner on this coil. `make diff-side-runs` (doc/diff_side_runs.rst) shows what the coils' spread costs at slow_hot: both coils held at their tt model would raise the least Sdd21 in band by 0.54 dB.
 
 ## Sign-off
 
@@ -235,7 +239,7 @@ Runs kept outside CI write their records into doc/ and are committed with their 
 | `make side-runs` | doc/side_runs.rst: Ls at 0.7 and 1.5 times its effective value, the input pads at 15.5 fF more, the ground bond swept from zero to twice its model value, the step and K with every ground and supply bond at half and at twice its model value at the four corners, and the supply impedance seen from the chip at 2.4 GHz and its peak from 0.1 to 10 GHz at the four corners in both modes |
 | `make crossings` | doc/crossings.rst: the benches at the crossings that the ranges allow (ss cold, ff hot at low supply, MOS against passives) |
 | `make prelayout` | doc/prelayout.rst: the sp bench on the extracted core with the kit's pre-layout gate allowance restored |
-| `make layout-png` | doc/layout.png and doc/layout_ld.png |
+| `make layout-png` | doc/layout.png, doc/layout_ld.png and doc/layout_dg.png |
 | `make coil-plot` | doc/datasheet/coil.png: L and Q of the drawn load coil from its bench at the four corners |
 | `python3 -m gurla.coil sweep` | doc/coil_sweep.rst: the load coil's size sweep |
 | `python3 -m gurla.coil sweep-gate --load build/gds/gurla_ld.gds --shielded` | doc/gate_coil_sweep.rst: the gate coil's size sweep, its shielded search and the coupling of two coils against their spacing (after `make layout`) |
