@@ -10,7 +10,7 @@ xm1b x gate src vss sg13_lv_nmos w=99.84u l=0.13u ng=48 as=19.59p ad=18.97p ps=1
 xm2a out vcas x vss sg13_lv_nmos w=99.84u l=0.13u ng=48 as=19.59p ad=18.97p ps=122.8u pd=118.1u
 xm2b out vcas x vss sg13_lv_nmos w=99.84u l=0.13u ng=48 as=19.59p ad=18.97p ps=122.8u pd=118.1u
 
-* 133 fF brings cgs + cex to about 0.47 pF; with the 6.7 nH gate coil the loop resonates near 2.75 GHz and
+* 133 fF brings cgs + cex to about 0.47 pF; with the 6.7 nH gate coil the loop resonates near 2.75 GHz (by hand) and
 * the first two sections take up the rest, because a loop resonant at 2.4 GHz would need about 0.62 pF,
 * which costs about 2.4 dB of gain
 xcex gate src cap_cmim w=9.35u l=9.35u

@@ -17,7 +17,7 @@ rbinmn binmn l2n 0.1
 xl2 l2p l2n gurla_coil_board l=1.19n q=30
 
 * degeneration of each half: two down-bonds, fanned apart, sized for lsrc with their mutual inductance
-* lsrc 0.5 nH gives a real part of about 40 ohm at the gate, which with the gate coil's 11 ohm at tt
+* lsrc 0.5 nH gives a real part of about 40 ohm at the gate (gm ls / c by hand), which with the gate coil's 11 ohm at tt
 * terminates the last section in 50 ohm
 * the p half's src pads are on the north side and the n half's on the south, so the halves' bonds do not couple
 lbsrcp1 srcp bsrcp1 {2*lsrc/(1+ksrc)}

@@ -223,7 +223,7 @@ Findings 27 and 29 to 31 concern the differential version. Its first circuit run
    * - 27
      - A 12 to 15 nH on-chip gate coil a half reaches Q near 5 to 9 with self-resonance near 4 to 5 GHz, and its loss in series with the source would take NF past 5 dB at slow_hot.
      - medium
-     - The single-ended DC block is gone, so the gate coil is 6.7 nH (w 10 um, s 4 um, d 202.8 um, four turns). Its Q at 2.4 GHz is 9.17 at tt and 7.34 at slow_hot, with self-resonance at 9.2 GHz (doc/gate_coil_sweep.rst). Cgs + Cex stays near 0.47 pF a half, so the gate loop resonates near 2.75 GHz, and the first two sections of the ladder take up the rest.
+     - The single-ended DC block is gone, so the gate coil is 6.7 nH (w 10 um, s 4 um, d 202.8 um, four turns). Its Q at 2.4 GHz is 9.17 at tt and 7.34 at slow_hot, with self-resonance at 9.2 GHz (doc/gate_coil_sweep.rst). Cgs + Cex stays near 0.47 pF a half, so the gate loop resonates near 2.75 GHz by hand computation, and the first two sections of the ladder take up the rest.
      - noise bench at every corner: NF at most 3.32 dB (slow_hot) against the 5 dB limit. coil bench of signoff/gurla_dg.toml.
    * - 29
      - Sdd21 at slow_hot falls below 10 dB: from the single-ended 13.66 dB, half the current costs 3.3 dB, the load coil's Q at slow_hot 0.4 dB, the gate coil's Q from 10 to 7 another 0.4 dB, and M2 and M3 left at the single-ended size 0.3 dB at 2.7 GHz, about 9.3 dB in all.

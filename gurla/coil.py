@@ -1483,15 +1483,15 @@ def mesh_check(coil, shield=False):
     return rows
 
 
-def drawable(row):
-    return row.marker <= MOST_MARKER and row.results[("tt", False)][0].resonance >= LEAST_RESONANCE
+def drawable(row, floor=LEAST_RESONANCE):
+    return row.marker <= MOST_MARKER and row.results[("tt", False)][0].resonance >= floor
 
 
-def choose(rows):
-    fit = [row for row in rows if drawable(row)]
+def choose(rows, floor=LEAST_RESONANCE, kind="coil"):
+    fit = [row for row in rows if drawable(row, floor)]
     if not fit:
-        raise CoilError(f"no coil of the sweep fits a {MOST_MARKER * 1e6:g} um marker and resonates above "
-                        f"{LEAST_RESONANCE / 1e9:g} GHz")
+        raise CoilError(f"no {kind} of the sweep fits a {MOST_MARKER * 1e6:g} um marker and resonates above "
+                        f"{floor / 1e9:g} GHz")
     return max(fit, key=lambda row: row.results[("tt", False)][0].quality[1])
 
 
@@ -1512,6 +1512,43 @@ def _table(header, body):
         lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines.append(rule)
     return lines
+
+
+# parts shared by both sweep documents
+
+def _corner_table(tt, hot):
+    body = []
+    for name, port in (("tt", tt), ("slow_hot", hot)):
+        body.append([name] + [f"{value * 1e9:.3f}" for value in port.inductance]
+                    + [f"{value:.2f}" for value in port.quality] + [f"{port.resonance / 1e9:.1f}"])
+    return _table(["corner", "L 2.1 GHz (nH)", "L 2.4 GHz (nH)", "L 2.7 GHz (nH)", "Q 2.1 GHz", "Q 2.4 GHz",
+                   "Q 2.7 GHz", "SRF (GHz)"], body)
+
+
+def _capacitance_table(caps):
+    body = [["oxide to the silicon", f"{caps.oxide * 1e15:.1f} fF"],
+            ["substrate resistance", f"{caps.substrate_resistance:.0f} ohm"],
+            ["substrate capacitance", f"{caps.substrate_capacitance * 1e15:.1f} fF"],
+            ["across turns", f"{caps.turns * 1e15:.2f} fF"],
+            ["across the underpass", f"{caps.underpass * 1e15:.2f} fF"]]
+    return _table(["element", "value"], body)
+
+
+def _mesh_section(check, command):
+    lines = [
+        "",
+        "Mesh",
+        "----",
+        "",
+        f"The sweep splits each segment into {COARSE.across} filaments across its width and {COARSE.through} "
+        f"through its thickness, the build into {FINE.across} and {FINE.through}. On the chosen coil the two "
+        "agree as follows.",
+        "",
+    ]
+    body = [[corner, f"{a * 1e9:.4f}", f"{b * 1e9:.4f}", f"{100 * (a / b - 1):+.2f}", f"{qa:.3f}", f"{qb:.3f}",
+             f"{100 * (qa / qb - 1):+.2f}"] for corner, a, b, qa, qb in check]
+    lines += _table(["corner", "L coarse (nH)", "L fine (nH)", "dL (%)", "Q coarse", "Q fine", "dQ (%)"], body)
+    return lines + ["", f"Made by ``{command}`` at commit {_commit()}.", ""]
 
 
 def sweep_document(rows, skipped, chosen, check, command):
@@ -1541,12 +1578,7 @@ def sweep_document(rows, skipped, chosen, check, command):
         f"is 1.61 times typical and Q falls accordingly.",
         "",
     ]
-    body = []
-    for name, port in (("tt", tt), ("slow_hot", hot)):
-        body.append([name] + [f"{value * 1e9:.3f}" for value in port.inductance]
-                    + [f"{value:.2f}" for value in port.quality] + [f"{port.resonance / 1e9:.1f}"])
-    lines += _table(["corner", "L 2.1 GHz (nH)", "L 2.4 GHz (nH)", "L 2.7 GHz (nH)", "Q 2.1 GHz", "Q 2.4 GHz",
-                     "Q 2.7 GHz", "SRF (GHz)"], body)
+    lines += _corner_table(tt, hot)
     lines += [
         "",
         "Its capacitances are listed below. The oxide capacitance and the substrate go into the cell's "
@@ -1554,12 +1586,7 @@ def sweep_document(rows, skipped, chosen, check, command):
         "inductor2 model between LA and LB.",
         "",
     ]
-    body = [["oxide to the silicon", f"{tt_caps.oxide * 1e15:.1f} fF"],
-            ["substrate resistance", f"{tt_caps.substrate_resistance:.0f} ohm"],
-            ["substrate capacitance", f"{tt_caps.substrate_capacitance * 1e15:.1f} fF"],
-            ["across turns", f"{tt_caps.turns * 1e15:.2f} fF"],
-            ["across the underpass", f"{tt_caps.underpass * 1e15:.2f} fF"]]
-    lines += _table(["element", "value"], body)
+    lines += _capacitance_table(tt_caps)
     lines += ["", "No coil of three turns reaches 2.5 nH: at the PCell's least diameter every width of the "
               "sweep gives more.", ""] if skipped and all(turns == 3 for _, turns in skipped) else [""]
     lines += [
@@ -1614,20 +1641,7 @@ def sweep_document(rows, skipped, chosen, check, command):
             cells += ["none"] * 4
         body.append(cells)
     lines += _table(header, body)
-    lines += [
-        "",
-        "Mesh",
-        "----",
-        "",
-        f"The sweep splits each segment into {COARSE.across} filaments across its width and {COARSE.through} "
-        f"through its thickness, the build into {FINE.across} and {FINE.through}. On the chosen coil the two "
-        "agree as follows.",
-        "",
-    ]
-    body = [[corner, f"{a * 1e9:.4f}", f"{b * 1e9:.4f}", f"{100 * (a / b - 1):+.2f}", f"{qa:.3f}", f"{qb:.3f}",
-             f"{100 * (qa / qb - 1):+.2f}"] for corner, a, b, qa, qb in check]
-    lines += _table(["corner", "L coarse (nH)", "L fine (nH)", "dL (%)", "Q coarse", "Q fine", "dQ (%)"], body)
-    lines += ["", f"Made by ``{command}`` at commit {_commit()}.", ""]
+    lines += _mesh_section(check, command)
     return "\n".join(lines)
 
 
@@ -1699,15 +1713,11 @@ def sweep_gate(workers=2, log=print):
 
 
 def gate_drawable(row):
-    return row.marker <= MOST_MARKER and row.results[("tt", False)][0].resonance >= GATE_LEAST_RESONANCE
+    return drawable(row, GATE_LEAST_RESONANCE)
 
 
 def choose_gate(rows):
-    fit = [row for row in rows if gate_drawable(row)]
-    if not fit:
-        raise CoilError(f"no gate coil of the sweep fits a {MOST_MARKER * 1e6:g} um marker and resonates above "
-                        f"{GATE_LEAST_RESONANCE / 1e9:g} GHz")
-    return max(fit, key=lambda row: row.results[("tt", False)][0].quality[1])
+    return choose(rows, GATE_LEAST_RESONANCE, "gate coil")
 
 
 # shielded gate coils of narrow turns, and bare ones at the lower inductance
@@ -1940,13 +1950,7 @@ def _shield_section(search):
               "fitting coil betters in both.", ""]
     header = ["w (um)", "s (um)", "turns", "d (um)", "marker (um)", "L tt (nH)", "Q tt", "Q slow_hot",
               "SRF (GHz)", "oxide (fF)", "series Q"]
-    body = []
-    for row in search.front:
-        tt, hot = point_port(row), point_port(row, "slow_hot")
-        body.append([f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}",
-                     f"{row.marker * 1e6:.1f}", f"{tt.inductance[1] * 1e9:.3f}", f"{tt.quality[1]:.2f}",
-                     f"{hot.quality[1]:.2f}", f"{tt.resonance / 1e9:.1f}", f"{point_caps(row).oxide * 1e15:.0f}",
-                     f"{row.series_q:.1f}"])
+    body = [_point_cells(row) + [f"{row.series_q:.1f}"] for row in search.front]
     lines += _table(header, body)
     if search.checks:
         lines += ["", "The coils named above give the following figures on the fine mesh.", ""]
@@ -1961,6 +1965,12 @@ def _shield_section(search):
                          "SRF fine (GHz)"], body)
     return lines
 
+
+def _point_cells(row):
+    tt, hot = point_port(row), point_port(row, "slow_hot")
+    return [f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}", f"{row.marker * 1e6:.1f}",
+            f"{tt.inductance[1] * 1e9:.3f}", f"{tt.quality[1]:.2f}", f"{hot.quality[1]:.2f}",
+            f"{tt.resonance / 1e9:.1f}", f"{point_caps(row).oxide * 1e15:.0f}"]
 
 def _low_section(rows, search):
     lines = [
@@ -2002,13 +2012,7 @@ def _shield_table(search):
     ]
     header = ["w (um)", "s (um)", "turns", "d (um)", "marker (um)", "L tt (nH)", "Q tt", "Q slow_hot", "SRF (GHz)",
               "oxide (fF)", "DC tt (ohm)"]
-    body = []
-    for row in search.rows:
-        tt, hot = point_port(row), point_port(row, "slow_hot")
-        body.append([f"{row.w * 1e6:g}", f"{row.s * 1e6:g}", row.turns, f"{row.d * 1e6:.1f}",
-                     f"{row.marker * 1e6:.1f}", f"{tt.inductance[1] * 1e9:.3f}", f"{tt.quality[1]:.2f}",
-                     f"{hot.quality[1]:.2f}", f"{tt.resonance / 1e9:.1f}", f"{point_caps(row).oxide * 1e15:.0f}",
-                     f"{row.dc['tt']:.2f}"])
+    body = [_point_cells(row) + [f"{row.dc['tt']:.2f}"] for row in search.rows]
     lines += _table(header, body)
     sentences = {
         "marker": f"These shielded coils need a marker above {MOST_MARKER * 1e6:g} um already at the PCell's "
@@ -2051,12 +2055,7 @@ def gate_sweep_document(rows, skipped, chosen, check, pairs, command, search=Non
         f"{chosen.dc['slow_hot']:.2f} ohm at slow_hot.",
         "",
     ]
-    body = []
-    for name, port in (("tt", tt), ("slow_hot", hot)):
-        body.append([name] + [f"{value * 1e9:.3f}" for value in port.inductance]
-                    + [f"{value:.2f}" for value in port.quality] + [f"{port.resonance / 1e9:.1f}"])
-    lines += _table(["corner", "L 2.1 GHz (nH)", "L 2.4 GHz (nH)", "L 2.7 GHz (nH)", "Q 2.1 GHz", "Q 2.4 GHz",
-                     "Q 2.7 GHz", "SRF (GHz)"], body)
+    lines += _corner_table(tt, hot)
     verdict = "reaches" if tt.quality[1] >= GATE_LEAST_Q else "misses"
     lines += [
         "",
@@ -2072,12 +2071,7 @@ def gate_sweep_document(rows, skipped, chosen, check, pairs, command, search=Non
         "model between LA and LB.",
         "",
     ]
-    body = [["oxide to the silicon", f"{tt_caps.oxide * 1e15:.1f} fF"],
-            ["substrate resistance", f"{tt_caps.substrate_resistance:.0f} ohm"],
-            ["substrate capacitance", f"{tt_caps.substrate_capacitance * 1e15:.1f} fF"],
-            ["across turns", f"{tt_caps.turns * 1e15:.2f} fF"],
-            ["across the underpass", f"{tt_caps.underpass * 1e15:.2f} fF"]]
-    lines += _table(["element", "value"], body)
+    lines += _capacitance_table(tt_caps)
     lines += [
         "",
         "Ground shield",
@@ -2155,20 +2149,7 @@ def gate_sweep_document(rows, skipped, chosen, check, pairs, command, search=Non
                   + "."]
     if search is not None:
         lines += _shield_table(search)
-    lines += [
-        "",
-        "Mesh",
-        "----",
-        "",
-        f"The sweep splits each segment into {COARSE.across} filaments across its width and {COARSE.through} "
-        f"through its thickness, the build into {FINE.across} and {FINE.through}. On the chosen coil the two "
-        "agree as follows.",
-        "",
-    ]
-    body = [[corner, f"{a * 1e9:.4f}", f"{b * 1e9:.4f}", f"{100 * (a / b - 1):+.2f}", f"{qa:.3f}", f"{qb:.3f}",
-             f"{100 * (qa / qb - 1):+.2f}"] for corner, a, b, qa, qb in check]
-    lines += _table(["corner", "L coarse (nH)", "L fine (nH)", "dL (%)", "Q coarse", "Q fine", "dQ (%)"], body)
-    lines += ["", f"Made by ``{command}`` at commit {_commit()}.", ""]
+    lines += _mesh_section(check, command)
     return "\n".join(lines)
 
 

@@ -154,3 +154,25 @@ class CoilDrawing(Drawing):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.write(path)
+
+
+# leads run this far below the marker, past the tap ring
+LEAD_LENGTH = 30.0
+
+# tap ring around the marker, cut at the top
+RING_GAP = 10.0
+RING_WIDTH = 1.0
+RING_SLIT = 4.0
+
+
+def draw_coil(top, sizes, argv):
+    if len(argv) != 2:
+        raise SystemExit(f"usage: {Path(argv[0]).name} OUTPUT.gds")
+
+    load_pcells()
+
+    drawing = CoilDrawing(top, sizes)
+    marker, pins = drawing.coil()
+    drawing.leads(marker, pins, LEAD_LENGTH)
+    drawing.ring(marker, RING_GAP, RING_WIDTH, RING_SLIT)
+    drawing.finish(argv[1])

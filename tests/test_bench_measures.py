@@ -1,34 +1,11 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import ngspice
+from conftest import CASES, control_block, printed, run_case
 from test_kit import run_with_kit
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-
-def control_block(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    found = re.search(r"(?ms)^\.control$.*?^\.endc$", text)
-    assert found, f"{bench} has no control block"
-    return found[0]
-
-
-def run_case(case, bench, folder, edit=None):
-    circuit = (CASES / case).read_text()
-    if edit:
-        circuit = edit(circuit)
-    (folder / case).write_text(circuit + "\n" + control_block(bench) + "\n.end\n")
-    return ngspice(folder, case)
-
-
-def printed(log):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
 
 
 def test_tone_gain_of_a_pad(tmp_path):

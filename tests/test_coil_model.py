@@ -1,13 +1,11 @@
 import math
-import re
 import subprocess
 import sys
-from string import Template
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, ngspice
+from conftest import ROOT, coil_series, impedances
 from gurla import coil
 
 MESH = coil.COARSE
@@ -37,21 +35,6 @@ def built(tmp_path_factory):
     paths = [draw(folder, name, *sizes) for name, sizes in SIZES.items()]
     entries, cells = coil.build(paths, folder / "out", mesh=MESH, log=lambda line: None)
     return folder, paths, entries, cells
-
-
-def series_deck(folder, model, coil_sizes, corner, frequencies):
-    analyses = "\n".join(f"ac lin 1 {f:.6e} {f:.6e}\nlet z = -1/i(vport)\nprint z" for f in frequencies)
-    text = Template((CASES / "coil_series.sp").read_text()).substitute(
-        model=model, tm1_rs=corner.tm1_rs, tm2_rs=corner.tm2_rs, temp=corner.temp, sizes=coil_sizes,
-        analyses=analyses)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "coil_series.sp").write_text(text)
-    return ngspice(folder, "coil_series.sp")
-
-
-def impedances(log):
-    found = re.findall(r"^z = ([-+0-9.eE]+),([-+0-9.eE]+)$", log, re.M)
-    return np.array([float(real) + 1j * float(imag) for real, imag in found])
 
 
 # reading the drawing
@@ -127,7 +110,7 @@ def test_ladder_in_ngspice_matches_solver(built, tmp_path):
     for (drawn, ladder), (_, caps) in zip(entries, cells):
         solver = coil.Solver(drawn, MESH)
         for corner in (coil.TYPICAL, coil.CORNERS["slow_hot"]):
-            code, log = series_deck(tmp_path / f"{drawn.name}_{corner.name}", model, drawn.size_text(), corner,
+            code, log = coil_series(tmp_path / f"{drawn.name}_{corner.name}", model, drawn.size_text(), corner,
                                     frequencies)
             assert code == 0, log
             simulated = impedances(log)
@@ -143,7 +126,7 @@ def test_unknown_size_stops_ngspice(built, tmp_path):
     drawn = entries[0][0]
     sizes = drawn.size_text().replace(f"d={drawn.d * 1e6:g}u", f"d={drawn.d * 1.01e6:g}u")
     assert sizes != drawn.size_text()
-    code, log = series_deck(tmp_path, folder / "out" / "inductor2.sp", sizes, coil.TYPICAL, [2.4e9])
+    code, log = coil_series(tmp_path, folder / "out" / "inductor2.sp", sizes, coil.TYPICAL, [2.4e9])
     assert code != 0
     assert "error" in log.lower()
     assert len(impedances(log)) == 0

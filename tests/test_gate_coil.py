@@ -2,12 +2,11 @@ import math
 import re
 import shutil
 import subprocess
-from string import Template
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, ngspice
+from conftest import ROOT, coil_series, impedances
 from gurla import coil
 
 MODEL = ROOT / "build" / "coil" / "inductor2.sp"
@@ -20,20 +19,6 @@ def drawn(name):
     if not path.is_file() or not MODEL.is_file():
         pytest.fail(f"{path} or {MODEL} is missing: run make layout first")
     return coil.read_gds(path)
-
-
-def series_deck(folder, sizes, corner, frequencies):
-    analyses = "\n".join(f"ac lin 1 {f:.6e} {f:.6e}\nlet z = -1/i(vport)\nprint z" for f in frequencies)
-    text = Template((CASES / "coil_series.sp").read_text()).substitute(
-        model=MODEL, tm1_rs=corner.tm1_rs, tm2_rs=corner.tm2_rs, temp=corner.temp, sizes=sizes, analyses=analyses)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "coil_series.sp").write_text(text)
-    return ngspice(folder, "coil_series.sp")
-
-
-def impedances(log):
-    found = re.findall(r"^z = ([-+0-9.eE]+),([-+0-9.eE]+)$", log, re.M)
-    return np.array([float(real) + 1j * float(imag) for real, imag in found])
 
 
 def square_loop(side, width):
@@ -61,7 +46,7 @@ def test_written_model_matches_solver_for_both_coils(tmp_path):
         solver = coil.Solver(found, coil.FINE)
         caps = coil.capacitances(found, solver.segment_inductance())
         for corner in (coil.TYPICAL, coil.CORNERS["slow_hot"]):
-            code, log = series_deck(tmp_path / f"{name}_{corner.name}", found.size_text(), corner, frequencies)
+            code, log = coil_series(tmp_path / f"{name}_{corner.name}", MODEL, found.size_text(), corner, frequencies)
             assert code == 0, log
             simulated = impedances(log)
             assert len(simulated) == len(frequencies), log
@@ -76,7 +61,7 @@ def test_size_set_off_the_table_stops_ngspice(tmp_path):
     for number, sizes in enumerate((gate.size_text().replace("nr_r=4", "nr_r=3"),
                                     gate.size_text().replace("w=10u", "w=12u"))):
         assert sizes != gate.size_text()
-        code, log = series_deck(tmp_path / f"off{number}", sizes, coil.TYPICAL, [2.4e9])
+        code, log = coil_series(tmp_path / f"off{number}", MODEL, sizes, coil.TYPICAL, [2.4e9])
         assert code != 0
         assert "error" in log.lower()
         assert len(impedances(log)) == 0

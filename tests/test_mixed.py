@@ -6,11 +6,11 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import ngspice
+from conftest import printed
+from conftest import run_case as run_bench_case
 from gurla import mixed, rawfile, rf
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches" / "diff"
 Z0 = 50.0
 DELAY = 40e-12
@@ -311,16 +311,10 @@ def test_sp_through_post_script(simulate, post, figures, tmp_path):
 
 def balun_case(case, bench, folder, edit=None):
     # the bench's own balun and control block around the case's circuit
-    circuit = (CASES / case).read_text()
-    if edit:
-        circuit = edit(circuit)
     deck = (BENCHES / bench).read_text()
     assert re.search(r"(?m)^\.include balun\.sp$", deck), f"{bench} does not include the balun"
-    control = re.search(r"(?ms)^\.control$.*?^\.endc$", deck)[0]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / case).write_text(circuit + "\n" + (BENCHES / "balun.sp").read_text() + "\n"
-                               + control + "\n.end\n")
-    return ngspice(folder, case)
+    return run_bench_case(case, bench, folder, edit, (BENCHES / "balun.sp").read_text(), BENCHES)
 
 
 @pytest.mark.parametrize("celsius, expected_db", [(16.85, 6.00), (85, 6.70)])
@@ -407,12 +401,6 @@ def test_network_of_other_reference_fails(simulate, tmp_path):
 
 # the benches' own measurements on cases with the differential lna's probe names
 
-def control_block(bench):
-    found = re.search(r"(?ms)^\.control$.*?^\.endc$", (BENCHES / bench).read_text())
-    assert found, f"{bench} has no control block"
-    return found[0]
-
-
 def bench_lines(bench, *prefixes):
     lines = [line for line in (BENCHES / bench).read_text().splitlines() if line.startswith(prefixes)]
     assert len(lines) == len(prefixes), f"{bench}: {lines}"
@@ -420,15 +408,7 @@ def bench_lines(bench, *prefixes):
 
 
 def run_case(case, bench, folder, edit=None, extra=""):
-    circuit = (CASES / case).read_text()
-    if edit:
-        circuit = edit(circuit)
-    (folder / case).write_text(circuit + "\n" + extra + "\n" + control_block(bench) + "\n.end\n")
-    return ngspice(folder, case)
-
-
-def printed(log):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    return run_bench_case(case, bench, folder, edit, extra, BENCHES)
 
 
 def test_tone_gain_across_the_output_pair(tmp_path):

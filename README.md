@@ -171,7 +171,7 @@ gurla_diff is the same amplifier as two halves in antiphase, for a receiver whos
 | benches/diff/ | testbenches | four-port sp in both modes, noise through an ideal noiseless balun, power after a supply ramp, a differential tone across two MODE edges, one mismatch sample, bias start-up and IREF step |
 | gurla/mixed.py | reduction | the four single-ended ports turned into mixed-mode S-parameters by scikit-rf (100 ohm differential, 25 ohm common), Sdd and Scc with K and delta of each mode |
 
-Cout is the series arm of an L-section with the tank, so each drain sees the 50 ohm port as about 98 ohm (a hand computation that includes the mixer switch's gate). With the 6.7 nH gate coil and Cgs + Cex near 0.47 pF a half, the gate loop resonates near 2.75 GHz and the first two sections of the ladder take up the rest. The ladder, Cex, Ct and Ls were trimmed at tt and slow_hot together, so the match is centred between the gate coil's loss at the two corners.
+Cout is the series arm of an L-section with the tank, so each drain sees the 50 ohm port as about 98 ohm (a hand computation that includes the mixer switch's gate). With the 6.7 nH gate coil and Cgs + Cex near 0.47 pF a half, the gate loop resonates near 2.75 GHz (a hand computation) and the first two sections of the ladder take up the rest. The ladder, Cex, Ct and Ls were trimmed at tt and slow_hot together, so the match is centred between the gate coil's loss at the two corners.
 
 ### Results at tt
 
@@ -221,7 +221,7 @@ Two gate coils stand at least 160.6 um apart in metal (167.2 um from a load coil
 | signoff/gurla_diff.toml | models | signoff/gurla_diff.limits.toml | every row of the specification for the differential version in differential mode, with K and delta of both modes, on the schematic core and both drawn coils; the project's rows for the return to high gain, step_centred, each half's M1 current in both modes, the bias start-up and the bias step |
 | signoff/gurla_dg.toml | analog | signoff/gurla_dg.limits.toml | DRC and the kit's KLayout LVS of the drawn gate coil, its extracted netlist written by gurla/coil.py, the project's row q_dg (Q at 2.4 GHz at least 10, tt) from its one-port coil bench (LB and VSS grounded), and the planted fault dg_width (12 um drawn where 10 um are listed) |
 
-Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them. In the CI run of 68bc481 gurla_dg and gurla_diff end in SIGNOFF OPEN on these items: the gate coil's Q (q_dg, 9.17 at tt), the differential model's row model_s21 (no model yet), and each half's M1 current change between the modes at fast_cold (+1.97 %). Two parts are not built: the drawn differential core, whose locked file signoff/gurla_diff_core.limits.toml no configuration includes yet, and the differential version's planted faults.
+Items not met yet, and parts of the specification not built yet, stand in `signoff/pending` with their reasons, and CI prints them. In the CI run of 68bc481 gurla_dg and gurla_diff end in SIGNOFF OPEN on these items: the gate coil's Q (q_dg, 9.17 at tt), the differential model's row model_s21 (no model yet), and each half's M1 current change between the modes at fast_cold (+1.97 %). Four parts of the differential version are not built: its drawn core, whose locked file signoff/gurla_diff_core.limits.toml no configuration includes yet, its planted faults, its datasheet, and its runs at the crossing corners.
 
 ## Use
 
